@@ -1,0 +1,1 @@
+"""Palmo switched-charge low-pass filters on SKY130."""
