@@ -1,0 +1,525 @@
+import json
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+DATA_LINE = re.compile(rf"\s*{NUMBER}(?:\s+{NUMBER})*\s*")
+NOT_NUMERIC = re.compile(r"[^0-9eE+\-. \t\n]")
+CASE_NAME = re.compile(r"[A-Za-z0-9_]+")
+VOLTAGE = re.compile(r"v\(([^,()]+)\)")
+
+KGAIN_CASES = ("p25", "p75", "n25", "n75", "mix")
+CHARGE_CASES = ("p05", "p25", "p75", "n05", "n25", "n75")
+STATE_FULL_SCALE = 0.5                  # volts, V_C - VREF at full scale
+SUPPLY_UP = 0.9                         # share of the final supply that starts the settling time
+SETTLE_BAND = 0.01                      # share of the final bias voltage
+EQUAL_WIDTHS = 1e-3                     # us, below the width accuracy of a bench
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORMS
+
+def column_key(name):
+    key = name.strip().lower()
+    match = VOLTAGE.fullmatch(key)
+    return match[1].strip() if match else key
+
+
+class Waveforms:
+    def __init__(self, path):
+        self.path = path
+        try:
+            with open(path) as file:
+                lines = file.read().splitlines()
+        except OSError as error:
+            raise MeasureError(f"cannot read waveforms {path}: {error.strerror}")
+        while lines and not lines[-1].strip():
+            lines.pop()
+        if len(lines) < 3:
+            raise MeasureError(f"{path}: fewer than two samples")
+
+        self.names = lines[0].split()
+        if not self.names or DATA_LINE.fullmatch(lines[0]):
+            raise MeasureError(f"{path}: no header line (the deck must set wr_vecnames)")
+        if self.names[0] != "time":
+            raise MeasureError(f"{path}: first column is '{self.names[0]}', not time")
+        self.index = {}
+        for position, name in enumerate(self.names):
+            key = column_key(name)
+            if key in self.index:
+                raise MeasureError(f"{path}: column '{name}' appears twice (the deck must set wr_singlescale)")
+            self.index[key] = position
+
+        # a scan of the whole body is quick, and only a bad file is read line by line
+        body = lines[1:]
+        rows = [line.split() for line in body]
+        if NOT_NUMERIC.search("\n".join(body)) or any(len(row) != len(self.names) for row in rows):
+            self.find_bad_line(body)
+        try:
+            self.data = np.array(rows, dtype=float)
+        except ValueError:
+            self.find_bad_line(body)
+        if not np.all(np.isfinite(self.data)):
+            raise MeasureError(f"{path}: a value is out of range")
+        self.time = self.data[:, 0]
+        if np.any(np.diff(self.time) < 0):
+            raise MeasureError(f"{path}: time goes backwards")
+
+    def find_bad_line(self, body):
+        for number, line in enumerate(body, start=2):
+            if not DATA_LINE.fullmatch(line):
+                raise MeasureError(f"{self.path}:{number}: not a line of numbers: {line.strip()[:60]}")
+            count = len(line.split())
+            if count != len(self.names):
+                raise MeasureError(f"{self.path}:{number}: {count} values under {len(self.names)} names")
+        raise MeasureError(f"{self.path}: unreadable numbers")
+
+    def column(self, name):
+        position = self.index.get(column_key(name))
+        if position is None:
+            raise MeasureError(f"{self.path}: no column '{name}'")
+        return self.data[:, position]
+
+    def check_span(self, start, end, what):
+        if start < self.time[0] or end > self.time[-1]:
+            raise MeasureError(
+                f"{what}: [{start:.9g}, {end:.9g}] s lies outside the data "
+                f"[{self.time[0]:.9g}, {self.time[-1]:.9g}] s")
+
+    def value(self, name, moment, what):
+        self.check_span(moment, moment, what)
+        return float(np.interp(moment, self.time, self.column(name)))
+
+
+# THRESHOLD CROSSINGS
+
+def crossings(waves, signal, supply, window, what):
+    """Interpolated supply/2 crossings of signal in window, with the level at each end."""
+    start, end = window
+    waves.check_span(start, end, what)
+    margin = waves.column(signal) - waves.column(supply) / 2
+    inside = (waves.time > start) & (waves.time < end)
+    times = np.concatenate(([start], waves.time[inside], [end]))
+    levels = np.concatenate((
+        [np.interp(start, waves.time, margin)],
+        margin[inside],
+        [np.interp(end, waves.time, margin)]))
+
+    high = levels > 0
+    found = []
+    for step in np.nonzero(high[1:] != high[:-1])[0]:
+        t0, t1 = times[step], times[step + 1]
+        v0, v1 = levels[step], levels[step + 1]
+        found.append(t0 - v0 * (t1 - t0) / (v1 - v0))
+    return found, levels[0], levels[-1]
+
+
+def pulse_width(waves, signal, supply, window, what):
+    """Width in seconds of the one high pulse in window, or 0 when the signal stays low."""
+    found, first, last = crossings(waves, signal, supply, window, what)
+    if first >= 0:
+        raise MeasureError(f"{what}: {signal} is high at the window start {window[0]:.9g} s")
+    if last >= 0:
+        raise MeasureError(f"{what}: {signal} is high at the window end {window[1]:.9g} s")
+    if len(found) > 2:
+        raise MeasureError(f"{what}: {signal} has {len(found) // 2} pulses in [{window[0]:.9g}, {window[1]:.9g}] s")
+    return found[1] - found[0] if found else 0.0
+
+
+def first_edge(waves, signal, supply, window, what):
+    """Seconds from the window start to the first supply/2 crossing, or None."""
+    found, _, _ = crossings(waves, signal, supply, window, what)
+    return found[0] - window[0] if found else None
+
+
+# SCHEDULE FIELDS
+
+def need(table, key, what):
+    if not isinstance(table, dict):
+        raise MeasureError(f"{what}: expected an object")
+    if key not in table:
+        raise MeasureError(f"{what}: missing field '{key}'")
+    return table[key]
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"{what}: expected a number, got {value!r}")
+    return float(value)
+
+
+def text(value, what):
+    if not isinstance(value, str) or not value.strip():
+        raise MeasureError(f"{what}: expected a name, got {value!r}")
+    return value
+
+
+def window(value, what):
+    if not isinstance(value, list) or len(value) != 2:
+        raise MeasureError(f"{what}: expected [start, end], got {value!r}")
+    start, end = (number(each, what) for each in value)
+    if not start < end:
+        raise MeasureError(f"{what}: window [{start:.9g}, {end:.9g}] is empty")
+    return start, end
+
+
+def named_cases(schedule, fixed):
+    cases = need(schedule, "cases", "schedule")
+    if not isinstance(cases, list):
+        raise MeasureError("schedule: 'cases' must be a list")
+    found = {}
+    for case in cases:
+        name = text(need(case, "name", "case"), "case name")
+        if name in found:
+            raise MeasureError(f"case {name} appears twice")
+        if fixed and name not in fixed:
+            raise MeasureError(f"case {name} is not one of {', '.join(fixed)}")
+        found[name] = case
+    missing = [name for name in fixed if name not in found]
+    if missing:
+        raise MeasureError(f"missing case {', '.join(missing)}")
+    return found
+
+
+def inputs(case, name, count):
+    listed = need(case, "inputs", f"case {name}")
+    if not isinstance(listed, list) or len(listed) != count:
+        raise MeasureError(f"case {name}: expected {count} input(s)")
+    return [(text(need(each, "signal", f"case {name} input"), f"case {name} signal"),
+             window(need(each, "window", f"case {name} input"), f"case {name} input window"))
+            for each in listed]
+
+
+# SHARED STEPS
+
+def input_width(waves, supply, signal, span, what):
+    width = pulse_width(waves, signal, supply, span, what) * 1e6
+    if width == 0:
+        raise MeasureError(f"{what}: no input pulse on {signal}")
+    return width
+
+
+def full_scale(waves, schedule):
+    supply = text(need(schedule, "supply", "schedule"), "supply")
+    output = text(need(schedule, "output", "schedule"), "output")
+    span = window(need(need(schedule, "fs", "schedule"), "out", "fs"), "fs window")
+    return pulse_width(waves, output, supply, span, "fs") * 1e6
+
+
+def slope(rise, run, what):
+    if abs(run) < EQUAL_WIDTHS:
+        raise MeasureError(f"{what}: the 25% and 75% inputs have equal widths")
+    return rise / run
+
+
+def ratio(top, bottom):
+    return None if bottom == 0 or top is None else top / bottom
+
+
+def percent_fs(value, fs):
+    return None if value is None or fs <= 0 else 100 * value / fs
+
+
+# KGAIN AND KGAIN50
+
+def measure_kgain(waves, schedule):
+    gain = number(need(schedule, "k_programmed", "schedule"), "k_programmed")
+    if gain <= 0:
+        raise MeasureError(f"k_programmed must be positive, got {gain}")
+    supply = text(need(schedule, "supply", "schedule"), "supply")
+    output = text(need(schedule, "output", "schedule"), "output")
+    fs = full_scale(waves, schedule)
+    cases = named_cases(schedule, KGAIN_CASES)
+
+    widths_in, widths_out, signals = {}, {}, {}
+    for name in ("p25", "p75", "n25", "n75"):
+        (signal, span), = inputs(cases[name], name, 1)
+        signals[name] = signal
+        widths_in[name] = input_width(waves, supply, signal, span, f"case {name} input")
+    (dump_signal, dump_span), (remove_signal, remove_span) = inputs(cases["mix"], "mix", 2)
+    dump = input_width(waves, supply, dump_signal, dump_span, "case mix dump")
+    remove = input_width(waves, supply, remove_signal, remove_span, "case mix remove")
+    for name in KGAIN_CASES:
+        span = window(need(cases[name], "out", f"case {name}"), f"case {name} out window")
+        widths_out[name] = pulse_width(waves, output, supply, span, f"case {name} out") * 1e6
+
+    # a swapped dump and removal would pass every width check
+    positive = {column_key(signals["p25"]), column_key(signals["p75"])}
+    negative = {column_key(signals["n25"]), column_key(signals["n75"])}
+    if len(positive) != 1 or len(negative) != 1 or positive == negative:
+        raise MeasureError("p cases must share one input signal and n cases another")
+    if {column_key(dump_signal)} != positive or {column_key(remove_signal)} != negative:
+        raise MeasureError("case mix must dump on the p input and then remove on the n input")
+    widths_in["mix"] = dump - remove
+    if widths_in["mix"] <= 0:
+        raise MeasureError(f"case mix: the dump ({dump:.6f} us) is not wider than the removal ({remove:.6f} us)")
+
+    def gain_of(low, high):
+        return slope(widths_out[high] - widths_out[low], widths_in[high] - widths_in[low], f"cases {low} and {high}")
+
+    def dead_zone(name, k):
+        lost = None if k == 0 else widths_in[name] - widths_out[name] / k
+        return percent_fs(lost, fs)
+
+    k_pos, k_neg = gain_of("p25", "p75"), gain_of("n25", "n75")
+    dead_pos, dead_neg = dead_zone("p25", k_pos), dead_zone("n25", k_neg)
+    dead = None if dead_pos is None or dead_neg is None else max(dead_pos, dead_neg, key=abs)
+
+    mix_ratio = ratio(widths_out["mix"], widths_in["mix"])
+    balance = ratio(mix_ratio, ratio(widths_out["p25"], widths_in["p25"]))
+    balance = None if balance is None else 100 * (balance - 1)
+    error = None if balance is None else 100 * max(abs(k_pos / gain - 1), abs(k_neg / gain - 1), abs(balance) / 100)
+
+    figures = [
+        ("fs_us", fs), ("k_pos", k_pos), ("k_neg", k_neg),
+        ("dead_zone_pos_pct_fs", dead_pos), ("dead_zone_neg_pct_fs", dead_neg), ("dead_zone_pct_fs", dead),
+        ("sign_balance_pct", balance), ("k_error_pct", error)]
+    for name in KGAIN_CASES:
+        if name == "mix":
+            figures += [("w_in_mix_dump_us", dump), ("w_in_mix_remove_us", remove)]
+        else:
+            figures.append((f"w_in_{name}_us", widths_in[name]))
+        figures.append((f"w_out_{name}_us", widths_out[name]))
+    return figures
+
+
+# PWM
+
+def measure_pwm(waves, schedule):
+    supply = text(need(schedule, "supply", "schedule"), "supply")
+    output = text(need(schedule, "output", "schedule"), "output")
+    cases = named_cases(schedule, ())
+    if not cases:
+        raise MeasureError("schedule: no cases")
+
+    levels, signed, edges = [], [], []
+    missing = {"zero": 0, "main": 0}
+    seen = set()
+    for name, case in cases.items():
+        if not CASE_NAME.fullmatch(name):
+            raise MeasureError(f"case name '{name}' may hold only letters, digits and underscores")
+        if name.lower() in seen:
+            raise MeasureError(f"case {name} appears twice")
+        seen.add(name.lower())
+        levels.append(number(need(case, "dv", f"case {name}"), f"case {name} dv"))
+        halves = {half: window(need(case, half, f"case {name}"), f"case {name} {half} window")
+                  for half in ("pos", "neg")}
+        widths = {half: pulse_width(waves, output, supply, span, f"case {name} {half}") * 1e6
+                  for half, span in halves.items()}
+        signed.append(widths["pos"] - widths["neg"])
+
+        probes = case.get("probes")
+        if probes is None:
+            continue
+        for probe in ("zero", "main"):
+            signal = text(need(probes, probe, f"case {name} probes"), f"case {name} {probe} probe")
+            for half, span in halves.items():
+                edge = first_edge(waves, signal, supply, span, f"case {name} {half} {probe} probe")
+                if edge is None:
+                    missing[probe] += 1
+                else:
+                    edges.append((f"edge_{probe}_{name}_{half}_us", edge * 1e6))
+
+    full = [width for level, width in zip(levels, signed) if level == 0.5]
+    if len(full) != 1:
+        raise MeasureError(f"expected one case with dv = 0.5, found {len(full)}")
+    fs = full[0]
+    if len(set(levels)) < 2:
+        raise MeasureError("the line needs cases at two or more levels")
+
+    levels, signed = np.array(levels), np.array(signed)
+    centre = levels - levels.mean()
+    gradient = float(np.dot(centre, signed - signed.mean()) / np.dot(centre, centre))
+    intercept = float(signed.mean() - gradient * levels.mean())
+    residual = float(np.max(np.abs(signed - (gradient * levels + intercept))))
+
+    offset = percent_fs(intercept, fs)
+    figures = [
+        ("fs_us", fs), ("inl_pct_fs", percent_fs(residual, fs)),
+        ("zero_offset_pct_fs", None if offset is None else abs(offset)), ("zero_offset_signed_pct_fs", offset)]
+    figures += edges
+    if any("probes" in case for case in cases.values()):
+        figures += [("zero_edges_missing", missing["zero"]), ("main_edges_missing", missing["main"])]
+    return figures
+
+
+# CHARGE
+
+def measure_charge(waves, schedule):
+    supply = text(need(schedule, "supply", "schedule"), "supply")
+    state = text(need(schedule, "state", "schedule"), "state")
+    fs = full_scale(waves, schedule)
+    cases = named_cases(schedule, CHARGE_CASES)
+
+    widths, steps = {}, {}
+    for name in CHARGE_CASES:
+        (signal, span), = inputs(cases[name], name, 1)
+        widths[name] = input_width(waves, supply, signal, span, f"case {name} input")
+        before, after = window(need(cases[name], "state_at", f"case {name}"), f"case {name} state_at")
+        steps[name] = abs(waves.value(state, after, f"case {name} state_at")
+                          - waves.value(state, before, f"case {name} state_at"))
+
+    figures = [("fs_us", fs)]
+    for sign in "pn":
+        low, high = f"{sign}25", f"{sign}75"
+        rate = slope(steps[high] - steps[low], widths[high] - widths[low], f"cases {low} and {high}")
+        for name in (f"{sign}05", low, high):
+            loss = None if rate == 0 else widths[name] - steps[name] / rate
+            figures += [
+                (f"turn_on_loss_{name}_ns", None if loss is None else loss * 1000),
+                (f"turn_on_loss_{name}_pct_fs", percent_fs(loss, fs))]
+    return figures
+
+
+# IDLE
+
+def measure_idle(waves, schedule):
+    state = text(need(schedule, "state", "schedule"), "state")
+    samples = need(schedule, "samples", "schedule")
+    if not isinstance(samples, list) or len(samples) < 3:
+        raise MeasureError("schedule: 'samples' must list three or more times")
+    times = [number(each, "samples") for each in samples]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("schedule: 'samples' must rise")
+
+    values = np.array([waves.value(state, moment, "samples") for moment in times])
+    drift = np.diff(values)
+    return [
+        ("idle_drift_pct_fs", 100 * float(np.max(np.abs(drift))) / STATE_FULL_SCALE),
+        ("idle_drift_mean_pct_fs", 100 * float(np.mean(drift)) / STATE_FULL_SCALE)]
+
+
+# STARTUP
+
+def rise_time(waves, signal, level, end, what):
+    """Interpolated first time signal reaches level, before end."""
+    margin = waves.column(signal) - level
+    reached = np.nonzero((waves.time <= end) & (margin >= 0))[0]
+    if len(reached) == 0 or reached[0] == 0:
+        raise MeasureError(f"{what}: {signal} does not rise through {level:.6g} V before {end:.9g} s")
+    step = reached[0]
+    t0, t1 = waves.time[step - 1], waves.time[step]
+    v0, v1 = margin[step - 1], margin[step]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def measure_startup(waves, schedule):
+    supply = text(need(schedule, "supply", "schedule"), "supply")
+    output = text(need(schedule, "output", "schedule"), "output")
+    bias = text(need(schedule, "bias", "schedule"), "bias")
+    current = text(need(schedule, "current", "schedule"), "current")
+    quiet = number(need(schedule, "settled_at", "schedule"), "settled_at")
+    halves = need(schedule, "out", "schedule")
+    spans = {half: window(need(halves, half, "out"), f"out {half} window") for half in ("pos", "neg")}
+    if quiet > spans["pos"][0]:
+        raise MeasureError(f"settled_at {quiet:.9g} s lies after the conversion starts")
+
+    # SUPPLY UP
+    final_supply = waves.value(supply, quiet, "settled_at")
+    if final_supply <= 0:
+        raise MeasureError(f"{supply} is {final_supply:.6g} V at settled_at")
+    supply_up = rise_time(waves, supply, SUPPLY_UP * final_supply, quiet, "supply ramp")
+
+    # BIAS SETTLED
+    final = waves.value(bias, quiet, "settled_at")
+    if final <= 0:
+        raise MeasureError(f"{bias} is {final:.6g} V at settled_at: the reference has not started")
+    span = (waves.time >= supply_up) & (waves.time < quiet)
+    band = SETTLE_BAND * final
+    times = np.append(waves.time[span], quiet)
+    excess = np.append(np.abs(waves.column(bias)[span] - final) - band, -band)
+    outside = np.nonzero(excess > 0)[0]
+    settled = supply_up
+    if len(outside):
+        last = outside[-1]
+        e0, e1 = excess[last], excess[last + 1]
+        settled = times[last] + e0 * (times[last + 1] - times[last]) / (e0 - e1)
+    # a bias still moving late in the quiet interval has no final value to settle to
+    if settled > (supply_up + quiet) / 2:
+        raise MeasureError(f"{bias} settles at {settled:.9g} s, in the second half of the quiet interval "
+                           f"[{supply_up:.9g}, {quiet:.9g}] s")
+
+    # CONVERSION
+    converting = (waves.time >= spans["pos"][0]) & (waves.time <= spans["neg"][1])
+    if not np.any(converting):
+        raise MeasureError("no samples in the conversion")
+    kick = float(np.max(np.abs(waves.column(bias)[converting] - final)))
+    widths = {half: pulse_width(waves, output, supply, spans[half], f"out {half}") * 1e6 for half in spans}
+
+    return [
+        ("ref_settle_us", (settled - supply_up) * 1e6),
+        ("iref_na", abs(waves.value(current, quiet, "settled_at")) * 1e9),
+        ("bias_v", final),
+        ("bias_kick_pct", 100 * kick / final),
+        ("w_out_pos_us", widths["pos"]),
+        ("w_out_neg_us", widths["neg"])]
+
+
+# COMMAND LINE
+
+BENCHES = {
+    "kgain": measure_kgain,
+    "kgain50": measure_kgain,
+    "pwm": measure_pwm,
+    "charge": measure_charge,
+    "idle": measure_idle,
+    "startup_bias": measure_startup,
+}
+
+
+def measure(schedule_path, run_folder):
+    try:
+        with open(schedule_path) as file:
+            schedule = json.load(file)
+    except OSError as error:
+        raise MeasureError(f"cannot read schedule {schedule_path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{schedule_path}: not JSON ({error})")
+
+    bench = need(schedule, "bench", "schedule")
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench {bench!r}")
+    data = text(need(schedule, "data", "schedule"), "data")
+    if os.path.basename(data) != data:
+        raise MeasureError(f"data must be a file name in the run folder, got {data!r}")
+    waves = Waveforms(os.path.join(run_folder, data))
+    return BENCHES[bench](waves, schedule)
+
+
+def format_value(value):
+    if value is None:
+        return "failed"
+    if isinstance(value, int):
+        return str(value)
+    shown = f"{value:.6f}"
+    return "0.000000" if float(shown) == 0 else shown
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if len(argv) != 1:
+            raise MeasureError("usage: python3 -m bloom_ladder.measure SCHEDULE.json")
+        run_folder = os.environ.get("SIGNOFF_DIR")
+        if not run_folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figures = measure(argv[0], run_folder)
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+
+    # an undefined ratio prints as a failed measure, so the figure fails rather than vanishing
+    for name, value in figures:
+        print(f"{name} = {format_value(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,310 @@
+"""The Palmo integrator cell, built as a flat transistor-level circuit from its sizing file."""
+
+import tomllib
+from fractions import Fraction
+from pathlib import Path
+
+from .circuit import Circuit, Port
+
+CELLS = Path(__file__).parent / "cells"
+
+PORTS = [
+    Port("VDD", "inout", "supply"),
+    Port("VSS", "inout", "supply"),
+    Port("VREF", "in", "analog"),
+    Port("VC", "inout", "analog"),
+    Port("XIP", "in"),
+    Port("XIN", "in"),
+    Port("S", "in"),
+    Port("CONV", "in"),
+    Port("RUN", "in"),
+    Port("RATE", "in"),
+    Port("OUT", "out"),
+]
+
+
+def load_sizing(name="palmo_cell", path=None):
+    path = Path(path) if path else CELLS / f"{name}.toml"
+    with open(path, "rb") as stream:
+        return tomllib.load(stream)
+
+
+def nearest_ratio(k, max_units):
+    """(ramp units, integrating units) whose ratio is nearest k, with the integrating array at most max_units."""
+    best = min(
+        ((ramp, total) for total in range(1, max_units + 1) for ramp in range(1, 2 * max_units + 1)),
+        key=lambda pair: (abs(Fraction(pair[0], pair[1]) - Fraction(k).limit_denominator(10**6)), pair[1]),
+    )
+    return best
+
+
+class Builder:
+    def __init__(self, circuit, sizing):
+        self.circuit = circuit
+        self.sizing = sizing
+
+    def size(self, block, key):
+        entry = dict(self.sizing[block][key])
+        return {"w": float(entry["w"]), "l": float(entry["l"]), "mult": int(entry.get("mult", 1))}
+
+    def mos(self, name, model, d, g, s, size, group):
+        bulk = "VSS" if model.startswith("nfet") else "VDD"
+        self.circuit.add(name, model, (d, g, s, bulk), group=group, **size)
+
+    def n(self, name, d, g, s, size, group):
+        self.mos(name, "nfet_01v8", d, g, s, size, group)
+
+    def p(self, name, d, g, s, size, group):
+        self.mos(name, "pfet_01v8", d, g, s, size, group)
+
+    def p_mirror(self, name, d, s, size, group):
+        """A copy of the bias mirror at BY. These are low-threshold devices, because at ss, 1.62 V and
+        -40 C a pfet_01v8 diode leaves the follower of the bias core no drain voltage."""
+        self.mos(name, "pfet_01v8_lvt", d, "BY", s, size, group)
+
+    # LOGIC GATES
+    def inv(self, name, a, y, group, strong=False):
+        n, p = (self.size("logic", "out_n"), self.size("logic", "out_p")) if strong else (self.size("logic", "n"), self.size("logic", "p"))
+        self.n(f"{name}_N", y, a, "VSS", n, group)
+        self.p(f"{name}_P", y, a, "VDD", p, group)
+
+    def nand(self, name, inputs, y, group):
+        n, p = self.size("logic", "n"), self.size("logic", "p")
+        below = "VSS"
+        for index, a in enumerate(reversed(inputs)):
+            top = y if index == len(inputs) - 1 else f"{name}_n{index}"
+            self.n(f"{name}_N{index}", top, a, below, n, group)
+            below = top
+        for index, a in enumerate(inputs):
+            self.p(f"{name}_P{index}", y, a, "VDD", p, group)
+
+    def nor(self, name, inputs, y, group):
+        n, p = self.size("logic", "n"), self.size("logic", "p")
+        for index, a in enumerate(inputs):
+            self.n(f"{name}_N{index}", y, a, "VSS", n, group)
+        above = "VDD"
+        for index, a in enumerate(inputs):
+            bottom = y if index == len(inputs) - 1 else f"{name}_p{index}"
+            self.p(f"{name}_P{index}", bottom, a, above, p, group)
+            above = bottom
+
+    def aoi(self, name, groups, y, group):
+        """y = not (the OR of the ANDs of each input group)"""
+        n, p = self.size("logic", "n"), self.size("logic", "p")
+        for g, inputs in enumerate(groups):
+            below = "VSS"
+            for index, a in enumerate(reversed(inputs)):
+                top = y if index == len(inputs) - 1 else f"{name}_n{g}{index}"
+                self.n(f"{name}_N{g}{index}", top, a, below, n, group)
+                below = top
+        above = "VDD"
+        for g, inputs in enumerate(groups):
+            bottom = y if g == len(groups) - 1 else f"{name}_p{g}"
+            for index, a in enumerate(inputs):
+                self.p(f"{name}_P{g}{index}", bottom, a, above, p, group)
+            above = bottom
+
+    def aoi22(self, name, a, b, c, d, y, group):
+        """y = not (a and b or c and d)"""
+        n, p = self.size("logic", "n"), self.size("logic", "p")
+        self.n(f"{name}_N0", y, a, f"{name}_na", n, group)
+        self.n(f"{name}_N1", f"{name}_na", b, "VSS", n, group)
+        self.n(f"{name}_N2", y, c, f"{name}_nc", n, group)
+        self.n(f"{name}_N3", f"{name}_nc", d, "VSS", n, group)
+        self.p(f"{name}_P0", f"{name}_pm", a, "VDD", p, group)
+        self.p(f"{name}_P1", f"{name}_pm", b, "VDD", p, group)
+        self.p(f"{name}_P2", y, c, f"{name}_pm", p, group)
+        self.p(f"{name}_P3", y, d, f"{name}_pm", p, group)
+
+    def tgate(self, name, a, b, on, off, group, block, n_key, p_key):
+        self.n(f"{name}_N", a, on, b, self.size(block, n_key), group)
+        self.p(f"{name}_P", a, off, b, self.size(block, p_key), group)
+
+
+def build_circuit(sizing):
+    circuit = Circuit(sizing["cell"], list(PORTS))
+    build = Builder(circuit, sizing)
+    caps = sizing["capacitors"]
+    circuit.notes["k_programmed"] = caps["ramp_units"] / caps["int_units"]
+    circuit.notes["int_units"] = caps["int_units"]
+    circuit.notes["ramp_units"] = caps["ramp_units"]
+
+    _bias(build, sizing)
+    _source(build)
+    _ramp(build, sizing)
+    _comparator(build, "cmp_main", "VC", "main")
+    _comparator(build, "cmp_zero", "VREF", "zero")
+    _logic(build)
+
+    # CAPACITORS
+    unit = {"w": caps["unit_w"], "l": caps["unit_l"]}
+    circuit.add("INT", "cap_mim_m3_1", ("VC", "VSS"), mult=caps["int_units"], group="caps.int", **unit)
+    circuit.add("RAMP", "cap_mim_m3_1", ("RAMP", "VSS"), mult=caps["ramp_units"], group="caps.ramp", **unit)
+
+    circuit.check()
+    return circuit
+
+
+def _bias(build, sizing):
+    bias = sizing["bias"]
+    group = "bias"
+
+    # V_GS OVER R
+    build.n("REF", "BX", "BG", "VSS", build.size("bias", "ref"), group)
+    build.n("FOL", "BY", "BX", "BG", build.size("bias", "follower"), group)
+    build.p_mirror("MIRD", "BY", "VDD", build.size("bias", "mirror_p"), group)
+    build.p_mirror("MIRC", "BX", "VDD", build.size("bias", "mirror_p"), group)
+    build.n("BXC", "VSS", "BX", "VSS", build.size("bias", "compensation"), group)
+
+    segments, kept = bias["res_segments"], bias["rate_segments"]
+    nets = ["BG"] + [f"BR{index}" for index in range(1, segments)] + ["VSS"]
+    for index in range(segments):
+        build.circuit.add(f"REF{index}", "res_xhigh_po_0p35", (nets[index], nets[index + 1], "VSS"),
+                          w=bias["res_w"], l=bias["res_segment_l"], group="bias.res")
+    build.n("RATE", nets[kept], "RATE", "VSS", build.size("bias", "rate_switch"), group)
+
+    # START-UP
+    # two long devices in series hold the pull-up near 0.35 uA
+    build.p("SUP1", "BZM", "VSS", "VDD", build.size("bias", "startup_pull"), group)
+    build.p("SUP2", "BZ", "VSS", "BZM", build.size("bias", "startup_pull"), group)
+    build.n("SUS", "BZ", "BG", "VSS", build.size("bias", "startup_sense"), group)
+    build.n("SUK", "VDD", "BZ", "BX", build.size("bias", "startup_kick"), group)
+
+
+def _source(build):
+    group = "source"
+
+    # GATE LINES
+    # The source line is fed from the sink line, and every copy is cascoded at the same drain voltage as
+    # the device it copies, so the source and sink currents differ only by mismatch.
+    build.p_mirror("LNF", "LN", "VDD", build.size("source", "line_n_feed"), group)
+    build.n("LNC", "LN", "CN", "LNM", build.size("source", "line_n_cascode"), group)
+    build.n("LND", "LNM", "LN", "VSS", build.size("source", "line_n_diode"), group)
+    build.n("LPF", "LPN", "LN", "VSS", build.size("source", "line_n_diode"), group)
+    build.n("LPFC", "LP", "CN", "LPN", build.size("source", "line_n_cascode"), group)
+    build.p("LPC", "LP", "CP", "LPM", build.size("source", "line_p_cascode"), group)
+    build.p("LPD", "LPM", "LP", "VDD", build.size("source", "line_p_diode"), group)
+
+    # CASCODE GATES
+    build.p_mirror("CNF", "CN", "VDD", build.size("source", "cascode_n_feed"), group)
+    build.n("CNT", "CN", "CN", "CNM", build.size("source", "cascode_n_top"), group)
+    build.n("CNB", "CNM", "CN", "VSS", build.size("source", "cascode_n_bottom"), group)
+    build.n("CPF", "CP", "BG", "VSS", build.size("source", "cascode_p_feed"), group)
+    build.p("CPT", "CP", "CP", "CPM", build.size("source", "cascode_p_top"), group)
+    build.p("CPB", "CPM", "CP", "VDD", build.size("source", "cascode_p_bottom"), group)
+
+    # SWITCHED SOURCE AND SINK
+    build.p("SRC", "SP", "GP", "VDD", build.size("source", "source"), group)
+    build.p("SRCC", "COM", "CP", "SP", build.size("source", "cascode_p"), group)
+    build.n("SNK", "SN", "GN", "VSS", build.size("source", "sink"), group)
+    build.n("SNKC", "COM", "CN", "SN", build.size("source", "cascode_n"), group)
+
+    # GATE SWITCHES
+    build.n("GPP", "LP", "PPASS", "GP", build.size("source", "gate_pass"), group)
+    build.p("GPR", "GP", "PRAIL", "VDD", build.size("source", "gate_rail_p"), group)
+    build.n("GNP", "LN", "NPASS", "GN", build.size("source", "gate_pass"), group)
+    build.n("GNR", "GN", "NRAIL", "VSS", build.size("source", "gate_rail_n"), group)
+
+    # BREAK BEFORE MAKE, P SIDE
+    # PRAIL high holds the pull-up off; the pass device closes only once PRAIL is high and opens before it falls.
+    build.nand("PNA", ["PON", "PRAIL"], "PPASSB", "logic.psw")
+    build.inv("PIA", "PPASSB", "PPASS", "logic.psw")
+    build.nor("PNO", ["PON", "PPASS"], "PRAILB", "logic.psw")
+    build.inv("PIO", "PRAILB", "PRAIL", "logic.psw")
+
+    # BREAK BEFORE MAKE, N SIDE
+    build.nor("NNA", ["NONB", "NRAIL"], "NPASS", "logic.nsw")
+    build.nor("NNO", ["NON", "NPASS"], "NRAIL", "logic.nsw")
+
+    # STEERING
+    build.tgate("STI", "COM", "VC", "CONVB", "CONV", "steer", "ramp", "steer_n", "steer_p")
+    build.tgate("STR", "COM", "RAMP", "CONV", "CONVB", "steer", "ramp", "steer_n", "steer_p")
+
+
+def _ramp(build, sizing):
+    group = "ramp"
+    ramp = sizing["ramp"]
+
+    # START LEVELS, VREF -+ VPRE
+    build.p_mirror("PREP", "VH", "VDD", build.size("ramp", "pre_feed_p"), group)
+    build.n("PREN", "VL", "BG", "VSS", build.size("ramp", "pre_feed_n"), group)
+    # RATE shorts all but the first segments, as in the bias resistor, so VPRE stays put at 50 kHz
+    segments, kept = ramp["pre_segments"], ramp["pre_rate_segments"]
+    for side, start in (("H", "VH"), ("L", "VL")):
+        nets = [start] + [f"P{side}{index}" for index in range(1, segments)] + ["VREF"]
+        for index in range(segments):
+            build.circuit.add(f"PRE{side}{index}", "res_xhigh_po_0p35", (nets[index], nets[index + 1], "VSS"),
+                              w=sizing["bias"]["res_w"], l=ramp["pre_segment_l"], group="ramp.res")
+        build.n(f"PRE{side}R", nets[kept], "RATE", "VREF", build.size("ramp", "pre_rate_switch"), group)
+
+    # RESET SWITCHES
+    build.tgate("RSL", "RAMP", "VL", "RSLN", "RSLP", group, "ramp", "switch_n", "switch_p")
+    build.tgate("RSH", "RAMP", "VH", "RSHN", "RSHP", group, "ramp", "switch_n", "switch_p")
+    build.nor("RLN", ["RUNC", "SB"], "RSLN", "logic.ramp")
+    build.inv("RLI", "RSLN", "RSLP", "logic.ramp")
+    build.nor("RHN", ["RUNC", "S"], "RSHN", "logic.ramp")
+    build.inv("RHI", "RSHN", "RSHP", "logic.ramp")
+
+
+def _comparator(build, name, reference, tag):
+    """Clamped comparator with positive feedback and complementary lvt input pairs; its output is high when RAMP is above the reference."""
+    group = name
+    size = lambda key: build.size("comparator", key)
+    t = tag.upper()
+
+    # INPUT PAIRS
+    build.mos(f"{t}N1", "nfet_01v8_lvt", f"{t}_D1N", "RAMP", f"{t}_TN", size("pair_n"), f"{group}.pair_n")
+    build.mos(f"{t}N2", "nfet_01v8_lvt", f"{t}_D2N", reference, f"{t}_TN", size("pair_n"), f"{group}.pair_n")
+    build.mos(f"{t}P1", "pfet_01v8_lvt", f"{t}_D1P", "RAMP", f"{t}_TP", size("pair_p"), f"{group}.pair_p")
+    build.mos(f"{t}P2", "pfet_01v8_lvt", f"{t}_D2P", reference, f"{t}_TP", size("pair_p"), f"{group}.pair_p")
+    build.n(f"{t}TN", f"{t}_TN", "BG", "VSS", size("tail_n"), group)
+    build.p_mirror(f"{t}TP", f"{t}_TP", "VDD", size("tail_p"), group)
+
+    # CLAMPED LOADS WITH POSITIVE FEEDBACK
+    build.p(f"{t}LP1", f"{t}_D1N", f"{t}_D1N", "VDD", size("load_p"), group)
+    build.p(f"{t}LP2", f"{t}_D2N", f"{t}_D2N", "VDD", size("load_p"), group)
+    build.p(f"{t}FP1", f"{t}_D1N", f"{t}_D2N", "VDD", size("feedback_p"), group)
+    build.p(f"{t}FP2", f"{t}_D2N", f"{t}_D1N", "VDD", size("feedback_p"), group)
+    build.n(f"{t}LN1", f"{t}_D1P", f"{t}_D1P", "VSS", size("load_n"), group)
+    build.n(f"{t}LN2", f"{t}_D2P", f"{t}_D2P", "VSS", size("load_n"), group)
+    build.n(f"{t}FN1", f"{t}_D1P", f"{t}_D2P", "VSS", size("feedback_n"), group)
+    build.n(f"{t}FN2", f"{t}_D2P", f"{t}_D1P", "VSS", size("feedback_n"), group)
+
+    # OUTPUT STAGE
+    build.p(f"{t}OP1", f"{t}_O", f"{t}_D1N", "VDD", size("out_p"), group)
+    build.p(f"{t}MP1", f"{t}_M1", f"{t}_D2N", "VDD", size("out_p"), group)
+    build.n(f"{t}MN1", f"{t}_M1", f"{t}_M1", "VSS", size("out_n"), group)
+    build.n(f"{t}ON1", f"{t}_O", f"{t}_M1", "VSS", size("out_n"), group)
+    build.n(f"{t}ON2", f"{t}_O", f"{t}_D1P", "VSS", size("out_n"), group)
+    build.n(f"{t}MN2", f"{t}_M2", f"{t}_D2P", "VSS", size("out_n"), group)
+    build.p(f"{t}MP2", f"{t}_M2", f"{t}_M2", "VDD", size("out_p"), group)
+    build.p(f"{t}OP2", f"{t}_O", f"{t}_M2", "VDD", size("out_p"), group)
+    build.inv(f"{t}I1", f"{t}_O", f"{tag.upper()}B", group)
+    build.inv(f"{t}I2", f"{tag.upper()}B", tag.upper(), group)
+
+
+def _logic(build):
+    group = "logic"
+
+    # PHASE SIGNALS
+    build.inv("ICV", "CONV", "CONVB", group)
+    build.inv("IS", "S", "SB", group)
+    build.nand("NRC", ["CONV", "RUN"], "RUNCB", group)
+    build.inv("IRC", "RUNCB", "RUNC", group)
+
+    # SOURCE AND SINK ENABLES
+    # the ramp stops once both comparators have tripped, so the next reset moves it little
+    build.nand("NZM", ["ZERO", "MAIN"], "ZMB", group)
+    build.nand("NZMB", ["ZEROB", "MAINB"], "ZMBB", group)
+    build.aoi("APN", [["XIP", "CONVB"], ["RUNC", "S", "ZMB"]], "PONB", group)
+    build.inv("IPN", "PONB", "PON", group)
+    build.aoi("ANN", [["XIN", "CONVB"], ["RUNC", "SB", "ZMBB"]], "NONB", group)
+    build.inv("INN", "NONB", "NON", group)
+
+    # OUTPUT
+    # A positive half gives OUT from the ZERO edge to the MAIN edge, a negative half the same with both inverted.
+    build.nand("NOP", ["S", "ZERO", "MAINB"], "OPB", "logic.out")
+    build.nand("NON3", ["SB", "ZEROB", "MAIN"], "ONB", "logic.out")
+    build.nand("NOU", ["OPB", "ONB"], "OU", "logic.out")
+    build.nand("NOR2", ["OU", "RUNC"], "OUTB", "logic.out")
+    build.inv("IOUT", "OUTB", "OUT", "logic.out", strong=True)

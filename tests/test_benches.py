@@ -1,0 +1,496 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bloom_ladder import benches, measure
+from bloom_ladder.benches import EDGE, Timing, Wave
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "benches"
+VDD = 1.8
+K = 9 / 11
+HIGH = 0.9 * VDD
+LOW = 0.1 * VDD
+
+DECKS = {
+    "kgain": lambda: benches.kgain_deck("palmo_cell", K),
+    "kgain50": lambda: benches.kgain50_deck("palmo_cell", K),
+    "pwm": lambda: benches.pwm_deck("palmo_cell", K),
+    "charge": lambda: benches.charge_deck("palmo_cell", K),
+    "idle": lambda: benches.idle_deck("palmo_cell", K),
+    "startup": lambda: benches.startup_deck("palmo_cell", K),
+}
+
+
+# DECK READING
+
+def parameters(lines, fs=None):
+    names = {"vdd": VDD}
+    for line in lines:
+        if line.startswith(".param"):
+            for pair in line.split()[1:]:
+                key, value = pair.split("=")
+                names[key] = float(value)
+    if fs is not None:
+        names["fs_guess"] = fs
+    return names
+
+
+def number(token, names):
+    if token.startswith("{"):
+        return float(eval(token[1:-1], {"__builtins__": {}}, names))
+    return float(token)
+
+
+def pwl(value, names):
+    match = re.fullmatch(r"pwl\((.*)\)", value)
+    assert match, value
+    tokens = match[1].split()
+    assert len(tokens) % 2 == 0, value
+    return [(number(t, names), number(v, names)) for t, v in zip(tokens[::2], tokens[1::2])]
+
+
+def waves(deck, fs=None):
+    sources, lines, schedule = deck
+    names = parameters(lines, fs)
+    found = {}
+    for name, plus, minus, value in sources:
+        if value.startswith("pwl("):
+            found[plus] = pwl(value, names)
+        else:
+            level = number(value, names)
+            found[plus] = [(0.0, level), (1.0, level)]
+    return found
+
+
+def level(points, moment):
+    times, values = zip(*points)
+    return float(np.interp(moment, times, values))
+
+
+def levels_over(points, start, end):
+    """Every level the source takes in [start, end], corners included."""
+    inside = [value for moment, value in points if start <= moment <= end]
+    return inside + [level(points, start), level(points, end)]
+
+
+def high_over(points, start, end):
+    """High over a window, leaving out one edge at each end, where RUN and S move."""
+    return min(levels_over(points, start + EDGE, end - EDGE)) > HIGH
+
+
+def low_over(points, start, end):
+    return max(levels_over(points, start + EDGE, end - EDGE)) < LOW
+
+
+def tran_end(lines):
+    ends = [float(line.split()[2]) for line in lines if line.startswith("tran ")]
+    assert ends
+    return ends[-1]
+
+
+# PWL WRITERS
+
+def test_pulse_from_zero_is_high_at_start_once():
+    wave = Wave("s")
+    wave.pulse(0.0, 1e-6)
+    points = pwl(wave.pwl(2e-6), {"vdd": VDD})
+    times = [moment for moment, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert points[0] == (0.0, VDD)
+
+
+def test_pulse_ending_at_the_run_end_gives_one_end_point():
+    wave = Wave("run")
+    wave.pulse(1e-6, 0.7e-3 - EDGE)
+    points = pwl(wave.pwl(0.1e-3 * 7), {"vdd": VDD})
+    times = [moment for moment, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert points[-1][1] == 0
+
+
+def test_pulse_past_the_end_fails():
+    wave = Wave("run")
+    wave.pulse(1e-6, 2e-6)
+    with pytest.raises(ValueError, match="ends after"):
+        wave.pwl(2e-6)
+
+
+def test_overlapping_pulses_fail():
+    wave = Wave("run")
+    wave.pulse(1e-6, 2e-6)
+    wave.pulse(2e-6, 3e-6)
+    with pytest.raises(ValueError, match="overlap"):
+        wave.pwl(5e-6)
+
+
+def test_computed_pulse_from_zero_is_high_at_start_once():
+    wave = Wave("xip")
+    wave.pulses.append((0.0, "0.25*fs_guess"))
+    points = pwl(benches.param_pwl(wave, 10e-6), {"vdd": VDD, "fs_guess": 4e-6})
+    times = [moment for moment, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert points[0] == (0.0, VDD)
+    assert level(points, 1.01e-6) == 0
+
+
+def test_computed_pulses_with_one_start_fail():
+    wave = Wave("xip")
+    wave.pulses += [(1e-6, "2e-6"), (1e-6, "3e-6")]
+    with pytest.raises(ValueError, match="start at"):
+        benches.param_pwl(wave, 10e-6)
+
+
+def test_computed_pulse_after_the_end_fails():
+    wave = Wave("xip")
+    wave.pulses.append((5e-6, "6e-6"))
+    with pytest.raises(ValueError, match="before the last pulse"):
+        benches.param_pwl(wave, 5e-6)
+
+
+@pytest.mark.parametrize("bench", DECKS)
+@pytest.mark.parametrize("fs", [5e-6, 20e-6])
+def test_every_source_rises_in_time(bench, fs):
+    deck = DECKS[bench]()
+    for node, points in waves(deck, fs * (0.2 if bench == "kgain50" else 1)).items():
+        times = [moment for moment, _ in points]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), node
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_decks_leave_models_and_options_to_signoff(bench):
+    sources, lines, _ = DECKS[bench]()
+    text = "\n".join(lines).lower()
+    for word in (".lib", ".temp", ".option", ".subckt", ".include"):
+        assert word not in text
+    assert all(" tmax" not in line and len(line.split()) == 3 for line in lines if line.startswith("tran "))
+
+
+# KGAIN AND KGAIN50
+
+def kgain_times(schedule):
+    times = list(schedule["fs"]["out"])
+    for case in schedule["cases"]:
+        times += case["out"]
+        for each in case["inputs"]:
+            times += each["window"]
+    return np.array(times)
+
+
+def test_kgain_cases_are_those_measure_reads():
+    _, _, schedule = DECKS["kgain"]()
+    assert [case["name"] for case in schedule["cases"]] == list(measure.KGAIN_CASES)
+
+
+def test_kgain50_is_kgain_five_times_faster():
+    slow_sources, slow_lines, slow = DECKS["kgain"]()
+    fast_sources, fast_lines, fast = DECKS["kgain50"]()
+    assert np.allclose(kgain_times(fast) * 5, kgain_times(slow), rtol=0, atol=1e-12)
+    assert parameters(fast_lines)["fs_guess"] * 5 == pytest.approx(parameters(slow_lines)["fs_guess"])
+    assert tran_end(fast_lines) * 5 == pytest.approx(tran_end(slow_lines))
+    steps = [float(line.split()[1]) for line in fast_lines if line.startswith("tran ")]
+    assert all(step == pytest.approx(20e-6 / benches.PRINT_STEPS) for step in steps)
+    assert dict((name, value) for name, _, _, value in fast_sources)["VRATE"] == "{vdd}"
+    assert dict((name, value) for name, _, _, value in slow_sources)["VRATE"] == "0"
+
+
+@pytest.mark.parametrize("bench", ["kgain", "kgain50"])
+def test_kgain_windows_sit_in_their_halves(bench):
+    deck = DECKS[bench]()
+    schedule = deck[2]
+    fs = (20e-6 if bench == "kgain" else 4e-6) * 0.9
+    source = waves(deck, fs)
+    start, end = schedule["fs"]["out"]
+    assert high_over(source["S"], start, end) and high_over(source["CONV"], start, end)
+    assert low_over(source["PRE"], start, end)
+    for case in schedule["cases"]:
+        start, end = case["out"]
+        positive = case["name"] != "n25" and case["name"] != "n75"
+        assert high_over(source["CONV"], start, end), case["name"]
+        assert (high_over if positive else low_over)(source["S"], start, end), case["name"]
+        for each in case["inputs"]:
+            start, end = each["window"]
+            node = each["signal"][2:-1].upper()
+            assert low_over(source["CONV"], start, end), case["name"]
+            assert level(source[node], start) < LOW and level(source[node], end) < LOW, case["name"]
+            assert max(levels_over(source[node], start, end)) == VDD, case["name"]
+
+
+# PWM
+
+def test_pwm_cases_cover_the_levels():
+    _, _, schedule = DECKS["pwm"]()
+    levels = sorted(case["dv"] for case in schedule["cases"])
+    assert levels == sorted([step / 10 for step in range(-5, 6)] + [-1e-3, 1e-3])
+    assert [case["dv"] for case in schedule["cases"]].count(0.5) == 1
+    assert len({case["name"] for case in schedule["cases"]}) == 13
+    for case in schedule["cases"]:
+        assert case["probes"] == {"zero": "v(xdut.zero)", "main": "v(xdut.main)"}
+
+
+def test_pwm_windows_sit_in_their_halves_at_their_level():
+    deck = DECKS["pwm"]()
+    source = waves(deck)
+    schedule = deck[2]
+    for case in schedule["cases"]:
+        pos, neg = case["pos"], case["neg"]
+        assert high_over(source["S"], *pos) and low_over(source["S"], *neg), case["name"]
+        for span in (pos, neg):
+            assert high_over(source["RUN"], *span), case["name"]
+            assert high_over(source["CONV"], *span), case["name"]
+            held = levels_over(source["VC"], span[0] - Timing().boundary / 2, span[1])
+            assert all(value == pytest.approx(VDD / 2 + case["dv"]) for value in held), case["name"]
+    assert tran_end(deck[1]) >= max(case["neg"][1] for case in schedule["cases"])
+
+
+@pytest.mark.parametrize("levels, words", [
+    ((0.4, -0.5), "full-scale"),
+    ((0.5, 0.5, 0.0), "full-scale"),
+    ((0.5, 0.6), "beyond"),
+    ((0.5, 1e-3, 1e-3), "share"),
+])
+def test_pwm_wrong_levels_fail(levels, words):
+    with pytest.raises(ValueError, match=words):
+        benches.pwm_schedule(Timing(), levels)
+
+
+# CHARGE
+
+@pytest.mark.parametrize("fs", [5e-6, 20e-6])
+def test_charge_inputs_integrate_between_their_readings(fs):
+    deck = DECKS["charge"]()
+    source = waves(deck, fs)
+    schedule = deck[2]
+    assert sorted(case["name"] for case in schedule["cases"]) == sorted(measure.CHARGE_CASES)
+    start, end = schedule["fs"]["out"]
+    assert high_over(source["CONV"], start, end) and high_over(source["S"], start, end)
+    assert low_over(source["PRE"], start, end)
+    assert level(source["VSET"], end) == pytest.approx(VDD / 2 + 0.5)
+
+    for case in schedule["cases"]:
+        name = case["name"]
+        (each,) = case["inputs"]
+        node = each["signal"][2:-1].upper()
+        assert node == ("XIP" if name[0] == "p" else "XIN")
+        start, end = each["window"]
+        before, after = case["state_at"]
+        assert start < before < after < end, name
+        assert low_over(source["CONV"], start, end), name
+        assert (high_over if name[0] == "p" else low_over)(source["S"], start, end), name
+        assert low_over(source["PRE"], before, after), name
+        assert level(source["VSET"], before) == pytest.approx(VDD / 2), name
+        # the reset before this case ends before its first reading
+        resets = [moment for moment, value in source["PRE"] if value > LOW and moment < before]
+        assert resets and resets[-1] > start - benches.Timing().half, name
+        # the whole input pulse lies between the readings
+        pulse = [moment for moment, value in source[node] if start <= moment <= end and value > LOW]
+        assert before < min(pulse) and max(pulse) < after, name
+        width = int(name[1:]) / 100 * fs
+        assert max(pulse) - min(pulse) == pytest.approx(width - EDGE, abs=2 * EDGE), name
+    assert tran_end(deck[1]) > max(case["inputs"][0]["window"][1] for case in schedule["cases"])
+
+
+# IDLE
+
+def test_idle_reads_once_a_sample_after_release():
+    deck = DECKS["idle"]()
+    source = waves(deck)
+    schedule = deck[2]
+    readings = schedule["samples"]
+    assert len(readings) == benches.IDLE_SAMPLES + 1
+    assert np.allclose(np.diff(readings), Timing().period, rtol=0, atol=1e-12)
+    assert level(source["PRE"], 0.0) == VDD
+    assert low_over(source["PRE"], readings[0], tran_end(deck[1]))
+    assert readings[-1] < tran_end(deck[1])
+    assert source["XIP"][0][1] == 0 and source["XIN"][0][1] == 0
+    conv_rises = [moment for moment, value in source["CONV"] if value == VDD]
+    assert readings[0] < min(conv_rises)
+
+
+# STARTUP
+
+def test_startup_converts_after_the_supply_ramp():
+    deck = DECKS["startup"]()
+    source = waves(deck)
+    schedule = deck[2]
+    assert level(source["VDD"], 0.0) == 0 and level(source["VDD"], benches.STARTUP_RAMP) == VDD
+    assert level(source["VREF"], benches.STARTUP_RAMP) == VDD / 2
+    assert schedule["settled_at"] >= benches.STARTUP_RAMP
+    for node in ("S", "RUN", "CONV"):
+        assert low_over(source[node], 0.0, schedule["settled_at"]), node
+    pos, neg = schedule["out"]["pos"], schedule["out"]["neg"]
+    assert high_over(source["S"], *pos) and low_over(source["S"], *neg)
+    assert high_over(source["CONV"], *pos) and high_over(source["CONV"], *neg)
+    assert low_over(source["PRE"], pos[0] - Timing().boundary / 2, neg[1])
+    assert level(source["VSET"], pos[0]) == pytest.approx(VDD / 2 + schedule["level"])
+    assert tran_end(deck[1]) > neg[1]
+    assert any(line == f"save all {benches.MIRROR_CURRENT}" for line in deck[1])
+
+
+def test_startup_inside_the_ramp_fails():
+    with pytest.raises(ValueError, match="inside"):
+        benches.startup_deck("palmo_cell", K, Timing(start=5e-6))
+
+
+# STARTUP MEASURE
+
+CURRENT = "@m.xdut.xmmird.msky130_fd_pr__pfet_01v8[id]"
+
+
+def startup_schedule(**changes):
+    schedule = {"bench": "startup_bias", "data": "startup.dat", "supply": "v(vdd)", "output": "v(out)",
+                "bias": "v(xdut.bg)", "current": CURRENT, "settled_at": 40e-6, "level": 0.25,
+                "out": {"pos": [42e-6, 65e-6], "neg": [67e-6, 90e-6]}}
+    schedule.update(changes)
+    return schedule
+
+
+def write_startup(folder, bias=(), current=270e-9, out=((45e-6, 50e-6),), supply=None, end=92e-6):
+    """Supply ramp to VDD in 10 us; bias 0.5 V from 8 us with the extra (time, volts) points given."""
+    grid = np.unique(np.concatenate([np.linspace(0, end, 921), [moment for moment, _ in bias],
+                                     [edge + delta for span in out for edge in span for delta in (-1e-9, 1e-9)]]))
+    supply = np.interp(grid, *zip(*(supply or [(0, 0), (10e-6, VDD), (end, VDD)])))
+    base = [(0, 0), (8e-6, 0.5), (end, 0.5)]
+    points = sorted(base + list(bias))
+    bias_values = np.interp(grid, *zip(*points))
+    output = np.zeros_like(grid)
+    for start, stop in out:
+        output[(grid >= start) & (grid <= stop)] = VDD
+    columns = {"time": grid, "v(vdd)": supply, "v(xdut.bg)": bias_values, "v(out)": output,
+               CURRENT: np.full_like(grid, current)}
+    with open(folder / "startup.dat", "w") as file:
+        file.write(" ".join(columns) + "\n")
+        for row in zip(*(columns[name] for name in columns)):
+            file.write(" ".join(f"{value: .12e}" for value in row) + "\n")
+
+
+def run_measure(folder, schedule, monkeypatch, capsys):
+    path = folder / "startup.json"
+    path.write_text(json.dumps(schedule))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = measure.main([str(path)])
+    out = capsys.readouterr().out
+    found = {}
+    if status == 0:
+        for line in out.splitlines():
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return status, out, found
+
+
+def test_startup_figures(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, bias=[(9.5e-6, 0.52), (12e-6, 0.5)])
+    status, out, found = run_measure(tmp_path, startup_schedule(), monkeypatch, capsys)
+    assert status == 0, out
+    # 0.52 V at 9.5 us falls to 0.505 V, the band edge, at 9.5 + 2.5 * 0.75 = 11.375 us; VDD is up at 9 us
+    assert found["ref_settle_us"] == pytest.approx(2.375, abs=1e-6)
+    assert found["iref_na"] == pytest.approx(270, abs=1e-6)
+    assert found["bias_v"] == pytest.approx(0.5)
+    assert found["w_out_pos_us"] == pytest.approx(5.0, abs=1e-3)
+    assert found["w_out_neg_us"] == 0
+
+
+@pytest.mark.parametrize("peak, counted", [(0.50505, True), (0.50495, False)])
+def test_startup_band_edge(tmp_path, monkeypatch, capsys, peak, counted):
+    write_startup(tmp_path, bias=[(9.5e-6, 0.5), (15e-6, peak), (15.5e-6, 0.5)])
+    status, out, found = run_measure(tmp_path, startup_schedule(), monkeypatch, capsys)
+    assert status == 0, out
+    if counted:
+        assert found["ref_settle_us"] > 6
+    else:
+        assert found["ref_settle_us"] < 1
+
+
+def spikes(*peaks):
+    return [point for moment, value in peaks for point in ((moment - 1e-7, 0.5), (moment, value), (moment + 1e-7, 0.5))]
+
+
+@pytest.mark.parametrize("kicks, worst", [
+    (spikes((50e-6, 0.506), (70e-6, 0.49)), 2.0),
+    (spikes((50e-6, 0.49), (70e-6, 0.506)), 2.0),
+    (spikes((50e-6, 0.512), (70e-6, 0.495)), 2.4),
+    (spikes((50e-6, 0.495), (70e-6, 0.512)), 2.4),
+])
+def test_startup_kick_is_the_worst_of_both_signs(tmp_path, monkeypatch, capsys, kicks, worst):
+    write_startup(tmp_path, bias=kicks)
+    status, out, found = run_measure(tmp_path, startup_schedule(), monkeypatch, capsys)
+    assert status == 0, out
+    assert found["bias_kick_pct"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("bias, changes, words", [
+    ([(8e-6, 0.0), (40e-6, 0.0), (41e-6, 0.5)], {}, "has not started"),
+    (spikes((30e-6, 0.52)), {}, "second half"),
+    ([(39.9e-6, 0.5), (40e-6, 0.6), (40.1e-6, 0.5)], {}, "second half"),
+    ([], {"settled_at": 43e-6}, "after the conversion"),
+    ([], {"current": "@m.xdut.nothing[id]"}, "no column"),
+    ([], {"out": {"pos": [42e-6, 65e-6]}}, "missing field 'neg'"),
+    ([], {"settled_at": "40u"}, "expected a number"),
+])
+def test_startup_bad_cases_fail(tmp_path, monkeypatch, capsys, bias, changes, words):
+    write_startup(tmp_path, bias=bias)
+    status, out, _ = run_measure(tmp_path, startup_schedule(**changes), monkeypatch, capsys)
+    assert status != 0
+    assert out.startswith("error:") and words in out, out
+
+
+def test_startup_supply_that_never_rises_fails(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, supply=[(0, VDD), (92e-6, VDD)])
+    status, out, _ = run_measure(tmp_path, startup_schedule(), monkeypatch, capsys)
+    assert status != 0 and "does not rise" in out, out
+
+
+def test_startup_garbled_data_fails(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path)
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    status, out, _ = run_measure(tmp_path, startup_schedule(), monkeypatch, capsys)
+    assert status != 0 and "not a line of numbers" in out, out
+
+
+def test_startup_deck_writes_every_column_the_schedule_reads():
+    sources, lines, schedule = DECKS["startup"]()
+    (written,) = [line for line in lines if line.startswith("wrdata")]
+    for key in ("supply", "bias", "output", "current"):
+        assert schedule[key] in written.split()[2:], key
+
+
+# ONE SHORT NGSPICE RUN
+
+def test_short_pwm_run_in_ngspice(tmp_path):
+    """The only test that runs ngspice: three levels, 150 us of the schematic at tt, about 10 s."""
+    from bloom_ladder import palmo
+
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    assert models.is_file(), models
+    cell = palmo.build_circuit(palmo.load_sizing())
+    (tmp_path / "cell.spice").write_text(cell.spice())
+    (tmp_path / ".spiceinit").write_text((CASES / "spiceinit").read_text())
+    sources, lines, schedule = benches.pwm_deck(cell.name, K, levels=(0.5, 0.0, -0.5))
+    lines = [".option method=gear chgtol=1e-13"] + lines
+    deck = benches.plain_deck("pwm", [port.name for port in cell.ports], cell.name, sources, lines,
+                              models=f"{models} tt", temp=27, vdd=VDD, include="cell.spice")
+    (tmp_path / "pwm.sp").write_text(deck)
+    benches.write_schedule(schedule, tmp_path / "pwm.json")
+
+    run = subprocess.run(["ngspice", "-b", "pwm.sp"], cwd=tmp_path, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log[-2000:]
+    assert "non-increasing" not in log and "rror" not in log, log[-2000:]
+
+    post = subprocess.run([sys.executable, "-m", "bloom_ladder.measure", str(tmp_path / "pwm.json")], cwd=ROOT,
+                          capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert post.returncode == 0, post.stdout
+    figures = dict(line.split(" = ") for line in post.stdout.splitlines())
+    assert 5 < float(figures["fs_us"]) < 20
+    assert "failed" not in figures.values()

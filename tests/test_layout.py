@@ -1,0 +1,338 @@
+import os
+import shutil
+
+import pytest
+
+from bloom_ladder import guard
+from bloom_ladder.circuit import Circuit, Port
+from bloom_ladder.layout import build, mim, tcl
+from bloom_ladder.layout.build import LayoutError, check_circuit, device_units, expand, interleave
+from bloom_ladder.layout.floorplan import Floorplan, FloorplanError, MimArray, floorplan_path
+from bloom_ladder.layout.geometry import Box, merge_components
+from bloom_ladder.layout.magic import FIXED_DATE, MagicError, fix_dates, run_magic
+from bloom_ladder.layout.probe import parse_mag
+from bloom_ladder.layout.route import Grid, Router
+from bloom_ladder.palmo import build_circuit, load_sizing
+
+needs_magic = pytest.mark.skipif(shutil.which("magic") is None or not os.environ.get("PDK_ROOT"),
+                                 reason="magic or PDK_ROOT is missing")
+
+
+def small_plan(**changes):
+    table = {"rows": [["pair", "misc"]], "pairs": ["pair"]}
+    table.update(changes)
+    return table
+
+
+def small_cell():
+    cell = Circuit("guard_cell", [
+        Port("VDD", "inout", "supply"),
+        Port("VSS", "inout", "supply"),
+        Port("INP", "in", "analog"),
+        Port("INN", "in", "analog"),
+        Port("A", "in", "digital"),
+        Port("Y", "out", "digital"),
+    ])
+    cell.add("N1", "nfet_01v8_lvt", ["D1", "INP", "T", "VSS"], w=1.0, l=0.5, group="pair")
+    cell.add("N2", "nfet_01v8_lvt", ["D2", "INN", "T", "VSS"], w=1.0, l=0.5, group="pair")
+    cell.add("TAIL", "nfet_01v8", ["T", "A", "VSS", "VSS"], w=1.0, l=0.5, group="misc")
+    cell.add("L1", "pfet_01v8", ["D1", "D1", "VDD", "VDD"], w=1.0, l=0.5, group="misc")
+    cell.add("L2", "pfet_01v8", ["D2", "D1", "VDD", "VDD"], w=1.0, l=0.5, group="misc")
+    cell.add("IN", "nfet_01v8", ["Y", "D2", "VSS", "VSS"], w=0.42, l=0.15, group="misc")
+    cell.add("IP", "pfet_01v8", ["Y", "D2", "VDD", "VDD"], w=0.84, l=0.15, group="misc")
+    cell.check()
+    return cell
+
+
+# FLOORPLAN
+def test_palmo_floorplan_places_every_device():
+    circuit = build_circuit(load_sizing())
+    plan = Floorplan.load(floorplan_path("palmo_cell"))
+    placed = expand(circuit, plan)
+    fingers = sum(device.nf * device.mult for device in circuit.devices if device.family == "mos")
+    assert sum(unit.kind in "np" for units in placed.values() for unit in units) >= fingers
+    for pair in plan.pairs:
+        assert len({unit.device for unit in placed[pair]}) == 2
+
+
+@pytest.mark.parametrize("key, good, bad", [
+    ("channel_tracks", 3, 2),
+    ("channel_tracks", 40, 41),
+    ("resistor_piece", 2.0, 1.99),
+    ("resistor_piece", 100.0, 100.01),
+])
+def test_floorplan_limits(key, good, bad):
+    Floorplan.from_table(small_plan(**{key: good}))
+    with pytest.raises(FloorplanError, match=key):
+        Floorplan.from_table(small_plan(**{key: bad}))
+
+
+@pytest.mark.parametrize("key, good, bad", [
+    ("unit", [30.0, 10.0], [30.01, 10.0]),
+    ("unit", [10.0, 2.0], [10.0, 1.99]),
+    ("columns", 32, 33),
+    ("columns", 1, 0),
+])
+def test_mim_limits(key, good, bad):
+    array = {"nets": ["VC"], "unit": [10.0, 10.0], "columns": 4}
+    Floorplan.from_table(small_plan(mim=[{**array, key: good}]))
+    with pytest.raises(FloorplanError, match=key):
+        Floorplan.from_table(small_plan(mim=[{**array, key: bad}]))
+
+
+@pytest.mark.parametrize("table, phrase", [
+    ({}, "needs rows"),
+    ("rows", "not a table"),
+    (small_plan(colour="red"), "unknown keys"),
+    (small_plan(rows=[["pair"], ["pair"]]), "more than once"),
+    (small_plan(rows=[[]]), "non-empty"),
+    (small_plan(pairs=["absent"]), "not in any row"),
+    (small_plan(digital_side="up"), "digital_side"),
+    (small_plan(mim=[{"nets": ["VC"], "unit": [10.0, 10.0]}]), "needs columns"),
+    (small_plan(mim=[{"nets": ["VC"], "unit": [10.0, 10.0], "columns": 2, "dummies": "some"}]), "dummies"),
+    (small_plan(mim=[{"nets": ["VC"], "unit": [10.0, 10.0], "columns": 2},
+                     {"nets": ["VC"], "unit": [10.0, 10.0], "columns": 2}]), "more than one array"),
+])
+def test_floorplan_garbled(table, phrase):
+    with pytest.raises(FloorplanError, match=phrase):
+        Floorplan.from_table(table)
+
+
+def test_floorplan_file_missing_or_garbled(tmp_path):
+    with pytest.raises(FloorplanError):
+        Floorplan.load(tmp_path / "absent.toml")
+    broken = tmp_path / "broken.toml"
+    broken.write_text("[layout\nrows = 1\n")
+    with pytest.raises(FloorplanError):
+        Floorplan.load(broken)
+    other = tmp_path / "other.toml"
+    other.write_text("[sizes]\nw = 1\n")
+    with pytest.raises(FloorplanError, match="no \\[layout\\]"):
+        Floorplan.load(other)
+
+
+def test_empty_floorplan_needs_the_cell_file(tmp_path):
+    from bloom_ladder.layout import write_layout
+
+    with pytest.raises(FloorplanError, match="guard_cell.toml"):
+        write_layout(small_cell(), {}, tmp_path / "cell.tcl", tmp_path / "cell.gds")
+
+
+# DEVICES
+def test_device_in_no_row_fails():
+    plan = Floorplan.from_table({"rows": [["misc"]]})
+    with pytest.raises(LayoutError, match="N1 \\(pair\\)"):
+        expand(small_cell(), plan)
+
+
+def test_bulk_off_the_rail_fails():
+    cell = small_cell()
+    cell.device("TAIL").nets["b"] = "T"
+    with pytest.raises(LayoutError, match="TAIL: bulk on T"):
+        check_circuit(cell, Floorplan.from_table(small_plan()))
+
+
+def test_fingers():
+    plan = Floorplan.from_table(small_plan())
+    cell = Circuit("fingers", [Port("VSS", "inout", "supply")])
+    wide = cell.add("W", "nfet_01v8", ["a", "b", "VSS", "VSS"], w=2.0, l=0.15, nf=2, mult=3)
+    assert len(device_units(wide, plan, paired=False)) == 6
+    odd = cell.add("O", "nfet_01v8", ["a", "b", "VSS", "VSS"], w=1.0, l=0.15)
+    halves = device_units(odd, plan, paired=True)
+    assert len(halves) == 2 and dict(halves[0].variant.params)["w"] == "0.5"
+    smallest = cell.add("S", "nfet_01v8", ["a", "b", "VSS", "VSS"], w=0.84, l=0.15, nf=2)
+    assert len(device_units(smallest, plan, paired=False)) == 2
+    narrow = cell.add("T", "nfet_01v8", ["a", "b", "VSS", "VSS"], w=0.82, l=0.15, nf=2)
+    with pytest.raises(LayoutError, match="under the 0.42 um minimum"):
+        device_units(narrow, plan, paired=False)
+
+
+def test_pair_interleaves_and_refuses_unequal_devices():
+    plan = Floorplan.from_table(small_plan())
+    cell = small_cell()
+    first, second = cell.device("N1"), cell.device("N2")
+    units_of = {device.name: device_units(device, plan, paired=True) for device in (first, second)}
+    order = [unit.device for unit in interleave("pair", [first, second], units_of)]
+    assert order == ["N1", "N2", "N2", "N1"]
+    for wider, other in ((first, second), (second, first)):
+        wider.w = 2.0
+        other.w = 1.0
+        with pytest.raises(LayoutError, match="differ in size"):
+            interleave("pair", [first, second], units_of)
+
+
+def fake_router(monkeypatch, routes_from):
+    def plan_once(circuit, plan, workdir):
+        if plan.channel_tracks < routes_from:
+            error = build.UnroutedError(f"crowded at {plan.channel_tracks}")
+            error.partial = None
+            raise error
+        return plan.channel_tracks
+    monkeypatch.setattr(build, "plan_once", plan_once)
+
+
+def test_channels_widen_until_routed(monkeypatch):
+    fake_router(monkeypatch, routes_from=5)
+    plan = Floorplan.from_table(small_plan(channel_tracks=3))
+    assert build.plan_layout(small_cell(), plan, widen=2) == 5
+
+
+def test_channels_widen_a_limited_number_of_times(monkeypatch):
+    fake_router(monkeypatch, routes_from=6)
+    plan = Floorplan.from_table(small_plan(channel_tracks=3))
+    with pytest.raises(LayoutError, match="with 3 tracks.*with 5 tracks: crowded at 5"):
+        build.plan_layout(small_cell(), plan, widen=2)
+
+
+# MIM ARRAY
+GEOMETRY = mim.UnitGeometry(
+    m3=Box(-1186, -1040, 1186, 1040),
+    capm=Box(-1146, -1000, 854, 1000),
+    plate=Box(-1107, -961, 815, 961),
+    strip=Box(1086, -1012, 1182, 1028),
+)
+
+
+def array_cell(first, second):
+    cell = Circuit("caps", [Port("VSS", "inout", "supply")])
+    cell.add("INT", "cap_mim_m3_1", ["VC", "VSS"], w=10.0, l=10.0, mult=first)
+    cell.add("RAMP", "cap_mim_m3_1", ["RAMP", "VSS"], w=10.0, l=10.0, mult=second)
+    return [device for device in cell.devices]
+
+
+@pytest.mark.parametrize("first, second", [(11, 9), (9, 11)])
+def test_array_keeps_counts_and_centroid(first, second):
+    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "none")
+    built = mim.build_array(spec, array_cell(first, second), GEOMETRY, (0, 5000), "VSS")
+    assert built.counts == {"VC": first, "RAMP": second}
+    assert len(built.units) == first + second
+    for net in ("VC", "RAMP"):
+        slots = [(row, column) for unit_net, row, column, _, _ in built.units if unit_net == net]
+        assert abs(sum(row for row, _ in slots) / len(slots) - 2.0) < 0.25
+        assert abs(sum(column for _, column in slots) / len(slots) - 1.5) < 0.25
+    assert set(built.landings) == {"VC", "RAMP", "VSS"}
+
+
+def test_array_dummies():
+    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "sides")
+    built = mim.build_array(spec, array_cell(11, 9), GEOMETRY, (0, 5000), "VSS")
+    assert sum(net is None for net, *_ in built.units) == 10
+    assert built.counts == {"VC": 11, "RAMP": 9}
+
+
+def test_int_units_come_from_one_function(monkeypatch):
+    monkeypatch.setattr(mim, "units_drawn", lambda device: device.mult - (device.name == "INT"))
+    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "none")
+    built = mim.build_array(spec, array_cell(11, 9), GEOMETRY, (0, 5000), "VSS")
+    assert built.counts == {"VC": 10, "RAMP": 9}
+
+
+# GEOMETRY AND ROUTING
+def test_box_gap_and_merge():
+    a = Box(0, 0, 10, 10)
+    assert a.gap(Box(15, 0, 20, 10)) == 5
+    assert Box(15, 0, 20, 10).gap(a) == 5
+    assert a.gap(Box(5, 5, 20, 20)) < 0
+    groups = merge_components([a, Box(10, 0, 20, 10), Box(30, 30, 40, 40)])
+    assert [len(group) for group in groups] == [2, 1]
+
+
+def test_router_crossing_nets():
+    grid = Grid(10, 10)
+    router = Router(grid, ["a", "b"])
+    terminals = {
+        "a": [{grid.node(0, 0, 5)}, {grid.node(0, 9, 5)}],
+        "b": [{grid.node(0, 5, 0)}, {grid.node(0, 5, 9)}],
+    }
+    assert router.negotiate(["a", "b"], terminals) == []
+    a = {node for path in router.paths["a"] for node in path}
+    b = {node for path in router.paths["b"] for node in path}
+    assert not a & b
+
+
+def test_router_reports_a_walled_terminal():
+    grid = Grid(10, 10)
+    router = Router(grid, ["a", "wall"])
+    for layer in (0, 1):
+        for row in range(10):
+            router.reserve(grid.node(layer, 5, row), "wall")
+    terminals = {"a": [{grid.node(0, 0, 5)}, {grid.node(0, 9, 5)}]}
+    assert router.negotiate(["a"], terminals) == [("a", 1)]
+
+
+def test_paint_order_refuses_unknown_layer():
+    with pytest.raises(ValueError, match="metal9"):
+        tcl.paint_lines([("metal9", Box(0, 0, 1, 1))])
+
+
+def test_parse_mag():
+    text = "magic\ntech sky130A\n<< checkpaint >>\nrect -1 -1 9 9\n<< metal1 >>\nrect 0 0 4 2\nrect 4 0 6 2\n<< end >>\n"
+    assert parse_mag(text) == {"metal1": [Box(0, 0, 4, 2), Box(4, 0, 6, 2)]}
+
+
+# GDS DATES
+def klayout_gds(path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    top = layout.create_cell("TOP")
+    top.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 100, 100))
+    layout.write(str(path))
+    return path
+
+
+def test_fix_dates(tmp_path):
+    import klayout.db as db
+
+    path = klayout_gds(tmp_path / "dated.gds")
+    fix_dates(path)
+    data = path.read_bytes()
+    assert data.count(FIXED_DATE) == 2
+    layout = db.Layout()
+    layout.read(str(path))
+    assert layout.top_cell().name == "TOP"
+
+
+@pytest.mark.parametrize("cut", [3, 40])
+def test_fix_dates_refuses_a_broken_gds(tmp_path, cut):
+    path = klayout_gds(tmp_path / "broken.gds")
+    path.write_bytes(path.read_bytes()[:-cut])
+    with pytest.raises(MagicError):
+        fix_dates(path)
+
+
+# MAGIC
+def test_magic_needs_kit(monkeypatch, tmp_path):
+    script = tmp_path / "empty.tcl"
+    script.write_text("quit -noprompt\n")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MagicError, match="PDK_ROOT"):
+        run_magic(script)
+
+
+def test_magic_missing_script(tmp_path):
+    with pytest.raises(MagicError, match="missing"):
+        run_magic(tmp_path / "absent.tcl")
+
+
+@needs_magic
+def test_magic_script_that_stops_early_fails(tmp_path):
+    script = tmp_path / "early.tcl"
+    script.write_text("quit -noprompt\n")
+    with pytest.raises(MagicError, match="stopped before its end"):
+        run_magic(script, expect=[tmp_path / "never.gds"])
+
+
+@needs_magic
+def test_small_cell_draws_a_closed_guard_ring(tmp_path):
+    from bloom_ladder.layout import build_gds
+
+    gds = tmp_path / "guard_cell.gds"
+    layout = build_gds(small_cell(), small_plan(), tmp_path / "guard_cell.tcl", gds, workdir=tmp_path)
+    first = gds.read_bytes()
+    build_gds(small_cell(), small_plan(), tmp_path / "guard_cell.tcl", gds, workdir=tmp_path)
+    assert gds.read_bytes() == first
+    assert {text for text, _, _ in layout.labels} == {"VDD", "VSS", "INP", "INN", "A", "Y"}
+    lines, problems = guard.check(str(gds), "guard_cell", 1)
+    assert problems == []
+    assert "4 nfet" in lines[0]

@@ -1,0 +1,585 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bloom_ladder import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
+VDD = 1.8
+RISE = 0.010                            # us, edge around a rising crossing
+FALL = 0.040                            # us, slower so a wrong threshold moves the width
+
+
+# SYNTHETIC WAVEFORMS
+
+def square(crossings, start_high=False, high=VDD):
+    """Points (us, V) of a logic trace that toggles at each supply/2 crossing."""
+    level = high if start_high else 0.0
+    points = [(0.0, level)]
+    for crossing in crossings:
+        half = (FALL if level else RISE) / 2
+        points += [(crossing - half, level), (crossing + half, high - level)]
+        level = high - level
+    return points
+
+
+def pulses(*spans):
+    return square([edge for span in spans for edge in span])
+
+
+def write_waves(path, end, columns, supply=None):
+    """Writes a file laid out as wrdata writes it with wr_singlescale and wr_vecnames.
+
+    Values carry more digits than the 9 that wrdata gives, so the hand figures hold to 1e-5.
+    """
+    columns = {"v(vdd)": supply or [(0.0, VDD)], **columns}
+    grid = sorted({0.0, end} | {time for points in columns.values() for time, _ in points if 0 <= time <= end})
+    grid = np.array(grid)
+    table = [grid * 1e-6]
+    for points in columns.values():
+        times, values = zip(*points)
+        table.append(np.interp(grid, times, values))
+    with open(path, "w") as file:
+        file.write(" " + "".join(f"{name:<15} " for name in ["time", *columns]) + "\n")
+        for row in zip(*table):
+            file.write("".join(f"{value: .12e}  " for value in row) + "\n")
+
+
+def seconds(span):
+    return [span[0] * 1e-6, span[1] * 1e-6]
+
+
+def run(folder, schedule, monkeypatch, capsys):
+    path = folder / "bench.json"
+    path.write_text(json.dumps(schedule))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = measure.main([str(path)])
+    return status, capsys.readouterr().out
+
+
+def figures(folder, schedule, monkeypatch, capsys):
+    status, out = run(folder, schedule, monkeypatch, capsys)
+    assert status == 0, out
+    found = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        found[name] = value if value == "failed" else float(value)
+    return found
+
+
+def fails(folder, schedule, monkeypatch, capsys, words):
+    status, out = run(folder, schedule, monkeypatch, capsys)
+    assert status != 0
+    assert out.startswith("error:"), out
+    assert words in out, out
+
+
+# KGAIN
+
+KGAIN_SLOTS = {                         # us: input windows and output window of each case
+    "p25": ([("v(xip)", (20, 40))], (40, 60)),
+    "p75": ([("v(xip)", (60, 80))], (80, 100)),
+    "n25": ([("v(xin)", (100, 120))], (120, 140)),
+    "n75": ([("v(xin)", (140, 160))], (160, 180)),
+    "mix": ([("v(xip)", (180, 200)), ("v(xin)", (200, 220))], (220, 240)),
+}
+KGAIN_END = 250
+
+
+def kgain_bench(folder, inputs, outputs, full_scale=12.5, extra_out=(), layout=KGAIN_SLOTS, **changes):
+    """inputs: case -> widths (us) in slot order; outputs: case -> width (us)."""
+    traces = {"v(xip)": [], "v(xin)": [], "v(out)": [(2, 2 + full_scale)] if full_scale else []}
+    cases = []
+    for name, (slots, out) in layout.items():
+        for (signal, span), width in zip(slots, inputs[name]):
+            if width:
+                traces[signal].append((span[0] + 1, span[0] + 1 + width))
+        if outputs[name]:
+            traces["v(out)"].append((out[0] + 1, out[0] + 1 + outputs[name]))
+        cases.append({
+            "name": name,
+            "inputs": [{"signal": signal, "window": seconds(span)} for signal, span in slots],
+            "out": seconds(out)})
+    traces["v(out)"] += list(extra_out)
+    write_waves(folder / "kgain.dat", KGAIN_END,
+                {name: pulses(*sorted(spans)) for name, spans in traces.items()})
+    schedule = {
+        "bench": "kgain", "data": "kgain.dat", "supply": "v(vdd)", "output": "v(out)",
+        "k_programmed": 0.8, "fs": {"out": seconds((0, 20))}, "cases": cases, "note": "extra field"}
+    schedule.update(changes)
+    return schedule
+
+
+BALANCED_IN = {"p25": [3], "p75": [9], "n25": [3], "n75": [9], "mix": [9, 6]}
+BALANCED_OUT = {"p25": 2.3, "p75": 7.1, "n25": 2.51125, "n75": 7.43125, "mix": 2.323}
+
+
+def test_kgain_negative_gain_is_worst(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    expected = {
+        "fs_us": 12.5, "k_pos": 0.8, "k_neg": 0.82,
+        "dead_zone_pos_pct_fs": 1.0, "dead_zone_neg_pct_fs": -0.5, "dead_zone_pct_fs": 1.0,
+        "sign_balance_pct": 1.0, "k_error_pct": 2.5,
+        "w_in_p25_us": 3, "w_out_p25_us": 2.3, "w_in_p75_us": 9, "w_out_p75_us": 7.1,
+        "w_in_n25_us": 3, "w_out_n25_us": 2.51125, "w_in_n75_us": 9, "w_out_n75_us": 7.43125,
+        "w_in_mix_dump_us": 9, "w_in_mix_remove_us": 6, "w_out_mix_us": 2.323}
+    assert found == pytest.approx(expected, abs=1e-5)
+
+
+def test_kgain_positive_gain_is_worst(tmp_path, monkeypatch, capsys):
+    outputs = {"p25": 2.30375, "p75": 6.95975, "n25": 2.499, "n75": 7.395, "mix": 2.3267875}
+    found = figures(tmp_path, kgain_bench(tmp_path, BALANCED_IN, outputs), monkeypatch, capsys)
+    assert found["k_pos"] == pytest.approx(0.776, abs=1e-6)
+    assert found["k_neg"] == pytest.approx(0.816, abs=1e-6)
+    assert found["dead_zone_pos_pct_fs"] == pytest.approx(0.25, abs=1e-5)
+    assert found["dead_zone_neg_pct_fs"] == pytest.approx(-0.5, abs=1e-5)
+    assert found["dead_zone_pct_fs"] == pytest.approx(-0.5, abs=1e-5)
+    assert found["sign_balance_pct"] == pytest.approx(1.0, abs=1e-5)
+    assert found["k_error_pct"] == pytest.approx(3.0, abs=1e-5)
+
+
+def test_kgain_sign_balance_is_worst(tmp_path, monkeypatch, capsys):
+    inputs = {**BALANCED_IN, "mix": [7.5, 4.5]}
+    outputs = {"p25": 2.424, "p75": 7.272, "n25": 2.3562, "n75": 7.1082, "mix": 2.3028}
+    found = figures(tmp_path, kgain_bench(tmp_path, inputs, outputs), monkeypatch, capsys)
+    assert found["k_pos"] == pytest.approx(0.808, abs=1e-6)
+    assert found["k_neg"] == pytest.approx(0.792, abs=1e-6)
+    assert found["dead_zone_pos_pct_fs"] == pytest.approx(0.0, abs=1e-5)
+    assert found["dead_zone_neg_pct_fs"] == pytest.approx(0.2, abs=1e-5)
+    assert found["dead_zone_pct_fs"] == pytest.approx(0.2, abs=1e-5)
+    assert found["sign_balance_pct"] == pytest.approx(-5.0, abs=1e-5)
+    assert found["k_error_pct"] == pytest.approx(5.0, abs=1e-5)
+    assert found["w_in_mix_dump_us"] == pytest.approx(7.5, abs=1e-5)
+    assert found["w_in_mix_remove_us"] == pytest.approx(4.5, abs=1e-5)
+
+
+def test_kgain50_uses_the_same_arithmetic(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, bench="kgain50")
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert found["k_error_pct"] == pytest.approx(2.5, abs=1e-5)
+    assert found["fs_us"] == pytest.approx(12.5, abs=1e-5)
+
+
+def test_kgain_zero_output_prints_failed_figures(tmp_path, monkeypatch, capsys):
+    outputs = {**BALANCED_OUT, "p25": 0}
+    found = figures(tmp_path, kgain_bench(tmp_path, BALANCED_IN, outputs), monkeypatch, capsys)
+    assert found["w_out_p25_us"] == 0
+    assert found["k_pos"] == pytest.approx(7.1 / 6, abs=1e-6)
+    assert found["dead_zone_pos_pct_fs"] == pytest.approx(24.0, abs=1e-5)
+    assert found["sign_balance_pct"] == "failed"
+    assert found["k_error_pct"] == "failed"
+
+
+def test_kgain_dead_negative_half_prints_failed_dead_zone(tmp_path, monkeypatch, capsys):
+    outputs = {**BALANCED_OUT, "n25": 0, "n75": 0}
+    found = figures(tmp_path, kgain_bench(tmp_path, BALANCED_IN, outputs), monkeypatch, capsys)
+    assert found["k_neg"] == 0
+    assert found["dead_zone_neg_pct_fs"] == "failed"
+    assert found["dead_zone_pct_fs"] == "failed"
+    assert found["k_error_pct"] == pytest.approx(100.0, abs=1e-5)
+
+
+def test_kgain_zero_full_scale_prints_failed_percentages(tmp_path, monkeypatch, capsys):
+    found = figures(tmp_path, kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, full_scale=0), monkeypatch, capsys)
+    assert found["fs_us"] == 0
+    assert found["dead_zone_pct_fs"] == "failed"
+    assert found["k_error_pct"] == pytest.approx(2.5, abs=1e-5)
+
+
+def test_kgain_zero_input_fails(tmp_path, monkeypatch, capsys):
+    inputs = {**BALANCED_IN, "n25": [0]}
+    fails(tmp_path, kgain_bench(tmp_path, inputs, BALANCED_OUT), monkeypatch, capsys, "no input pulse")
+
+
+@pytest.mark.parametrize("width", [3, 3.0009, 2.9991])
+def test_kgain_equal_inputs_fail(tmp_path, monkeypatch, capsys, width):
+    inputs = {**BALANCED_IN, "p75": [width]}
+    fails(tmp_path, kgain_bench(tmp_path, inputs, BALANCED_OUT), monkeypatch, capsys, "equal widths")
+
+
+def test_kgain_inputs_just_over_a_nanosecond_apart_give_a_slope(tmp_path, monkeypatch, capsys):
+    inputs = {**BALANCED_IN, "p75": [3.0011]}
+    outputs = {**BALANCED_OUT, "p75": 2.3011}
+    found = figures(tmp_path, kgain_bench(tmp_path, inputs, outputs), monkeypatch, capsys)
+    assert found["k_pos"] == pytest.approx(1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("mix", [[6, 9], [6, 6]])
+def test_kgain_removal_not_narrower_than_dump_fails(tmp_path, monkeypatch, capsys, mix):
+    inputs = {**BALANCED_IN, "mix": mix}
+    fails(tmp_path, kgain_bench(tmp_path, inputs, BALANCED_OUT), monkeypatch, capsys, "not wider")
+
+
+def test_kgain_swapped_mix_signals_fail(tmp_path, monkeypatch, capsys):
+    layout = {**KGAIN_SLOTS, "mix": ([("v(xin)", (180, 200)), ("v(xip)", (200, 220))], (220, 240))}
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, layout=layout)
+    fails(tmp_path, schedule, monkeypatch, capsys, "case mix must dump")
+
+
+@pytest.mark.parametrize("field, value, words", [
+    ("k_programmed", "0.8", "expected a number"),
+    ("k_programmed", 0, "must be positive"),
+    ("fs", {"out": [2e-5, 0]}, "is empty"),
+    ("fs", {"out": [0]}, "expected [start, end]"),
+    ("cases", {"p25": {}}, "must be a list"),
+])
+def test_kgain_garbled_field_fails(tmp_path, monkeypatch, capsys, field, value, words):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, **{field: value})
+    fails(tmp_path, schedule, monkeypatch, capsys, words)
+
+
+def test_kgain_missing_case_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    schedule["cases"] = schedule["cases"][1:]
+    fails(tmp_path, schedule, monkeypatch, capsys, "missing case p25")
+
+
+def test_kgain_unknown_case_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    schedule["cases"].append({**schedule["cases"][0], "name": "p50"})
+    fails(tmp_path, schedule, monkeypatch, capsys, "case p50 is not one of")
+
+
+@pytest.mark.parametrize("field", ["bench", "data", "supply", "output", "k_programmed", "fs", "cases"])
+def test_kgain_missing_field_fails(tmp_path, monkeypatch, capsys, field):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    del schedule[field]
+    fails(tmp_path, schedule, monkeypatch, capsys, f"missing field '{field}'")
+
+
+def test_kgain_missing_case_field_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    del schedule["cases"][2]["out"]
+    fails(tmp_path, schedule, monkeypatch, capsys, "missing field 'out'")
+
+
+# WINDOWS AND PULSES
+
+def test_window_ending_at_the_last_sample_is_read(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    schedule["cases"][-1]["out"] = seconds((220, KGAIN_END))
+    assert figures(tmp_path, schedule, monkeypatch, capsys)["w_out_mix_us"] == pytest.approx(2.323, abs=1e-5)
+
+
+def test_window_beyond_the_data_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    schedule["cases"][-1]["out"] = seconds((220, KGAIN_END + 0.001))
+    fails(tmp_path, schedule, monkeypatch, capsys, "outside the data")
+
+
+def test_window_before_the_data_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, fs={"out": seconds((-0.001, 20))})
+    fails(tmp_path, schedule, monkeypatch, capsys, "outside the data")
+
+
+@pytest.mark.parametrize("span, width", [((1.99, 20), 12.5), ((0, 14.51), 12.5)])
+def test_pulse_just_inside_the_window_is_read(tmp_path, monkeypatch, capsys, span, width):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, fs={"out": seconds(span)})
+    assert figures(tmp_path, schedule, monkeypatch, capsys)["fs_us"] == pytest.approx(width, abs=1e-5)
+
+
+@pytest.mark.parametrize("span, words", [
+    ((2.001, 20), "high at the window start"),
+    ((0, 14.49), "high at the window end"),
+])
+def test_pulse_high_at_a_window_edge_fails(tmp_path, monkeypatch, capsys, span, words):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, fs={"out": seconds(span)})
+    fails(tmp_path, schedule, monkeypatch, capsys, words)
+
+
+def test_two_pulses_in_a_window_fail(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, extra_out=[(16, 17)])
+    fails(tmp_path, schedule, monkeypatch, capsys, "has 2 pulses")
+
+
+def test_width_follows_a_moving_supply(tmp_path):
+    supply = [(0, 1.8), (3, 1.8), (4, 2.0), (8, 2.0)]
+    out = [(0, 0), (1.0, 0), (1.1, 1.8), (3, 1.8), (4, 2.0), (6.0, 2.0), (6.2, 0), (8, 0)]
+    write_waves(tmp_path / "supply.dat", 8, {"v(out)": out}, supply=supply)
+    waves = measure.Waveforms(tmp_path / "supply.dat")
+    width = measure.pulse_width(waves, "v(out)", "v(vdd)", (0.5e-6, 7.5e-6), "supply")
+    assert width * 1e6 == pytest.approx(5.05, abs=1e-6)
+
+
+# PWM
+
+PWM_SCENARIOS = [
+    ({"m50": (-0.5, 0, 12.31), "m25": (-0.25, 0, 6.13), "z": (0.0, 0.3, 0.21),
+      "p25": (0.25, 6.35, 0), "p50": (0.5, 12.5, 0)},
+     {"fs_us": 12.5, "inl_pct_fs": 0.32, "zero_offset_pct_fs": 0.8, "zero_offset_signed_pct_fs": 0.8}),
+    ({"m50": (-0.5, 0, 12.59), "m25": (-0.25, 0, 6.3575), "z": (0.0, 0.15, 0.19),
+      "p25": (0.25, 6.2375, 0), "p50": (0.5, 12.5, 0)},
+     {"fs_us": 12.5, "inl_pct_fs": 0.24, "zero_offset_pct_fs": 0.4, "zero_offset_signed_pct_fs": -0.4}),
+]
+
+
+def pwm_bench(folder, levels, probes=None):
+    """levels: case -> (dv, pos width, neg width); probes: case -> {probe: {half: crossings}}."""
+    out, cases = [], []
+    edges = {"zero": [], "main": []}
+    for slot, (name, (dv, pos, neg)) in enumerate(levels.items()):
+        start = 50 * slot
+        halves = {"pos": (start, start + 25), "neg": (start + 25, start + 50)}
+        for half, width in (("pos", pos), ("neg", neg)):
+            if width:
+                out.append((halves[half][0] + 1, halves[half][0] + 1 + width))
+        case = {"name": name, "dv": dv, **{half: seconds(span) for half, span in halves.items()}}
+        if probes and name in probes:
+            case["probes"] = {"zero": "v(xdut.cmp_zero)", "main": "v(xdut.cmp_main)"}
+            for probe, times in probes[name].items():
+                edges[probe] += [halves[half][0] + offset for half, offsets in times.items() for offset in offsets]
+        cases.append(case)
+    end = 50 * len(levels)
+    write_waves(folder / "pwm.dat", end, {
+        "v(out)": pulses(*out),
+        "v(xdut.cmp_zero)": square(sorted(edges["zero"])),
+        "v(xdut.cmp_main)": square(sorted(edges["main"]), start_high=True)})
+    return {"bench": "pwm", "data": "pwm.dat", "supply": "v(vdd)", "output": "v(out)", "cases": cases}
+
+
+@pytest.mark.parametrize("levels, expected", PWM_SCENARIOS)
+def test_pwm_line(tmp_path, monkeypatch, capsys, levels, expected):
+    found = figures(tmp_path, pwm_bench(tmp_path, levels), monkeypatch, capsys)
+    assert found == pytest.approx(expected, abs=1e-5)
+
+
+def test_pwm_probe_edges(tmp_path, monkeypatch, capsys):
+    probes = {
+        "m50": {"zero": {"neg": [0.45]}, "main": {"pos": [0.2], "neg": [3.5]}},
+        "p25": {"zero": {"pos": [0.4], "neg": [0.5, 20]}, "main": {"pos": [6.75]}},
+    }
+    found = figures(tmp_path, pwm_bench(tmp_path, PWM_SCENARIOS[0][0], probes), monkeypatch, capsys)
+    edges = {name: value for name, value in found.items() if name.startswith("edge_") or "missing" in name}
+    assert edges == pytest.approx({
+        "edge_zero_m50_neg_us": 0.45,
+        "edge_main_m50_pos_us": 0.2, "edge_main_m50_neg_us": 3.5,
+        "edge_zero_p25_pos_us": 0.4, "edge_zero_p25_neg_us": 0.5,
+        "edge_main_p25_pos_us": 6.75,
+        "zero_edges_missing": 1, "main_edges_missing": 1}, abs=1e-5)
+
+
+def test_pwm_without_full_scale_case_fails(tmp_path, monkeypatch, capsys):
+    levels = dict(PWM_SCENARIOS[0][0])
+    del levels["p50"]
+    fails(tmp_path, pwm_bench(tmp_path, levels), monkeypatch, capsys, "dv = 0.5")
+
+
+def test_pwm_two_full_scale_cases_fail(tmp_path, monkeypatch, capsys):
+    levels = {**PWM_SCENARIOS[0][0], "p50_again": (0.5, 12.5, 0)}
+    fails(tmp_path, pwm_bench(tmp_path, levels), monkeypatch, capsys, "found 2")
+
+
+def test_pwm_single_level_fails(tmp_path, monkeypatch, capsys):
+    fails(tmp_path, pwm_bench(tmp_path, {"p50": (0.5, 12.5, 0)}), monkeypatch, capsys, "two or more levels")
+
+
+def test_pwm_bad_case_name_fails(tmp_path, monkeypatch, capsys):
+    levels = {("p-25" if name == "p25" else name): value for name, value in PWM_SCENARIOS[0][0].items()}
+    fails(tmp_path, pwm_bench(tmp_path, levels), monkeypatch, capsys, "letters, digits and underscores")
+
+
+def test_pwm_missing_probe_column_fails(tmp_path, monkeypatch, capsys):
+    schedule = pwm_bench(tmp_path, PWM_SCENARIOS[0][0])
+    schedule["cases"][0]["probes"] = {"zero": "v(xdut.cmp_zero)", "main": "v(xdut.nothere)"}
+    fails(tmp_path, schedule, monkeypatch, capsys, "no column 'v(xdut.nothere)'")
+
+
+# CHARGE
+
+CHARGE_STEPS = {                        # case: input (us), state step (V)
+    "p05": (0.625, 0.0225), "p25": (3.125, 0.123), "p75": (9.375, 0.373),
+    "n05": (0.625, 0.031875), "n25": (3.125, 0.1575), "n75": (9.375, 0.47)}
+
+
+def charge_bench(folder, steps=CHARGE_STEPS):
+    traces = {"v(xip)": [], "v(xin)": []}
+    state = [(0, 0.9)]
+    cases = []
+    for slot, (name, (width, step)) in enumerate(steps.items()):
+        start = 20 + 20 * slot
+        signal = "v(xip)" if name.startswith("p") else "v(xin)"
+        traces[signal].append((start + 1, start + 1 + width))
+        level = state[-1][1] + (step if signal == "v(xip)" else -step)
+        state += [(start + 1, state[-1][1]), (start + 1 + width, level)]
+        cases.append({
+            "name": name, "inputs": [{"signal": signal, "window": seconds((start, start + 20))}],
+            "state_at": seconds((start + 0.5, start + 19.5))})
+    write_waves(folder / "charge.dat", 150, {
+        "v(out)": pulses((2, 14.5)), "v(xdut.vc)": state,
+        **{name: pulses(*spans) for name, spans in traces.items()}})
+    return {"bench": "charge", "data": "charge.dat", "supply": "v(vdd)", "output": "v(out)",
+            "state": "v(xdut.vc)", "fs": {"out": seconds((0, 20))}, "cases": cases}
+
+
+def test_charge_turn_on_loss(tmp_path, monkeypatch, capsys):
+    found = figures(tmp_path, charge_bench(tmp_path), monkeypatch, capsys)
+    assert found == pytest.approx({
+        "fs_us": 12.5,
+        "turn_on_loss_p05_ns": 62.5, "turn_on_loss_p05_pct_fs": 0.5,
+        "turn_on_loss_p25_ns": 50, "turn_on_loss_p25_pct_fs": 0.4,
+        "turn_on_loss_p75_ns": 50, "turn_on_loss_p75_pct_fs": 0.4,
+        "turn_on_loss_n05_ns": -12.5, "turn_on_loss_n05_pct_fs": -0.1,
+        "turn_on_loss_n25_ns": -25, "turn_on_loss_n25_pct_fs": -0.2,
+        "turn_on_loss_n75_ns": -25, "turn_on_loss_n75_pct_fs": -0.2}, abs=1e-4)
+
+
+def test_charge_missing_state_field_fails(tmp_path, monkeypatch, capsys):
+    schedule = charge_bench(tmp_path)
+    del schedule["state"]
+    fails(tmp_path, schedule, monkeypatch, capsys, "missing field 'state'")
+
+
+def test_charge_state_time_beyond_the_data_fails(tmp_path, monkeypatch, capsys):
+    schedule = charge_bench(tmp_path)
+    schedule["cases"][-1]["state_at"] = seconds((140.5, 150.001))
+    fails(tmp_path, schedule, monkeypatch, capsys, "outside the data")
+
+
+# IDLE
+
+def idle_bench(folder, levels, samples):
+    write_waves(folder / "idle.dat", 400, {"v(xdut.vc)": levels})
+    return {"bench": "idle", "data": "idle.dat", "state": "v(xdut.vc)", "samples": [time * 1e-6 for time in samples]}
+
+
+@pytest.mark.parametrize("levels, worst, mean", [
+    ([(0, 0.9), (100, 0.9), (200, 0.901), (300, 0.898), (400, 0.9032)], 0.22, 0.04),
+    ([(0, 0.9), (100, 0.9), (200, 0.8976), (300, 0.9006), (400, 0.8982)], 0.24, -0.04),
+])
+def test_idle_drift(tmp_path, monkeypatch, capsys, levels, worst, mean):
+    schedule = idle_bench(tmp_path, levels, [50, 150, 250, 350])
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert found == pytest.approx({"idle_drift_pct_fs": worst, "idle_drift_mean_pct_fs": mean}, abs=1e-6)
+
+
+def test_idle_three_samples_are_enough(tmp_path, monkeypatch, capsys):
+    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200])
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert found == pytest.approx({"idle_drift_pct_fs": 0.2, "idle_drift_mean_pct_fs": 0.2}, abs=1e-6)
+
+
+def test_idle_two_samples_fail(tmp_path, monkeypatch, capsys):
+    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100])
+    fails(tmp_path, schedule, monkeypatch, capsys, "three or more")
+
+
+# FILES AND FORMAT
+
+def test_missing_data_file_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, data="other.dat")
+    fails(tmp_path, schedule, monkeypatch, capsys, "cannot read waveforms")
+
+
+def test_missing_column_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, output="v(outb)")
+    fails(tmp_path, schedule, monkeypatch, capsys, "no column 'v(outb)'")
+
+
+@pytest.mark.parametrize("garbage", ["1.8O000000e+00", "nan", "-inf", "1_8", "1.8.0", "1e", ""])
+def test_garbled_line_fails(tmp_path, monkeypatch, capsys, garbage):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    path = tmp_path / "kgain.dat"
+    lines = path.read_text().splitlines()
+    values = lines[5].split()
+    values[1] = garbage
+    lines[5] = "  ".join(values)
+    path.write_text("\n".join(lines) + "\n")
+    status, out = run(tmp_path, schedule, monkeypatch, capsys)
+    assert status != 0 and out.startswith("error:") and "kgain.dat:6" in out, out
+
+
+def test_overflowing_value_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    path = tmp_path / "kgain.dat"
+    path.write_text(path.read_text().replace("1.800000000000e+00", "1.8e999", 1))
+    fails(tmp_path, schedule, monkeypatch, capsys, "out of range")
+
+
+def test_columns_are_found_as_ngspice_names_them(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, supply="vdd", output="V(OUT)")
+    assert figures(tmp_path, schedule, monkeypatch, capsys)["k_error_pct"] == pytest.approx(2.5, abs=1e-5)
+
+
+def test_header_without_names_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    path = tmp_path / "kgain.dat"
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[1:]))
+    fails(tmp_path, schedule, monkeypatch, capsys, "wr_vecnames")
+
+
+def test_repeated_time_column_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    path = tmp_path / "kgain.dat"
+    lines = path.read_text().splitlines()
+    lines[0] += " time"
+    lines[1:] = [line + " " + line.split()[0] for line in lines[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    fails(tmp_path, schedule, monkeypatch, capsys, "wr_singlescale")
+
+
+def test_time_going_backwards_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    path = tmp_path / "kgain.dat"
+    lines = path.read_text().splitlines()
+    lines[3], lines[4] = lines[4], lines[3]
+    path.write_text("\n".join(lines) + "\n")
+    fails(tmp_path, schedule, monkeypatch, capsys, "time goes backwards")
+
+
+def test_unknown_bench_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, bench="startup")
+    fails(tmp_path, schedule, monkeypatch, capsys, "unknown bench")
+
+
+def test_garbled_schedule_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "bench.json").write_text('{"bench": "kgain",')
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main([str(tmp_path / "bench.json")]) != 0
+    assert capsys.readouterr().out.startswith("error:")
+
+
+def test_run_folder_must_be_set(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    (tmp_path / "bench.json").write_text(json.dumps(schedule))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main([str(tmp_path / "bench.json")]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().out
+
+
+def test_exit_status_of_the_module(tmp_path):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    good, bad = tmp_path / "good.json", tmp_path / "bad.json"
+    good.write_text(json.dumps(schedule))
+    del schedule["fs"]
+    bad.write_text(json.dumps(schedule))
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "PYTHONPATH": str(ROOT)}
+    command = [sys.executable, "-m", "bloom_ladder.measure"]
+    passed = subprocess.run([*command, str(good)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    failed = subprocess.run([*command, str(bad)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert passed.returncode == 0 and "k_error_pct = 2.500000" in passed.stdout
+    assert failed.returncode != 0 and failed.stdout.startswith("error: ")
+
+
+# NGSPICE
+
+def test_ngspice_pulse_width(tmp_path):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    shutil.copy(CASES / "pulse.sp", tmp_path)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    result = subprocess.run([ngspice, "-b", "pulse.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    waves = measure.Waveforms(tmp_path / "pulse.dat")
+    assert waves.names == ["time", "v(vdd)", "v(out)"]
+    width = measure.pulse_width(waves, "v(out)", "v(vdd)", (0.5e-6, 5.5e-6), "ngspice")
+    assert abs(width - 3.25e-6) < 1e-9
