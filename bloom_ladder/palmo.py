@@ -180,7 +180,7 @@ def _source(build):
     build.p_mirror("LNF", "LN", "VDD", build.size("source", "line_n_feed"), group)
     build.n("LNC", "LN", "CN", "LNM", build.size("source", "line_n_cascode"), group)
     build.n("LND", "LNM", "LN", "VSS", build.size("source", "line_n_diode"), group)
-    build.n("LPF", "LPN", "LN", "VSS", build.size("source", "line_n_diode"), group)
+    build.n("LPF", "LPN", "LN", "VSS", build.size("source", "line_p_feed"), group)
     build.n("LPFC", "LP", "CN", "LPN", build.size("source", "line_n_cascode"), group)
     build.p("LPC", "LP", "CP", "LPM", build.size("source", "line_p_cascode"), group)
     build.p("LPD", "LPM", "LP", "VDD", build.size("source", "line_p_diode"), group)

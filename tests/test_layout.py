@@ -36,8 +36,8 @@ def small_cell():
     cell.add("N1", "nfet_01v8_lvt", ["D1", "INP", "T", "VSS"], w=1.0, l=0.5, group="pair")
     cell.add("N2", "nfet_01v8_lvt", ["D2", "INN", "T", "VSS"], w=1.0, l=0.5, group="pair")
     cell.add("TAIL", "nfet_01v8", ["T", "A", "VSS", "VSS"], w=1.0, l=0.5, group="misc")
-    cell.add("L1", "pfet_01v8", ["D1", "D1", "VDD", "VDD"], w=1.0, l=0.5, group="misc")
-    cell.add("L2", "pfet_01v8", ["D2", "D1", "VDD", "VDD"], w=1.0, l=0.5, group="misc")
+    cell.add("L1", "pfet_01v8_lvt", ["D1", "D1", "VDD", "VDD"], w=1.0, l=0.5, group="misc")
+    cell.add("L2", "pfet_01v8_lvt", ["D2", "D1", "VDD", "VDD"], w=1.0, l=0.5, group="misc")
     cell.add("IN", "nfet_01v8", ["Y", "D2", "VSS", "VSS"], w=0.42, l=0.15, group="misc")
     cell.add("IP", "pfet_01v8", ["Y", "D2", "VDD", "VDD"], w=0.84, l=0.15, group="misc")
     cell.check()
@@ -333,6 +333,6 @@ def test_small_cell_draws_a_closed_guard_ring(tmp_path):
     build_gds(small_cell(), small_plan(), tmp_path / "guard_cell.tcl", gds, workdir=tmp_path)
     assert gds.read_bytes() == first
     assert {text for text, _, _ in layout.labels} == {"VDD", "VSS", "INP", "INN", "A", "Y"}
-    lines, problems = guard.check(str(gds), "guard_cell", 1)
+    lines, problems = guard.check(str(gds), "guard_cell", 2)
     assert problems == []
-    assert "4 nfet" in lines[0]
+    assert sorted(line.split("(")[1].split(")")[0] for line in lines) == ["2 pfet", "4 nfet"]

@@ -3,7 +3,6 @@ import pathlib
 from .build import Layout, LayoutError, plan_layout
 from .floorplan import Floorplan, FloorplanError, MimArray, floorplan_path
 from .magic import MagicError, fix_dates, run_magic
-from .route import RoutingError
 from .tcl import script
 
 
@@ -32,5 +31,5 @@ def build_gds(circuit, floorplan, tcl_path, gds_path, workdir=None):
     return layout
 
 
-__all__ = ["Floorplan", "FloorplanError", "Layout", "LayoutError", "MagicError", "MimArray", "RoutingError",
-           "build_gds", "plan_layout", "run_magic", "write_layout"]
+__all__ = ["Floorplan", "FloorplanError", "Layout", "LayoutError", "MagicError", "MimArray", "build_gds",
+           "fix_dates", "floorplan_path", "plan_layout", "run_magic", "write_layout"]

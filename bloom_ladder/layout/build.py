@@ -5,7 +5,7 @@ from .floorplan import Floorplan
 from .geometry import Box, bounding, units
 from .mim import build_array, unit_geometry
 from .probe import mim_variant, mos_variant, probe, resistor_variant
-from .route import LAYERS, PAD_HALF, PITCH, SPACING, Grid, Router
+from .route import LAYERS, PITCH, SPACING, Grid, Router
 
 HALF = PITCH // 2
 TAP_HALF = 41  # tap band 0.41 um wide, licon enclosed by 0.12 um across it
@@ -65,15 +65,14 @@ class Layout:
     mim_counts: dict
     channel_tracks: int
 
-    def extent(self, shapes_of_units):
-        boxes = [box for _, box, _ in self.shapes] + [box for items in self.wiring.values() for _, box in items]
-        boxes += shapes_of_units
-        return bounding(boxes)
-
 
 # DEVICE UNITS
 def polarity(model):
     return "n" if model.startswith("nfet") else "p"
+
+
+def low_threshold(unit):
+    return unit.variant.model.endswith("_lvt")
 
 
 def snap(value, step=0.01):
@@ -232,16 +231,20 @@ class RowBuilder:
         cursor = x0
         rings = []
         for entry, group in entries:
-            if entry in self.plan.pairs:
+            # Low-threshold devices outside the pairs share one ring in their group, standing in for the
+            # per-device ring that the kit's lvt generators draw and that is switched off here.
+            guarded = group if entry in self.plan.pairs else [unit for unit in group if low_threshold(unit)]
+            if guarded:
                 left = math.ceil((cursor + TAP_HALF) / PITCH)
                 cursor = left * PITCH + TAP_HALF + CLEAR
-                for unit in group:
+                for unit in guarded:
                     cursor = self.place_x(unit, cursor) + SPACE
                 right = math.ceil((cursor - SPACE + CLEAR + TAP_HALF) / PITCH)
-                rings.append((entry, left, right, group))
+                rings.append((entry, left, right, guarded))
                 cursor = right * PITCH + TAP_HALF + SPACE
-            else:
-                for unit in group:
+            inside = {id(unit) for unit in guarded}
+            for unit in group:
+                if id(unit) not in inside:
                     cursor = self.place_x(unit, cursor) + SPACE
         tops = [unit.y + self.core(unit).y2 for unit in units]
         bottoms = [unit.y + self.core(unit).y1 for unit in units]

@@ -7,10 +7,6 @@ def units(um):
     return int(round(um / UNIT))
 
 
-def microns(value):
-    return value * UNIT
-
-
 @dataclasses.dataclass(frozen=True, order=True)
 class Box:
     x1: int
@@ -51,9 +47,6 @@ class Box:
     def gap(self, other):
         """Clearance in the axis that separates the boxes; negative when they overlap."""
         return max(other.x1 - self.x2, self.x1 - other.x2, other.y1 - self.y2, self.y1 - other.y2)
-
-    def contains(self, x, y):
-        return self.x1 <= x <= self.x2 and self.y1 <= y <= self.y2
 
 
 def bounding(boxes):

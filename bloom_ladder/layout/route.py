@@ -18,10 +18,6 @@ VIA_COST = 30
 HALO_COST = 200
 
 
-class RoutingError(RuntimeError):
-    pass
-
-
 @dataclasses.dataclass
 class Grid:
     columns: int
@@ -62,6 +58,9 @@ class Router:
         size = 2 * grid.rows * grid.columns
         self.fixed = [FREE] * size
         self.used = [FREE] * size
+        self.adjacent = [tuple(self.neighbours(node)) for node in range(size)]
+        self.column_of = [node % grid.columns for node in range(size)]
+        self.row_of = [(node // grid.columns) % grid.rows for node in range(size)]
         self.paths = {net: [] for net in self.nets}
 
     # FIXED METAL
@@ -124,16 +123,14 @@ class Router:
             yield node + columns
 
     def search(self, number, sources, targets, kind, present):
-        columns = self.grid.columns
-        plane = self.grid.rows * columns
-        points = [((node % plane) % columns, (node % plane) // columns) for node in targets]
-        left = min(point[0] for point in points)
-        right = max(point[0] for point in points)
-        bottom = min(point[1] for point in points)
-        top = max(point[1] for point in points)
+        column_of, row_of = self.column_of, self.row_of
+        left = min(column_of[node] for node in targets)
+        right = max(column_of[node] for node in targets)
+        bottom = min(row_of[node] for node in targets)
+        top = max(row_of[node] for node in targets)
 
         def estimate(node):
-            column, row = (node % plane) % columns, (node % plane) // columns
+            column, row = column_of[node], row_of[node]
             return 10 * (max(left - column, 0, column - right) + max(bottom - row, 0, row - top))
 
         occupancy = self.occupancy
@@ -141,6 +138,7 @@ class Router:
         penalty = HALO_COST * present
         apart = self.near["quiet" if kind == "digital" else "digital"] if kind else None
         exempt = self.exempt
+        adjacent, fixed, used = self.adjacent, self.fixed, self.used
         best = {}
         parent = {}
         heap = []
@@ -156,8 +154,8 @@ class Router:
                 while path[-1] in parent:
                     path.append(parent[path[-1]])
                 return path[::-1]
-            for neighbour, step in self.neighbours(node):
-                if not self.usable(neighbour, number):
+            for neighbour, step in adjacent[node]:
+                if fixed[neighbour] not in (FREE, number) or used[neighbour] not in (FREE, number):
                     continue
                 total = cost + (step + history[neighbour]) * (1 + present * occupancy[neighbour])
                 if apart is not None and apart[neighbour] and neighbour not in exempt:
@@ -251,14 +249,6 @@ class Router:
                 if self.used[node] == FREE:
                     self.used[node] = number
         return failures
-
-    def unroute(self, net):
-        number = self.index[net]
-        for path in self.paths[net]:
-            for node in path:
-                if self.used[node] == number:
-                    self.used[node] = FREE
-        self.paths[net] = []
 
     # METAL
     def shapes(self, net):

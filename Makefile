@@ -1,0 +1,29 @@
+PYTHON ?= python3
+CELL ?= palmo_cell
+
+.PHONY: all setup cell schematic test check-guard signoff clean
+
+all: cell
+
+setup:
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+# schematic, netlist, bench decks and layout of the cell, under build/
+cell: setup
+	$(PYTHON) -m bloom_ladder.cli cell $(CELL)
+
+schematic: setup
+	$(PYTHON) -m bloom_ladder.cli cell $(CELL) --no-layout
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+# four comparator input pairs and five groups of low-threshold bias mirrors, each in its own ring
+check-guard:
+	$(PYTHON) -m bloom_ladder.guard build/gds/$(CELL).gds --cell $(CELL) --rings 9
+
+signoff:
+	signoff run signoff/$(CELL).toml
+
+clean:
+	rm -rf build
