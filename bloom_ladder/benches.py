@@ -4,6 +4,8 @@ import dataclasses
 import json
 from pathlib import Path
 
+from .palmo import build_circuit, load_sizing
+
 BOUNDARY = 0.08  # share of a half taken by the boundary interval
 EDGE = 5e-9  # rise and fall of every bench logic signal
 INPUT_DELAY = 0.04  # share of a half; an input pulse starts this long after RUN rises, as a neighbour's pulse would
@@ -11,12 +13,13 @@ FS_GUESS = 0.13  # share of the period, FS before the bench has measured it
 PRINT_STEPS = 100  # print steps of a period; with no tmax, ngspice also caps its step here
 FULL_SCALE = 0.5  # volts, V_C - VREF
 PWM_LEVELS = tuple(level / 10 for level in range(-5, 6)) + (-1e-3, 1e-3)
+ONE_HALF_LEVEL = 0.1  # volts; a level this far from VREF converts in the half of its own sign alone
 CHARGE_FRACTIONS = {"f05": 0.05, "f25": 0.25, "f75": 0.75}
-IDLE_SAMPLES = 6
+IDLE_SAMPLES = 3
 STARTUP_RAMP = 10e-6
 STARTUP_LEVEL = 0.25  # volts above VREF converted after start-up
 STARTUP_DELAY = 40e-6  # from t = 0 to the converting sample
-MIRROR_CURRENT = "@m.xdut.xmmird.msky130_fd_pr__pfet_01v8[id]"  # drain current of the bias mirror's diode
+MIRROR_DEVICE = "MIRD"  # the bias mirror's diode
 
 
 @dataclasses.dataclass(frozen=True)
@@ -48,6 +51,11 @@ class Timing:
     def halves(self, samples):
         """(sample, phase, positive) of every half in order."""
         return [(sample, phase, positive) for sample in range(samples) for phase in "AB" for positive in (True, False)]
+
+    def nth(self, index):
+        """(sample, phase, positive) of a half counted from the start; S is high in the even ones."""
+        sample, rest = divmod(index, 4)
+        return sample, "AB"[rest // 2], rest % 2 == 0
 
 
 def time_text(time):
@@ -105,34 +113,42 @@ class Wave:
 
 
 class Clocks:
-    """S, RUN and CONV of a cell that converts in phase A and integrates in phase B.
+    """S, RUN and CONV over a number of halves, S high in the even ones.
 
-    conversions lists the samples whose phase A converts, every sample when None; convert_always holds CONV high
-    from the first boundary interval to the end.
+    converting lists the halves with CONV high, every half when None.
     """
 
-    def __init__(self, timing, samples, convert_always=False, conversions=None):
-        self.timing, self.samples = timing, samples
-        self.end = timing.start + samples * timing.period
-        self.s, self.run, self.conv = Wave("s"), Wave("run"), Wave("conv")
+    def __init__(self, timing, halves, converting=None):
+        self.timing, self.halves = timing, halves
         t = timing
-        for sample, phase, positive in t.halves(samples):
-            start = t.half_start(sample, phase, positive)
-            if positive:
+        self.end = t.start + halves * t.half
+        self.s, self.run, self.conv = Wave("s"), Wave("run"), Wave("conv")
+        for index in range(halves):
+            start = t.half_start(*t.nth(index))
+            if index % 2 == 0:
                 self.s.pulse(start, start + t.half - EDGE)
             self.run.pulse(start + t.boundary, start + t.half - EDGE)
 
         # CONV moves in the middle of the boundary interval, after the ramp and the steering node have been reset
-        if convert_always:
-            self.conv.pulse(t.start + t.boundary / 2, self.end - EDGE)
-        else:
-            for sample in range(samples) if conversions is None else conversions:
-                start = t.half_start(sample, "A", True) + t.boundary / 2
-                self.conv.pulse(start, start + t.period / 2 - EDGE)
+        on = set(range(halves) if converting is None else converting)
+        if stray := sorted(index for index in on if not 0 <= index < halves):
+            raise ValueError(f"conv: halves {stray} lie outside the {halves} halves of the run")
+        for first in sorted(index for index in on if index - 1 not in on):
+            last = first
+            while last + 1 in on:
+                last += 1
+            rise = t.half_start(*t.nth(first)) + t.boundary / 2
+            fall = self.end if last + 1 == halves else t.half_start(*t.nth(last + 1)) + t.boundary / 2
+            self.conv.pulse(rise, fall - EDGE)
 
     def sources(self):
         return [("VS", "S", "0", self.s.pwl(self.end)), ("VRUN", "RUN", "0", self.run.pwl(self.end)),
                 ("VCONV", "CONV", "0", self.conv.pwl(self.end))]
+
+
+def phase_a(samples):
+    """The halves of phase A in each sample, where a cell that integrates in phase B converts."""
+    return [4 * sample + offset for sample in samples for offset in (0, 1)]
 
 
 def param_pwl(wave, end):
@@ -194,56 +210,79 @@ def measured_fs_lines(fs_window, first_end, step):
 
 # KGAIN AND KGAIN50
 
+# (case, sign of the state, integrating halves with input and fraction of FS, converting half), halves counted from
+# t = 0. Half 0 converts FS. A state converts in the half right after its integration, whose S has the state's sign,
+# so a positive state integrates in an S-low half and a negative one in an S-high half. Half 5 idles so that the
+# negative cases start in an S-high half. Mix dumps in an S-high half, removes in the S-low half after it and
+# converts in the next S-high half.
+KGAIN_PLAN = (
+    ("p25", True, [(1, "xip", "f25")], 2),
+    ("p75", True, [(3, "xip", "f75")], 4),
+    ("n25", False, [(6, "xin", "f25")], 7),
+    ("n75", False, [(8, "xin", "f75")], 9),
+    ("mix", True, [(10, "xip", "f75"), (11, "xin", "f50")], 12),
+)
+KGAIN_SUPPLY_HALVES = (1, 5)  # p25 and p75: two integrations and two conversions
+
+
 def kgain_schedule(timing, fs_guess, k, name="kgain"):
     """Sources and windows of the gain bench. Input widths are fractions of fs_guess, a parameter the deck sets from its first run."""
-    samples = 7
-    clocks = Clocks(timing, samples)
     t = timing
+
+    def start_of(index):
+        return t.half_start(*t.nth(index))
+
+    def window_of(index):
+        return list(t.window(*t.nth(index)))
+
+    converting = [0] + [out for *_, out in KGAIN_PLAN]
+    last = max(converting)
+    clocks = Clocks(t, last + 2, converting=converting)
     preset = Wave("preset")
     xip, xin = Wave("xip"), Wave("xin")
+    waves = {"xip": xip, "xin": xin}
+
+    # full scale: V_C preset to VREF + 0.5 V from t = 0, converted in half 0
+    preset.pulse(0.0, start_of(0) + t.boundary / 4)
+    fs_window = window_of(0)
+
     cases = []
+    for case, positive, inputs, out in KGAIN_PLAN:
+        if t.nth(out)[2] != positive:
+            raise ValueError(f"case {case} converts in a half whose S has the other sign")
+        if inputs[-1][0] + 1 != out:
+            raise ValueError(f"case {case} does not convert in the half after its last input")
 
-    def integrate(sample, positive, fraction_name, wave):
-        start = t.window(sample, "B", positive)[0] + INPUT_DELAY * t.half
-        wave.pulses.append((start, f"{time_text(start)}+{fraction_name}*fs_guess"))
-        return [start, t.window(sample, "B", positive)[1]]
-
-    # full scale: preset V_C to VREF + 0.5 V through phase B of sample 0, convert in sample 1
-    preset.pulse(t.half_start(0, "B", True) + t.boundary / 4, t.half_start(1, "A", True) + t.boundary / 4)
-    fs_window = list(t.window(1, "A", True))
-
-    plan = [("p25", [(True, "f25")], True), ("p75", [(True, "f75")], True), ("n25", [(False, "f25")], False),
-            ("n75", [(False, "f75")], False), ("mix", [(True, "f75"), (False, "f50")], True)]
-    for index, (case, inputs, out_positive) in enumerate(plan):
-        sample = index + 1
-        # V_C back to VREF at the start of the integrating phase
-        reset_start = t.half_start(sample, "B", True)
-        preset.pulse(reset_start + t.boundary / 4, reset_start + t.boundary * 3 / 4)
-        entry = {"name": case, "inputs": [], "out": list(t.window(sample + 1, "A", out_positive))}
-        for positive, fraction in inputs:
-            wave = xip if positive else xin
-            window = integrate(sample, positive, fraction, wave)
-            entry["inputs"].append({"signal": f"v({wave.name})", "window": window})
+        # V_C back to VREF in the boundary interval before the first integrating half
+        reset = start_of(inputs[0][0])
+        preset.pulse(reset + t.boundary / 4, reset + t.boundary * 3 / 4)
+        entry = {"name": case, "inputs": [], "out": window_of(out)}
+        for index, signal, fraction in inputs:
+            window = window_of(index)
+            pulse_start = window[0] + INPUT_DELAY * t.half
+            waves[signal].pulses.append((pulse_start, f"{time_text(pulse_start)}+{fraction}*fs_guess"))
+            entry["inputs"].append({"signal": f"v({signal})", "window": window})
         cases.append(entry)
 
+    end = start_of(last + 1) + t.boundary / 8
     schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)", "k_programmed": k,
                 "fs": {"out": fs_window}, "cases": cases}
-    return clocks, preset, xip, xin, schedule
+    return clocks, preset, xip, xin, end, schedule
 
 
 def kgain_deck(cell, k, timing=Timing(), name="kgain", rate=False, fs_guess=None):
     fs_guess = fs_guess_for(timing) if fs_guess is None else fs_guess
-    clocks, preset, xip, xin, schedule = kgain_schedule(timing, fs_guess, k, name)
-    end = clocks.end
+    clocks, preset, xip, xin, end, schedule = kgain_schedule(timing, fs_guess, k, name)
     fs_stop = schedule["fs"]["out"][1]
+    supply_from, supply_to = (timing.half_start(*timing.nth(index)) for index in KGAIN_SUPPLY_HALVES)
     sources = clocks.sources() + [
-        ("VXIP", "XIP", "0", param_pwl(xip, end)),
-        ("VXIN", "XIN", "0", param_pwl(xin, end)),
-        ("VPRE", "PRE", "0", preset.pwl(end)),
+        ("VXIP", "XIP", "0", param_pwl(xip, clocks.end)),
+        ("VXIN", "XIN", "0", param_pwl(xin, clocks.end)),
+        ("VPRE", "PRE", "0", preset.pwl(clocks.end)),
         ("VDD", "VDD", "0", "{vdd}"),
         ("VREF", "VREF", "0", "{vdd/2}"),
         ("VRATE", "RATE", "0", "{vdd}" if rate else "0"),
-        ("VSET", "VSET", "0", preset_level(fs_stop, end)),
+        ("VSET", "VSET", "0", preset_level(fs_stop, clocks.end)),
     ]
     lines = [
         f".param fs_guess={fs_guess:g} f25=0.25 f75=0.75 f50=0.5",
@@ -251,8 +290,8 @@ def kgain_deck(cell, k, timing=Timing(), name="kgain", rate=False, fs_guess=None
         ".control",
         *measured_fs_lines(schedule["fs"]["out"], fs_stop + timing.boundary / 2, timing.step),
         f"tran {time_text(timing.step)} {time_text(end)}",
-        f"meas tran idd_avg avg i(vdd) from={time_text(timing.start + 5 * timing.period)} "
-        f"to={time_text(timing.start + 6 * timing.period)}",
+        # four halves holding two integrations and two conversions, a sample's worth of activity at 10 kHz
+        f"meas tran idd_avg avg i(vdd) from={time_text(supply_from)} to={time_text(supply_to)}",
         "let idd_ua = -idd_avg*1e6",
         "print idd_ua",
         *data_lines(name, ["v(out)", "v(xip)", "v(xin)", "v(vdd)", "v(vc)"]),
@@ -271,38 +310,76 @@ def level_name(level):
     return f"dv_{'m' if level < 0 else 'p'}{abs(level) * 1000:g}mv".replace(".", "p")
 
 
-def pwm_schedule(timing, levels=PWM_LEVELS, name="pwm"):
-    """One level in each phase, converted in both of its halves; V_C moves early in the boundary interval."""
+def default_two_halves(levels):
+    """The bench's own levels within ONE_HALF_LEVEL of VREF; every level of a caller's own list.
+
+    A caller's list converts each level in both halves, since a reader of its runs may look for a pulse in the half
+    of the other sign.
+    """
+    if tuple(levels) != PWM_LEVELS:
+        return tuple(levels)
+    return tuple(level for level in levels if abs(level) < ONE_HALF_LEVEL)
+
+
+def pwm_schedule(timing, levels=PWM_LEVELS, name="pwm", two_halves=None):
+    """Levels of V_C, each converted in the half of its own sign or, for those in two_halves, in both halves.
+
+    Positive levels take S-high halves and negative ones S-low halves, in order of size; the levels in two_halves
+    follow, each in an S-high half and the S-low half after it. V_C moves early in the boundary interval.
+    """
     if list(levels).count(FULL_SCALE) != 1:
         raise ValueError(f"the levels need one full-scale level of {FULL_SCALE} V")
     if any(abs(level) > FULL_SCALE for level in levels):
         raise ValueError(f"a level lies beyond +-{FULL_SCALE} V")
     if len({level_name(level) for level in levels}) != len(levels):
         raise ValueError("two levels share a case name")
+    two_halves = default_two_halves(levels) if two_halves is None else tuple(two_halves)
+    if stray := [level for level in two_halves if level not in levels]:
+        raise ValueError(f"two-half levels {stray} are not among the levels")
+    if any(level == 0 for level in levels if level not in two_halves):
+        raise ValueError("the level at VREF has no sign, so it needs both halves")
+
+    # SLOTS
+    positive = sorted((level for level in levels if level > 0 and level not in two_halves), key=abs)
+    negative = sorted((level for level in levels if level < 0 and level not in two_halves), key=abs)
+    slots = []
+    for rank in range(max(len(positive), len(negative))):
+        slots.append([positive[rank]] if rank < len(positive) else [])
+        slots.append([negative[rank]] if rank < len(negative) else [])
+    for level in levels:
+        if level in two_halves:
+            slots += [[level], [level]]
+
     t = timing
-    phases = [(index // 2, "AB"[index % 2]) for index in range(len(levels))]
-    # V_C is driven, so nothing integrates: CONV stays high and both phases convert, which halves the run
-    clocks = Clocks(t, -(-len(levels) // 2), convert_always=True)
-    points, cases = [], []
-    for level, (sample, phase) in zip(levels, phases):
-        start = t.half_start(sample, phase, True)
+    # V_C is driven, so nothing integrates and CONV stays high
+    clocks = Clocks(t, len(slots) + 1)
+    points, cases = [], {}
+    # an empty half holds the level before it, or the first level at the start
+    level = next(held[0] for held in slots if held)
+    for index, held in enumerate(slots):
+        start = t.half_start(*t.nth(index))
+        level = held[0] if held else level
         value = f"{{vdd/2{level:+.10g}}}"
-        if points:
+        if not points:
+            points.append((0.0, value))
+        elif value != points[-1][1]:
             points.append((start + t.boundary / 8, points[-1][1]))
             points.append((start + t.boundary * 3 / 8, value))
-        else:
-            points.append((0.0, value))
-        cases.append({"name": level_name(level), "dv": level,
-                      "pos": list(t.window(sample, phase, True)), "neg": list(t.window(sample, phase, False)),
-                      "probes": {"zero": "v(xdut.zero)", "main": "v(xdut.main)"}})
-    end = t.window(*phases[-1], False)[1] + t.boundary / 8
+        if held:
+            half = "pos" if index % 2 == 0 else "neg"
+            case = cases.setdefault(level, {"name": level_name(level), "dv": level, "halves": [],
+                                            "probes": {"zero": "v(xdut.zero)", "main": "v(xdut.main)"}})
+            case["halves"].append(half)
+            case[half] = list(t.window(*t.nth(index)))
+    end = t.half_start(*t.nth(len(slots))) + t.boundary / 8
     points.append((clocks.end, points[-1][1]))
-    schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)", "cases": cases}
+    schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)",
+                "cases": [cases[level] for level in levels]}
     return clocks, pwl_text(points), end, schedule
 
 
-def pwm_deck(cell, k, timing=Timing(), name="pwm", rate=False, levels=PWM_LEVELS):
-    clocks, vc, end, schedule = pwm_schedule(timing, levels, name)
+def pwm_deck(cell, k, timing=Timing(), name="pwm", rate=False, levels=PWM_LEVELS, two_halves=None):
+    clocks, vc, end, schedule = pwm_schedule(timing, levels, name, two_halves)
     sources = clocks.sources() + [
         ("VXIP", "XIP", "0", "0"),
         ("VXIN", "XIN", "0", "0"),
@@ -329,7 +406,7 @@ def charge_schedule(timing, name="charge"):
     """
     t = timing
     halves = t.halves(2)
-    clocks = Clocks(t, 2, conversions=[])
+    clocks = Clocks(t, 8, converting=[])
     # CONV high for the FS half alone, so that every later half integrates
     clocks.conv.pulse(t.half_start(*halves[0]) + t.boundary / 2, t.half_start(*halves[1]) + t.boundary / 2)
     preset = Wave("preset")
@@ -388,7 +465,7 @@ def charge_deck(cell, k, timing=Timing(), name="charge", rate=False, fs_guess=No
 def idle_schedule(timing, samples=IDLE_SAMPLES, name="idle"):
     """V_C held at VREF until early in the first boundary interval, then read at the same point of every sample."""
     t = timing
-    clocks = Clocks(t, samples + 1)
+    clocks = Clocks(t, 4 * (samples + 1), converting=phase_a(range(samples + 1)))
     release = t.start + t.boundary / 4
     readings = [t.half_start(sample, "A", True) + t.boundary * 3 / 8 for sample in range(samples + 1)]
     end = readings[-1] + t.boundary / 8
@@ -420,24 +497,34 @@ def idle_deck(cell, k, timing=Timing(), name="idle", rate=False, samples=IDLE_SA
 
 # STARTUP
 
-def startup_schedule(timing, name="startup", level=STARTUP_LEVEL, ramp=STARTUP_RAMP):
+def mirror_current(cell):
+    """The drain-current probe of the bias mirror's diode, named by the model the cell draws it with."""
+    found = [device for device in build_circuit(load_sizing(cell)).devices if device.name == MIRROR_DEVICE]
+    if len(found) != 1:
+        raise ValueError(f"{cell}: expected one device {MIRROR_DEVICE}, found {len(found)}")
+    device = found[0]
+    return f"@m.xdut.x{device.prefix.lower()}{device.name.lower()}.msky130_fd_pr__{device.model}[id]"
+
+
+def startup_schedule(timing, current, name="startup", level=STARTUP_LEVEL, ramp=STARTUP_RAMP):
     """VDD, VREF and the preset level ramp from 0 V; one sample converts V_C = VREF + level in phase A."""
     t = timing
     if t.start < ramp:
         raise ValueError(f"the converting sample starts at {t.start} s, inside the {ramp} s supply ramp")
-    clocks = Clocks(t, 1, conversions=[0])
+    clocks = Clocks(t, 4, converting=phase_a([0]))
     preset = Wave("preset")
     preset.pulse(0.0, t.half_start(0, "A", True) + t.boundary / 4)
     end = t.window(0, "A", False)[1] + t.boundary / 8
     schedule = {"bench": "startup_bias", "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)",
-                "bias": "v(xdut.bg)", "current": MIRROR_CURRENT, "settled_at": t.start, "level": level,
+                "bias": "v(xdut.bg)", "current": current, "settled_at": t.start, "level": level,
                 "out": {"pos": list(t.window(0, "A", True)), "neg": list(t.window(0, "A", False))}}
     return clocks, preset, end, schedule
 
 
 def startup_deck(cell, k, timing=Timing(start=STARTUP_DELAY), name="startup", rate=False, level=STARTUP_LEVEL,
-                 ramp=STARTUP_RAMP):
-    clocks, preset, end, schedule = startup_schedule(timing, name, level, ramp)
+                 ramp=STARTUP_RAMP, current=None):
+    current = mirror_current(cell) if current is None else current
+    clocks, preset, end, schedule = startup_schedule(timing, current, name, level, ramp)
 
     def ramped(value):
         return pwl_text([(0.0, "0"), (ramp, value), (clocks.end, value)])
@@ -455,9 +542,16 @@ def startup_deck(cell, k, timing=Timing(start=STARTUP_DELAY), name="startup", ra
         *preset_switch("VSET"),
         ".control",
         # the reference current is a device probe, so this bench runs on the schematic only
-        f"save all {schedule['current']}",
+        f"save all {current}",
         f"tran {time_text(timing.step)} {time_text(end)}",
-        *data_lines(name, ["v(vdd)", "v(xdut.bg)", "v(out)", schedule["current"]]),
+        # ngspice only logs a probe of a device it does not have and goes on, so the deck stops with an error here
+        "let probe_points = 0",
+        f"let probe_points = length({current})",
+        "if probe_points = 0",
+        f"echo error: no drain-current probe {current}",
+        "quit 1",
+        "end",
+        *data_lines(name, ["v(vdd)", "v(xdut.bg)", "v(out)", current]),
         ".endc",
     ]
     return sources, lines, schedule

@@ -18,6 +18,8 @@ STATE_FULL_SCALE = 0.5                  # volts, V_C - VREF at full scale
 SUPPLY_UP = 0.9                         # share of the final supply that starts the settling time
 SETTLE_BAND = 0.01                      # share of the final bias voltage
 EQUAL_WIDTHS = 1e-3                     # us, below the width accuracy of a bench
+RUN_FALL = 20e-9                        # s; RUN falls over the last 5 ns of a conversion window
+HALVES = ("pos", "neg")
 
 
 class MeasureError(Exception):
@@ -121,8 +123,8 @@ def crossings(waves, signal, supply, window, what):
     return found, levels[0], levels[-1]
 
 
-def pulse_width(waves, signal, supply, window, what):
-    """Width in seconds of the one high pulse in window, or 0 when the signal stays low."""
+def pulse_edges(waves, signal, supply, window, what):
+    """Rise and fall of the one high pulse in window, or [] when the signal stays low."""
     found, first, last = crossings(waves, signal, supply, window, what)
     if first >= 0:
         raise MeasureError(f"{what}: {signal} is high at the window start {window[0]:.9g} s")
@@ -130,7 +132,26 @@ def pulse_width(waves, signal, supply, window, what):
         raise MeasureError(f"{what}: {signal} is high at the window end {window[1]:.9g} s")
     if len(found) > 2:
         raise MeasureError(f"{what}: {signal} has {len(found) // 2} pulses in [{window[0]:.9g}, {window[1]:.9g}] s")
+    return found
+
+
+def pulse_width(waves, signal, supply, window, what):
+    """Width in seconds of the one high pulse in window, or 0 when the signal stays low."""
+    found = pulse_edges(waves, signal, supply, window, what)
     return found[1] - found[0] if found else 0.0
+
+
+def output_width(waves, signal, supply, window, what):
+    """Width in us of the one output pulse in a conversion window, 0 when the output stays low.
+
+    None for a pulse that ends as RUN falls: no comparator ended it, so its width is no measure of the state.
+    """
+    found = pulse_edges(waves, signal, supply, window, what)
+    if not found:
+        return 0.0
+    if window[1] - found[1] < RUN_FALL:
+        return None
+    return (found[1] - found[0]) * 1e6
 
 
 def first_edge(waves, signal, supply, window, what):
@@ -210,21 +231,25 @@ def full_scale(waves, schedule):
     supply = text(need(schedule, "supply", "schedule"), "supply")
     output = text(need(schedule, "output", "schedule"), "output")
     span = window(need(need(schedule, "fs", "schedule"), "out", "fs"), "fs window")
-    return pulse_width(waves, output, supply, span, "fs") * 1e6
+    return output_width(waves, output, supply, span, "fs")
 
 
 def slope(rise, run, what):
     if abs(run) < EQUAL_WIDTHS:
         raise MeasureError(f"{what}: the 25% and 75% inputs have equal widths")
-    return rise / run
+    return None if rise is None else rise / run
+
+
+def difference(high, low):
+    return None if high is None or low is None else high - low
 
 
 def ratio(top, bottom):
-    return None if bottom == 0 or top is None else top / bottom
+    return None if top is None or bottom is None or bottom == 0 else top / bottom
 
 
 def percent_fs(value, fs):
-    return None if value is None or fs <= 0 else 100 * value / fs
+    return None if value is None or fs is None or fs <= 0 else 100 * value / fs
 
 
 # KGAIN AND KGAIN50
@@ -248,7 +273,7 @@ def measure_kgain(waves, schedule):
     remove = input_width(waves, supply, remove_signal, remove_span, "case mix remove")
     for name in KGAIN_CASES:
         span = window(need(cases[name], "out", f"case {name}"), f"case {name} out window")
-        widths_out[name] = pulse_width(waves, output, supply, span, f"case {name} out") * 1e6
+        widths_out[name] = output_width(waves, output, supply, span, f"case {name} out")
 
     # a swapped dump and removal would pass every width check
     positive = {column_key(signals["p25"]), column_key(signals["p75"])}
@@ -262,11 +287,11 @@ def measure_kgain(waves, schedule):
         raise MeasureError(f"case mix: the dump ({dump:.6f} us) is not wider than the removal ({remove:.6f} us)")
 
     def gain_of(low, high):
-        return slope(widths_out[high] - widths_out[low], widths_in[high] - widths_in[low], f"cases {low} and {high}")
+        return slope(difference(widths_out[high], widths_out[low]), widths_in[high] - widths_in[low],
+                     f"cases {low} and {high}")
 
     def dead_zone(name, k):
-        lost = None if k == 0 else widths_in[name] - widths_out[name] / k
-        return percent_fs(lost, fs)
+        return percent_fs(difference(widths_in[name], ratio(widths_out[name], k)), fs)
 
     k_pos, k_neg = gain_of("p25", "p75"), gain_of("n25", "n75")
     dead_pos, dead_neg = dead_zone("p25", k_pos), dead_zone("n25", k_neg)
@@ -275,7 +300,8 @@ def measure_kgain(waves, schedule):
     mix_ratio = ratio(widths_out["mix"], widths_in["mix"])
     balance = ratio(mix_ratio, ratio(widths_out["p25"], widths_in["p25"]))
     balance = None if balance is None else 100 * (balance - 1)
-    error = None if balance is None else 100 * max(abs(k_pos / gain - 1), abs(k_neg / gain - 1), abs(balance) / 100)
+    parts = [k_pos, k_neg, balance]
+    error = None if None in parts else 100 * max(abs(k_pos / gain - 1), abs(k_neg / gain - 1), abs(balance) / 100)
 
     figures = [
         ("fs_us", fs), ("k_pos", k_pos), ("k_neg", k_neg),
@@ -291,6 +317,20 @@ def measure_kgain(waves, schedule):
 
 
 # PWM
+
+def converted_halves(case, name, level):
+    """The halves a case converts in, with their windows, as its schedule lists them."""
+    listed = need(case, "halves", f"case {name}")
+    if not isinstance(listed, list) or not listed or any(half not in HALVES for half in listed) \
+            or len(set(listed)) != len(listed):
+        raise MeasureError(f"case {name}: halves must list 'pos', 'neg' or both once, got {listed!r}")
+    own = "pos" if level > 0 else "neg"
+    if len(listed) == 1 and (level == 0 or listed[0] != own):
+        raise MeasureError(f"case {name}: a level of {level:g} V converted in the '{listed[0]}' half alone")
+    if stray := [half for half in HALVES if half in case and half not in listed]:
+        raise MeasureError(f"case {name}: a window for the '{stray[0]}' half, which it does not convert in")
+    return {half: window(need(case, half, f"case {name}"), f"case {name} {half} window") for half in listed}
+
 
 def measure_pwm(waves, schedule):
     supply = text(need(schedule, "supply", "schedule"), "supply")
@@ -308,12 +348,17 @@ def measure_pwm(waves, schedule):
         if name.lower() in seen:
             raise MeasureError(f"case {name} appears twice")
         seen.add(name.lower())
-        levels.append(number(need(case, "dv", f"case {name}"), f"case {name} dv"))
-        halves = {half: window(need(case, half, f"case {name}"), f"case {name} {half} window")
-                  for half in ("pos", "neg")}
-        widths = {half: pulse_width(waves, output, supply, span, f"case {name} {half}") * 1e6
+        level = number(need(case, "dv", f"case {name}"), f"case {name} dv")
+        levels.append(level)
+        halves = converted_halves(case, name, level)
+        widths = {half: output_width(waves, output, supply, span, f"case {name} {half}")
                   for half, span in halves.items()}
-        signed.append(widths["pos"] - widths["neg"])
+
+        # a level converted in one half reads from that half alone, as the other holds another level
+        if None in widths.values():
+            signed.append(None)
+        else:
+            signed.append(widths.get("pos", 0.0) - widths.get("neg", 0.0))
 
         probes = case.get("probes")
         if probes is None:
@@ -334,11 +379,13 @@ def measure_pwm(waves, schedule):
     if len(set(levels)) < 2:
         raise MeasureError("the line needs cases at two or more levels")
 
-    levels, signed = np.array(levels), np.array(signed)
-    centre = levels - levels.mean()
-    gradient = float(np.dot(centre, signed - signed.mean()) / np.dot(centre, centre))
-    intercept = float(signed.mean() - gradient * levels.mean())
-    residual = float(np.max(np.abs(signed - (gradient * levels + intercept))))
+    residual = intercept = None
+    if None not in signed:
+        levels, signed = np.array(levels), np.array(signed)
+        centre = levels - levels.mean()
+        gradient = float(np.dot(centre, signed - signed.mean()) / np.dot(centre, centre))
+        intercept = float(signed.mean() - gradient * levels.mean())
+        residual = float(np.max(np.abs(signed - (gradient * levels + intercept))))
 
     offset = percent_fs(intercept, fs)
     figures = [
@@ -451,7 +498,7 @@ def measure_startup(waves, schedule):
     if not np.any(converting):
         raise MeasureError("no samples in the conversion")
     kick = float(np.max(np.abs(waves.column(bias)[converting] - final)))
-    widths = {half: pulse_width(waves, output, supply, spans[half], f"out {half}") * 1e6 for half in spans}
+    widths = {half: output_width(waves, output, supply, spans[half], f"out {half}") for half in spans}
 
     return [
         ("ref_settle_us", (settled - supply_up) * 1e6),

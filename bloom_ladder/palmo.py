@@ -140,6 +140,9 @@ def build_circuit(sizing):
     unit = {"w": caps["unit_w"], "l": caps["unit_l"]}
     circuit.add("INT", "cap_mim_m3_1", ("VC", "VSS"), mult=caps["int_units"], group="caps.int", **unit)
     circuit.add("RAMP", "cap_mim_m3_1", ("RAMP", "VSS"), mult=caps["ramp_units"], group="caps.ramp", **unit)
+    # the ramp node carries more wiring and gate capacitance for its size than V_C, which this balances
+    trim = caps["trim_int"]
+    circuit.add("TRIM", "cap_mim_m3_1", ("VC", "VSS"), w=trim["w"], l=trim["l"], group="caps.trim")
 
     circuit.check()
     return circuit
@@ -261,24 +264,26 @@ def _comparator(build, name, reference, tag):
     build.p_mirror(f"{t}TP", f"{t}_TP", "VDD", size("tail_p"), group)
 
     # CLAMPED LOADS WITH POSITIVE FEEDBACK
-    build.p(f"{t}LP1", f"{t}_D1N", f"{t}_D1N", "VDD", size("load_p"), group)
-    build.p(f"{t}LP2", f"{t}_D2N", f"{t}_D2N", "VDD", size("load_p"), group)
-    build.p(f"{t}FP1", f"{t}_D1N", f"{t}_D2N", "VDD", size("feedback_p"), group)
-    build.p(f"{t}FP2", f"{t}_D2N", f"{t}_D1N", "VDD", size("feedback_p"), group)
-    build.n(f"{t}LN1", f"{t}_D1P", f"{t}_D1P", "VSS", size("load_n"), group)
-    build.n(f"{t}LN2", f"{t}_D2P", f"{t}_D2P", "VSS", size("load_n"), group)
-    build.n(f"{t}FN1", f"{t}_D1P", f"{t}_D2P", "VSS", size("feedback_n"), group)
-    build.n(f"{t}FN2", f"{t}_D2P", f"{t}_D1P", "VSS", size("feedback_n"), group)
+    # Loads and output mirrors are low-threshold too: with regular devices the diode loads leave the
+    # pairs no drain voltage near the rails at ss, 1.62 V and -40 C.
+    build.mos(f"{t}LP1", "pfet_01v8_lvt", f"{t}_D1N", f"{t}_D1N", "VDD", size("load_p"), group)
+    build.mos(f"{t}LP2", "pfet_01v8_lvt", f"{t}_D2N", f"{t}_D2N", "VDD", size("load_p"), group)
+    build.mos(f"{t}FP1", "pfet_01v8_lvt", f"{t}_D1N", f"{t}_D2N", "VDD", size("feedback_p"), group)
+    build.mos(f"{t}FP2", "pfet_01v8_lvt", f"{t}_D2N", f"{t}_D1N", "VDD", size("feedback_p"), group)
+    build.mos(f"{t}LN1", "nfet_01v8_lvt", f"{t}_D1P", f"{t}_D1P", "VSS", size("load_n"), group)
+    build.mos(f"{t}LN2", "nfet_01v8_lvt", f"{t}_D2P", f"{t}_D2P", "VSS", size("load_n"), group)
+    build.mos(f"{t}FN1", "nfet_01v8_lvt", f"{t}_D1P", f"{t}_D2P", "VSS", size("feedback_n"), group)
+    build.mos(f"{t}FN2", "nfet_01v8_lvt", f"{t}_D2P", f"{t}_D1P", "VSS", size("feedback_n"), group)
 
     # OUTPUT STAGE
-    build.p(f"{t}OP1", f"{t}_O", f"{t}_D1N", "VDD", size("out_p"), group)
-    build.p(f"{t}MP1", f"{t}_M1", f"{t}_D2N", "VDD", size("out_p"), group)
-    build.n(f"{t}MN1", f"{t}_M1", f"{t}_M1", "VSS", size("out_n"), group)
-    build.n(f"{t}ON1", f"{t}_O", f"{t}_M1", "VSS", size("out_n"), group)
-    build.n(f"{t}ON2", f"{t}_O", f"{t}_D1P", "VSS", size("out_n"), group)
-    build.n(f"{t}MN2", f"{t}_M2", f"{t}_D2P", "VSS", size("out_n"), group)
-    build.p(f"{t}MP2", f"{t}_M2", f"{t}_M2", "VDD", size("out_p"), group)
-    build.p(f"{t}OP2", f"{t}_O", f"{t}_M2", "VDD", size("out_p"), group)
+    build.mos(f"{t}OP1", "pfet_01v8_lvt", f"{t}_O", f"{t}_D1N", "VDD", size("out_p"), group)
+    build.mos(f"{t}MP1", "pfet_01v8_lvt", f"{t}_M1", f"{t}_D2N", "VDD", size("out_p"), group)
+    build.mos(f"{t}MN1", "nfet_01v8_lvt", f"{t}_M1", f"{t}_M1", "VSS", size("out_n"), group)
+    build.mos(f"{t}ON1", "nfet_01v8_lvt", f"{t}_O", f"{t}_M1", "VSS", size("out_n"), group)
+    build.mos(f"{t}ON2", "nfet_01v8_lvt", f"{t}_O", f"{t}_D1P", "VSS", size("out_n"), group)
+    build.mos(f"{t}MN2", "nfet_01v8_lvt", f"{t}_M2", f"{t}_D2P", "VSS", size("out_n"), group)
+    build.mos(f"{t}MP2", "pfet_01v8_lvt", f"{t}_M2", f"{t}_M2", "VDD", size("out_p"), group)
+    build.mos(f"{t}OP2", "pfet_01v8_lvt", f"{t}_O", f"{t}_M2", "VDD", size("out_p"), group)
     build.inv(f"{t}I1", f"{t}_O", f"{tag.upper()}B", group)
     build.inv(f"{t}I2", f"{tag.upper()}B", tag.upper(), group)
 

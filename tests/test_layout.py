@@ -1,15 +1,16 @@
 import os
+import re
 import shutil
 
 import pytest
 
 from bloom_ladder import guard
-from bloom_ladder.circuit import Circuit, Port
+from bloom_ladder.circuit import MODELS, Circuit, Port
 from bloom_ladder.layout import build, mim, tcl
 from bloom_ladder.layout.build import LayoutError, check_circuit, device_units, expand, interleave
 from bloom_ladder.layout.floorplan import Floorplan, FloorplanError, MimArray, floorplan_path
 from bloom_ladder.layout.geometry import Box, merge_components
-from bloom_ladder.layout.magic import FIXED_DATE, MagicError, fix_dates, run_magic
+from bloom_ladder.layout.magic import DONE, FIXED_DATE, MagicError, fix_dates, run_magic
 from bloom_ladder.layout.probe import parse_mag
 from bloom_ladder.layout.route import Grid, Router
 from bloom_ladder.palmo import build_circuit, load_sizing
@@ -227,6 +228,112 @@ def test_int_units_come_from_one_function(monkeypatch):
     assert built.counts == {"VC": 10, "RAMP": 9}
 
 
+
+# TRIM CAPACITORS
+TRIM_GEOMETRY = mim.UnitGeometry(
+    m3=Box(-716, -570, 716, 570),
+    capm=Box(-676, -530, 384, 530),
+    plate=Box(-637, -491, 345, 491),
+    strip=Box(616, -558, 712, 558),
+)
+
+
+def trim_cell(net="VC", mult=1):
+    cell = Circuit("caps", [Port("VSS", "inout", "supply")])
+    cell.add("INT", "cap_mim_m3_1", ["VC", "VSS"], w=10.0, l=10.0, mult=11)
+    cell.add("RAMP", "cap_mim_m3_1", ["RAMP", "VSS"], w=10.0, l=10.0, mult=9)
+    trim = cell.add("TRIM", "cap_mim_m3_1", [net, "VSS"], w=5.3, l=5.3, mult=mult)
+    return cell.devices[:2], [mim.Trim(trim, TRIM_GEOMETRY, "trim")]
+
+
+def metal4(built, geometry):
+    """Every met4 box of the array with its net, the generator cells' plates and strips included."""
+    boxes = [(box, net) for layer, box, net in built.shapes if layer == "m4"]
+    for net, _, _, x, y in built.units:
+        boxes += [(geometry.plate.shift(x, y), net or "VSS"), (geometry.strip.shift(x, y), "VSS")]
+    for trim, _, x, y in built.trims:
+        boxes += [(trim.geometry.plate.shift(x, y), trim.device.nets["c0"]),
+                  (trim.geometry.strip.shift(x, y), "VSS")]
+    return boxes
+
+
+def spacing_faults(boxes, space):
+    return [(first, second) for index, first in enumerate(boxes) for second in boxes[index + 1:]
+            if first[1] != second[1] and first[0].gap(second[0]) < space]
+
+
+@pytest.mark.parametrize("net, other", [("VC", "RAMP"), ("RAMP", "VC")])
+def test_trim_is_drawn_and_joined_to_its_net(net, other):
+    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "none")
+    capacitors, trims = trim_cell(net)
+    built = mim.build_array(spec, capacitors, GEOMETRY, (0, 5000), "VSS", trims)
+    assert built.counts == {"VC": 11, "RAMP": 9}
+    assert [(trim.device.name, copy) for trim, copy, _, _ in built.trims] == [("TRIM", 0)]
+    _, _, x, y = built.trims[0]
+
+    boxes = metal4(built, GEOMETRY)
+    plate = TRIM_GEOMETRY.plate.shift(x, y)
+    own = next(group for group in merge_components([box for box, box_net in boxes if box_net == net])
+               if plate in group)
+    landing = built.landings[net]
+    assert any(box.overlaps(landing) for box in own)
+    assert not any(box.overlaps(built.landings[other]) for box in own)
+    assert spacing_faults(boxes, mim.WIDE_SPACE) == []
+
+    sheet = [box for layer, box, _ in built.shapes if layer == "m3" and box.height > 10000]
+    bottom = merge_components([box for layer, box, _ in built.shapes if layer == "m3"]
+                              + [TRIM_GEOMETRY.m3.shift(x, y)])
+    assert any(TRIM_GEOMETRY.m3.shift(x, y) in group and sheet[0] in group for group in bottom)
+
+    capm = TRIM_GEOMETRY.capm.shift(x, y)
+    assert min(capm.gap(GEOMETRY.capm.shift(ux, uy)) for *_, ux, uy in built.units) >= mim.CAPM_SPACE
+    assert all(GEOMETRY.capm.shift(ux, uy).y2 < capm.y1 for *_, ux, uy in built.units)
+
+
+def test_trim_leaves_the_int_unit_count_to_one_function(monkeypatch):
+    monkeypatch.setattr(mim, "units_drawn", lambda device: device.mult - (device.name == "INT"))
+    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "none")
+    capacitors, trims = trim_cell()
+    built = mim.build_array(spec, capacitors, GEOMETRY, (0, 5000), "VSS", trims)
+    assert built.counts == {"VC": 10, "RAMP": 9}
+    assert len(built.trims) == 1
+
+
+def test_trims_must_fit_above_the_array():
+    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "none")
+    capacitors, trims = trim_cell(mult=6)
+    built = mim.build_array(spec, capacitors, GEOMETRY, (0, 5000), "VSS", trims)
+    assert len(built.trims) == 6
+    assert spacing_faults(metal4(built, GEOMETRY), mim.WIDE_SPACE) == []
+    capacitors, trims = trim_cell(mult=7)
+    with pytest.raises(ValueError, match="more than the array's width of 47.44 um"):
+        mim.build_array(spec, capacitors, GEOMETRY, (0, 5000), "VSS", trims)
+
+
+def cap_cell(trim_size=(5.3, 5.3), trim_model="cap_mim_m3_1", unit_sized=True):
+    cell = small_cell()
+    cell.ports += [Port("VC", "inout", "analog"), Port("RAMP", "inout", "analog")]
+    size = 4.0 if unit_sized else 5.0
+    cell.add("INT", "cap_mim_m3_1", ["VC", "VSS"], w=size, l=size, mult=2)
+    cell.add("RAMP", "cap_mim_m3_1", ["RAMP", "VSS"], w=4.0, l=4.0, mult=2)
+    trim = cell.add("TRIM", "cap_mim_m3_1", ["VC", "VSS"], w=trim_size[0], l=trim_size[1])
+    trim.model = trim_model
+    return cell
+
+
+def cap_plan():
+    return small_plan(mim=[{"nets": ["VC", "RAMP"], "unit": [4.0, 4.0], "columns": 2, "dummies": "none"}])
+
+
+def test_trim_needs_unit_sized_company_and_one_model(monkeypatch):
+    monkeypatch.setitem(MODELS, "cap_mim_m3_2", "cap")
+    plan = Floorplan.from_table(cap_plan())
+    with pytest.raises(LayoutError, match="VC has no capacitor of the array unit"):
+        build.plan_once(cap_cell(unit_sized=False), plan, None)
+    with pytest.raises(LayoutError, match="draws one model"):
+        build.plan_once(cap_cell(trim_model="cap_mim_m3_2"), plan, None)
+
+
 # GEOMETRY AND ROUTING
 def test_box_gap_and_merge():
     a = Box(0, 0, 10, 10)
@@ -336,3 +443,30 @@ def test_small_cell_draws_a_closed_guard_ring(tmp_path):
     lines, problems = guard.check(str(gds), "guard_cell", 2)
     assert problems == []
     assert sorted(line.split("(")[1].split(")")[0] for line in lines) == ["2 pfet", "4 nfet"]
+
+
+@needs_magic
+def test_small_cell_draws_the_trim_on_its_nets(tmp_path):
+    from bloom_ladder.layout import build_gds
+
+    gds = tmp_path / "guard_cell.gds"
+    build_gds(cap_cell(), cap_plan(), tmp_path / "guard_cell.tcl", gds, workdir=tmp_path)
+    script = tmp_path / "extract.tcl"
+    spice = tmp_path / "guard_cell.spice"
+    script.write_text("\n".join(["gds read guard_cell.gds", "load guard_cell", "extract all", "ext2spice lvs",
+                                 "ext2spice -o guard_cell.spice", f'puts "{DONE}"', "quit -noprompt"]) + "\n")
+    run_magic(script, expect=[spice])
+    netlist = spice.read_text()
+
+    # the kit's MIM cells take the bottom plate first
+    cells = dict(re.findall(r"^\.subckt (\S+) m3_\S+ c1_\S+\n\S+ \S+ \S+ sky130_fd_pr__cap_mim_m3_1 (l=\S+ w=\S+)$",
+                            netlist, flags=re.M))
+    placed = re.findall(r"^(XC0_\S+) (\S+) (\S+) (\S+)$", netlist, flags=re.M)
+    drawn = sorted((name, bottom, top, cells[cell]) for name, bottom, top, cell in placed)
+    assert drawn == [
+        ("XC0_0_0", "VSS", "VC", "l=4 w=4"),
+        ("XC0_0_1", "VSS", "RAMP", "l=4 w=4"),
+        ("XC0_1_0", "VSS", "VC", "l=4 w=4"),
+        ("XC0_1_1", "VSS", "RAMP", "l=4 w=4"),
+        ("XC0_TRIM_0", "VSS", "VC", "l=5.3 w=5.3"),
+    ]

@@ -3,7 +3,7 @@ import math
 
 from .floorplan import Floorplan
 from .geometry import Box, bounding, units
-from .mim import build_array, unit_geometry
+from .mim import Trim, build_array, unit_geometry
 from .probe import mim_variant, mos_variant, probe, resistor_variant
 from .route import LAYERS, PITCH, SPACING, Grid, Router
 
@@ -93,6 +93,10 @@ def check_circuit(circuit, plan):
             problems.append(f"{device.name}: bottom plate on {nets['c1']}, the MIM arrays put it on {plan.ground}")
     if problems:
         raise LayoutError("; ".join(problems))
+
+
+def unit_sized(device, array):
+    return abs(device.w - array.unit[0]) < 1e-6 and abs(device.l - array.unit[1]) < 1e-6
 
 
 def group_entry(group, entries):
@@ -433,19 +437,22 @@ def plan_once(circuit, plan, workdir):
     if stray := [device.name for device in capacitors if device.nets["c0"] not in array_nets]:
         raise LayoutError(f"capacitors {stray} have a top plate in no [[layout.mim]] array")
     array_variants = []
+    trim_variants = []
     for array in plan.mim:
         members = [device for device in capacitors if device.nets["c0"] in array.nets]
         for net in array.nets:
-            if not any(device.nets["c0"] == net for device in members):
-                raise LayoutError(f"MIM array net {net} has no capacitor in the circuit")
+            if not any(device.nets["c0"] == net and unit_sized(device, array) for device in members):
+                raise LayoutError(f"MIM array net {net} has no capacitor of the array unit {array.unit}")
         models = {device.model for device in members}
-        wrong = [device.name for device in members
-                 if abs(device.w - array.unit[0]) > 1e-6 or abs(device.l - array.unit[1]) > 1e-6]
-        if wrong or len(models) != 1:
-            raise LayoutError(f"capacitors {wrong or sorted(models)} do not match the array unit {array.unit}")
-        array_variants.append(mim_variant(models.pop(), *array.unit))
+        if len(models) != 1:
+            raise LayoutError(f"capacitors {sorted(models)} share the array of {array.nets}, which draws one model")
+        model = models.pop()
+        array_variants.append(mim_variant(model, *array.unit))
+        trim_variants.append({device.name: mim_variant(model, device.w, device.l)
+                              for device in members if not unit_sized(device, array)})
 
     variants = {unit.variant for units_list in placed.values() for unit in units_list} | set(array_variants)
+    variants |= {variant for trims in trim_variants for variant in trims.values()}
     shapes_of = probe(variants, workdir)
     builder = RowBuilder(shapes_of, plan)
 
@@ -488,19 +495,28 @@ def plan_once(circuit, plan, workdir):
     mim_counts = {}
     rows_bottom = min(subrow.bottom for subrow in subrows)
     origin_x = x0
-    for index, (array, variant) in enumerate(zip(plan.mim, array_variants)):
-        members = [device for device in capacitors if device.nets["c0"] in array.nets]
+    for index, (array, variant, trim_of) in enumerate(zip(plan.mim, array_variants, trim_variants)):
+        members = [device for device in capacitors if device.nets["c0"] in array.nets and unit_sized(device, array)]
+        trims = [Trim(circuit.device(name), unit_geometry(shapes_of[trim_variant]), trim_variant)
+                 for name, trim_variant in sorted(trim_of.items())]
         geometry = unit_geometry(shapes_of[variant])
         origin = [origin_x + units(array.offset[0]), rows_bottom + units(array.offset[1])]
         origin = [value + value % 2 for value in origin]
-        built = build_array(array, members, geometry, tuple(origin), plan.ground)
-        if built.extent.y1 < PITCH:
-            origin[1] += PITCH - built.extent.y1 + (PITCH - built.extent.y1) % 2
-            built = build_array(array, members, geometry, tuple(origin), plan.ground)
+        try:
+            built = build_array(array, members, geometry, tuple(origin), plan.ground, trims)
+            if built.extent.y1 < PITCH:
+                origin[1] += PITCH - built.extent.y1 + (PITCH - built.extent.y1) % 2
+                built = build_array(array, members, geometry, tuple(origin), plan.ground, trims)
+        except ValueError as error:
+            raise LayoutError(str(error)) from error
         for net, row, column, x, y in built.units:
             top = net if net is not None else plan.ground
             units_list.append(Unit(f"C{index}_{row}_{column}", variant, {"c0": top, "c1": plan.ground},
                                    "c", "dummy" if net is None else net, x, y))
+        for trim, copy, x, y in built.trims:
+            net = trim.device.nets["c0"]
+            units_list.append(Unit(f"C{index}_{trim.device.name}_{copy}", trim.variant,
+                                   {"c0": net, "c1": plan.ground}, "c", net, x, y))
         shapes += built.shapes
         arrays.append(built)
         mim_counts.update(built.counts)

@@ -1,12 +1,13 @@
 import dataclasses
 import math
 
-from .geometry import Box, bounding
+from .geometry import UNIT, Box, bounding
 from .route import PITCH
 
 BUS = 120  # 0.6 um met4 buses and trunks
 WIDE_SPACE = 80  # 0.4 um, met3 and met4 beside plates wider than 3 um
 PLATE_SPACE = 280  # 1.4 um from the bottom-plate met3 to other met3, 1.34 um from capm
+CAPM_SPACE = 168  # 0.84 um between capm of different capacitors
 TAB_HALF = 100
 
 
@@ -27,12 +28,20 @@ def unit_geometry(shape):
 
 
 @dataclasses.dataclass
+class Trim:
+    device: object
+    geometry: UnitGeometry
+    variant: object
+
+
+@dataclasses.dataclass
 class ArrayLayout:
     units: list  # (net or None for a dummy, row, column, x, y); x, y place the unit cell's origin
     shapes: list  # (layer, box, net)
     landings: dict  # net -> met2 box the router reaches
     counts: dict  # net -> units drawn with that top plate
     extent: Box
+    trims: list = dataclasses.field(default_factory=list)  # (Trim, copy, x, y)
 
 
 def units_drawn(device):
@@ -58,8 +67,11 @@ def assign(nets, counts, columns, rows):
     return placed
 
 
-def build_array(spec, capacitors, geometry, origin, ground):
-    """Units of every top-plate net in one interleaved array, dummies on its edge, met4 combs to two landings."""
+def build_array(spec, capacitors, geometry, origin, ground, trims=()):
+    """Units of every top-plate net in one interleaved array, dummies on its edge, met4 combs to two landings.
+
+    Trims, capacitors of another size on the same nets, stand in a row above the array, each net's at the end
+    of its trunk, with their bottom plates joined to the array's met3."""
     nets = list(spec.nets)
     wanted = {net: sum(units_drawn(device) for device in capacitors if device.nets["c0"] == net) for net in nets}
     columns = spec.columns
@@ -117,8 +129,19 @@ def build_array(spec, capacitors, geometry, origin, ground):
     sheet = bounding([geometry.m3.shift(x, y) for x, y in corners])
     shapes.append(("m3", sheet, ground))
 
-    left_plate = min(geometry.plate.shift(x, y).x1 for x, y in corners)
-    right_strip = max(geometry.strip.shift(x, y).x2 for x, y in corners)
+    metal4_top = max([tab.y2 for row_tabs in tabs.values() for tab in row_tabs]
+                     + [geometry.strip.shift(x, y).y2 for x, y in corners]
+                     + [geometry.plate.shift(x, y).y2 for x, y in corners])
+    capm_top = max(geometry.capm.shift(x, y).y2 for x, y in corners)
+    placed_trims = place_trims(trims, nets, sheet, metal4_top, capm_top)
+    for trim, _, x, y in placed_trims:
+        m3 = trim.geometry.m3.shift(x, y)
+        shapes.append(("m3", Box(m3.x1, sheet.y2 - BUS, m3.x2, m3.y2), ground))
+
+    left_plate = min([geometry.plate.shift(x, y).x1 for x, y in corners]
+                     + [trim.geometry.plate.shift(x, y).x1 for trim, _, x, y in placed_trims])
+    right_strip = max([geometry.strip.shift(x, y).x2 for x, y in corners]
+                      + [trim.geometry.strip.shift(x, y).x2 for trim, _, x, y in placed_trims])
     trunk_columns = [math.floor((left_plate - WIDE_SPACE - BUS // 2) / PITCH),
                      math.ceil((right_strip + WIDE_SPACE + BUS // 2) / PITCH)]
     bus_boxes = {}
@@ -131,6 +154,27 @@ def build_array(spec, capacitors, geometry, origin, ground):
         else:
             bus = Box(min(tab.x1 for tab in row_tabs), low, trunk_x + BUS // 2, low + BUS)
         shapes.append(("m4", bus, net))
+        bus_boxes.setdefault(net, []).append(bus)
+
+    # trim plates reach a bus above their row, which the trunk of their net climbs to
+    for net in nets:
+        own = [(trim, x, y) for trim, _, x, y in placed_trims if trim.device.nets["c0"] == net]
+        if not own:
+            continue
+        first = nets.index(net) == 0
+        trunk_x = trunk_columns[0 if first else 1] * PITCH
+        bus_low = max(trim.geometry.strip.shift(x, y).y2 for trim, x, y in own) + WIDE_SPACE
+        bus_low += bus_low % 2
+        trim_tabs = []
+        for trim, x, y in own:
+            plate = trim.geometry.plate.shift(x, y)
+            middle_x = plate.center[0]
+            trim_tabs.append(Box(middle_x - TAB_HALF, plate.y2 - 20, middle_x + TAB_HALF, bus_low + BUS))
+        if first:
+            bus = Box(trunk_x - BUS // 2, bus_low, max(tab.x2 for tab in trim_tabs), bus_low + BUS)
+        else:
+            bus = Box(min(tab.x1 for tab in trim_tabs), bus_low, trunk_x + BUS // 2, bus_low + BUS)
+        shapes += [("m4", tab, net) for tab in trim_tabs] + [("m4", bus, net)]
         bus_boxes.setdefault(net, []).append(bus)
 
     bottom = min([sheet.y1] + [bus.y1 for boxes in bus_boxes.values() for bus in boxes])
@@ -159,7 +203,7 @@ def build_array(spec, capacitors, geometry, origin, ground):
     landings[ground] = Box.around(x, y, 28, 38)
 
     extent = bounding([box for _, box, _ in shapes])
-    return ArrayLayout(unit_list, shapes, landings, counts, extent)
+    return ArrayLayout(unit_list, shapes, landings, counts, extent, placed_trims)
 
 
 def landing_stack(x, y, net):
@@ -169,3 +213,31 @@ def landing_stack(x, y, net):
         ("m3", Box.around(x, y, 60, 60), net),
         ("via3", Box.around(x, y, 32, 32), net),
     ]
+
+
+def place_trims(trims, nets, sheet, metal4_top, capm_top):
+    """Lines up each net's trims from its trunk's side: the first net's from the west, the second's from the east."""
+    placed = []
+    reach = {}
+    for index, net in enumerate(nets):
+        cursor = sheet.x1 if index == 0 else sheet.x2
+        own = sorted((trim for trim in trims if trim.device.nets["c0"] == net), key=lambda trim: trim.device.name)
+        for trim in own:
+            shape = trim.geometry
+            width = max(shape.m3.width, shape.strip.x2 - shape.plate.x1 + WIDE_SPACE, shape.capm.width + CAPM_SPACE)
+            width += width % 2
+            lowest = min(shape.plate.y1, shape.strip.y1)
+            y = max(metal4_top + WIDE_SPACE - lowest, capm_top + CAPM_SPACE - shape.capm.y1)
+            y += y % 2
+            for copy in range(units_drawn(trim.device)):
+                x = cursor - shape.m3.x1 if index == 0 else cursor - shape.m3.x2
+                x += x % 2
+                cursor = cursor + width if index == 0 else cursor - width
+                placed.append((trim, copy, x, y))
+                reach[net] = cursor
+    west_end = reach.get(nets[0], sheet.x1)
+    east_end = reach.get(nets[1], sheet.x2) if len(nets) == 2 else sheet.x2
+    if west_end > east_end:
+        raise ValueError(f"the trims of {' and '.join(nets)} need more than the array's width of "
+                         f"{sheet.width * UNIT:.2f} um")
+    return placed
