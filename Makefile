@@ -18,9 +18,10 @@ schematic: setup
 test: setup
 	$(PYTHON) -m pytest -q
 
-# four comparator input pairs and five groups of low-threshold bias mirrors, each in its own ring
+# four comparator input pairs, five groups of low-threshold pfet mirrors and the two comparators' low-threshold
+# nfet loads, each in its own ring
 check-guard:
-	$(PYTHON) -m bloom_ladder.guard build/gds/$(CELL).gds --cell $(CELL) --rings 9
+	$(PYTHON) -m bloom_ladder.guard build/gds/$(CELL).gds --cell $(CELL) --rings 11
 
 signoff:
 	signoff run signoff/$(CELL).toml

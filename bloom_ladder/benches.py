@@ -237,6 +237,7 @@ def kgain_schedule(timing, fs_guess, k, name="kgain"):
 
     converting = [0] + [out for *_, out in KGAIN_PLAN]
     last = max(converting)
+    # one idle half past the last conversion, so that the sources outlast the run
     clocks = Clocks(t, last + 2, converting=converting)
     preset = Wave("preset")
     xip, xin = Wave("xip"), Wave("xin")
@@ -339,7 +340,7 @@ def pwm_schedule(timing, levels=PWM_LEVELS, name="pwm", two_halves=None):
     if any(level == 0 for level in levels if level not in two_halves):
         raise ValueError("the level at VREF has no sign, so it needs both halves")
 
-    # SLOTS
+    # levels of each half
     positive = sorted((level for level in levels if level > 0 and level not in two_halves), key=abs)
     negative = sorted((level for level in levels if level < 0 and level not in two_halves), key=abs)
     slots = []
@@ -351,7 +352,7 @@ def pwm_schedule(timing, levels=PWM_LEVELS, name="pwm", two_halves=None):
             slots += [[level], [level]]
 
     t = timing
-    # V_C is driven, so nothing integrates and CONV stays high
+    # V_C is driven, so nothing integrates and CONV stays high; one spare half lets the sources outlast the run
     clocks = Clocks(t, len(slots) + 1)
     points, cases = [], {}
     # an empty half holds the level before it, or the first level at the start
@@ -506,6 +507,15 @@ def mirror_current(cell):
     return f"@m.xdut.x{device.prefix.lower()}{device.name.lower()}.msky130_fd_pr__{device.model}[id]"
 
 
+def probe_guard(vector, what):
+    """Control lines that stop ngspice with exit status 1 when vector is missing.
+
+    ngspice logs a probe of a device it does not have, goes on and exits 0, and wrdata then writes nothing.
+    """
+    return ["let probe_points = 0", f"let probe_points = length({vector})", "if probe_points = 0",
+            f"echo error: no probe of {what}", "quit 1", "end"]
+
+
 def startup_schedule(timing, current, name="startup", level=STARTUP_LEVEL, ramp=STARTUP_RAMP):
     """VDD, VREF and the preset level ramp from 0 V; one sample converts V_C = VREF + level in phase A."""
     t = timing
@@ -544,13 +554,7 @@ def startup_deck(cell, k, timing=Timing(start=STARTUP_DELAY), name="startup", ra
         # the reference current is a device probe, so this bench runs on the schematic only
         f"save all {current}",
         f"tran {time_text(timing.step)} {time_text(end)}",
-        # ngspice only logs a probe of a device it does not have and goes on, so the deck stops with an error here
-        "let probe_points = 0",
-        f"let probe_points = length({current})",
-        "if probe_points = 0",
-        f"echo error: no drain-current probe {current}",
-        "quit 1",
-        "end",
+        *probe_guard(current, "the drain current of the mirror diode"),
         *data_lines(name, ["v(vdd)", "v(xdut.bg)", "v(out)", current]),
         ".endc",
     ]

@@ -149,18 +149,8 @@ def mirror_probe(circuit):
     return f"@m.xdut.x{device.prefix.lower()}{device.name.lower()}.msky130_fd_pr__{device.model}[id]"
 
 
-def startup_fix(sources, lines, schedule, circuit):
-    # The bench names the mirror diode as a pfet_01v8; ask for the model the circuit uses, or the probe reads nothing.
-    probe = mirror_probe(circuit)
-    stale = schedule["current"]
-    schedule = dict(schedule, current=probe)
-    return sources, [line.replace(stale, probe) for line in lines], schedule
-
-
 def write_deck(folder, bench, crossing, circuit, options, pdk_root):
     sources, lines, schedule = DECKS[bench](circuit.name, circuit.notes["k_programmed"])
-    if bench == "startup":
-        sources, lines, schedule = startup_fix(sources, lines, schedule, circuit)
     header = model_header(crossing, pdk_root, options)
     deck = benches.plain_deck(f"{bench} at {crossing}", [port.name for port in circuit.ports], circuit.name,
                               sources, lines, include="cell.spice")
@@ -211,16 +201,19 @@ def level_figures(waves, schedule, margin=CLIP_MARGIN):
     found = []
     for case in schedule["cases"]:
         name, level = case["name"], case["dv"]
+        halves = case["halves"]
         widths = {half: measure.pulse_width(waves, output, supply, case[half], f"{name} {half}") * 1e6
-                  for half in ("pos", "neg")}
-        found += [(f"{name}_w_pos_us", widths["pos"]), (f"{name}_w_neg_us", widths["neg"])]
+                  for half in halves}
+        found += [(f"{name}_w_{half}_us", widths[half]) for half in halves]
         if level == 0:
             continue
         own, other = ("pos", "neg") if level > 0 else ("neg", "pos")
+        if own not in halves:
+            raise CrossingError(f"{name}: level {level} is not converted in the half of its sign")
         edges = [measure.first_edge(waves, signal, supply, case[own], f"{name} {own} {probe}")
                  for probe, signal in case["probes"].items()]
         ends, _, _ = measure.crossings(waves, output, supply, case[own], f"{name} {own}")
-        converts = (widths[own] > 0 and widths[other] == 0 and None not in edges
+        converts = (widths[own] > 0 and widths.get(other, 0) == 0 and None not in edges
                     and case[own][1] - ends[-1] >= margin)
         found.append((f"{name}_converts", int(converts)))
     return found

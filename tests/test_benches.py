@@ -223,6 +223,63 @@ def test_kgain_windows_sit_in_their_halves(bench):
             assert max(levels_over(source[node], start, end)) == VDD, case["name"]
 
 
+@pytest.mark.parametrize("bench", ["kgain", "kgain50"])
+def test_kgain_converts_in_the_half_after_its_integration(bench):
+    deck = DECKS[bench]()
+    schedule = deck[2]
+    t = Timing(period=100e-6 if bench == "kgain" else 20e-6)
+    source = waves(deck, 0.18 * t.period)
+    halves = [list(t.window(*t.nth(index))) for index in range(14)]
+    converting = {0}
+    for case in schedule["cases"]:
+        out = halves.index(case["out"])
+        spans = [halves.index(each["window"]) for each in case["inputs"]]
+        assert spans == list(range(out - len(spans), out)), case["name"]
+        converting.add(out)
+        # V_C is reset in the boundary interval before the first integrating half and left alone after it
+        reset_start = t.half_start(*t.nth(spans[0]))
+        assert level(source["PRE"], reset_start + t.boundary / 2) == VDD, case["name"]
+        assert low_over(source["PRE"], halves[spans[0]][0], case["out"][1]), case["name"]
+    mix = next(case for case in schedule["cases"] if case["name"] == "mix")
+    dump, remove = (halves.index(each["window"]) for each in mix["inputs"])
+    assert dump % 2 == 0 and remove % 2 == 1 and halves.index(mix["out"]) % 2 == 0
+    assert converting == {0, 2, 4, 7, 9, 12}
+    for index, span in enumerate(halves[:13]):
+        assert (high_over if index in converting else low_over)(source["CONV"], *span), index
+        assert high_over(source["RUN"], *span), index
+    # CONV moves only in the middle of a boundary interval
+    for moment, _ in source["CONV"][1:-1]:
+        offset = (moment - t.start) % t.half
+        assert abs(offset - t.boundary / 2) <= EDGE * 1.001, moment
+
+
+def test_kgain_runs_are_short():
+    _, lines, schedule = DECKS["kgain"]()
+    t = Timing()
+    ends = [float(line.split()[2]) for line in lines if line.startswith("tran ")]
+    assert ends[0] == pytest.approx(schedule["fs"]["out"][1] + t.boundary / 2)
+    assert ends[1] == pytest.approx(13 * t.half + t.boundary / 8)
+    assert max(case["out"][1] for case in schedule["cases"]) <= ends[1]
+    (meas,) = [line for line in lines if line.startswith("meas tran idd_avg")]
+    assert f"from={benches.time_text(t.half)} to={benches.time_text(5 * t.half)}" in meas
+
+
+def test_clocks_merge_neighbouring_conversions():
+    t = Timing()
+    clocks = benches.Clocks(t, 8, converting=[1, 2, 5, 7])
+    found = [moment for pulse in clocks.conv.pulses for moment in pulse]
+    assert found == pytest.approx([
+        t.half + t.boundary / 2, 3 * t.half + t.boundary / 2 - EDGE,
+        5 * t.half + t.boundary / 2, 6 * t.half + t.boundary / 2 - EDGE,
+        7 * t.half + t.boundary / 2, 8 * t.half - EDGE], rel=0, abs=1e-12)
+
+
+@pytest.mark.parametrize("converting", [[8], [-1]])
+def test_clocks_conversion_outside_the_run_fails(converting):
+    with pytest.raises(ValueError, match="outside"):
+        benches.Clocks(Timing(), 8, converting=converting)
+
+
 # PWM
 
 def test_pwm_cases_cover_the_levels():
@@ -239,15 +296,45 @@ def test_pwm_windows_sit_in_their_halves_at_their_level():
     deck = DECKS["pwm"]()
     source = waves(deck)
     schedule = deck[2]
+    windows = []
     for case in schedule["cases"]:
-        pos, neg = case["pos"], case["neg"]
-        assert high_over(source["S"], *pos) and low_over(source["S"], *neg), case["name"]
-        for span in (pos, neg):
-            assert high_over(source["RUN"], *span), case["name"]
-            assert high_over(source["CONV"], *span), case["name"]
+        name, dv = case["name"], case["dv"]
+        expected = ["pos", "neg"] if abs(dv) < 0.1 else ["pos" if dv > 0 else "neg"]
+        assert case["halves"] == expected, name
+        assert not [half for half in ("pos", "neg") if half in case and half not in expected], name
+        for half in case["halves"]:
+            span = case[half]
+            windows.append(span)
+            assert (high_over if half == "pos" else low_over)(source["S"], *span), name
+            assert high_over(source["RUN"], *span), name
+            assert high_over(source["CONV"], *span), name
             held = levels_over(source["VC"], span[0] - Timing().boundary / 2, span[1])
-            assert all(value == pytest.approx(VDD / 2 + case["dv"]) for value in held), case["name"]
-    assert tran_end(deck[1]) >= max(case["neg"][1] for case in schedule["cases"])
+            assert all(value == pytest.approx(VDD / 2 + dv) for value in held), name
+    windows.sort()
+    assert all(later[0] > earlier[1] for earlier, later in zip(windows, windows[1:]))
+    # every half of the run converts a level
+    assert len(windows) == 16 and windows[-1][1] == pytest.approx(16 * Timing().half)
+    assert windows[-1][1] <= tran_end(deck[1]) < windows[-1][1] + Timing().boundary
+
+
+def test_pwm_custom_levels_convert_in_both_halves():
+    levels = (0.5, -0.45, -0.1)
+    schedule = benches.pwm_schedule(Timing(), levels)[-1]
+    assert [case["halves"] for case in schedule["cases"]] == [["pos", "neg"]] * 3
+    schedule = benches.pwm_schedule(Timing(), levels, two_halves=())[-1]
+    assert [case["halves"] for case in schedule["cases"]] == [["pos"], ["neg"], ["neg"]]
+
+
+def test_pwm_one_sign_leaves_the_other_halves_empty():
+    clocks, vc, end, schedule = benches.pwm_schedule(Timing(), (0.5, -0.45, -0.1), two_halves=())
+    t = Timing()
+    cases = {case["name"]: case for case in schedule["cases"]}
+    assert cases["dv_m100mv"]["neg"] == list(t.window(*t.nth(1)))
+    assert cases["dv_p500mv"]["pos"] == list(t.window(*t.nth(0)))
+    assert cases["dv_m450mv"]["neg"] == list(t.window(*t.nth(3)))
+    assert end == pytest.approx(t.half_start(*t.nth(4)) + t.boundary / 8)
+    # the empty S-high half 2 holds the level before it
+    assert level(pwl(vc, {"vdd": VDD}), t.half_start(*t.nth(2)) + t.half / 2) == pytest.approx(VDD / 2 - 0.1)
 
 
 @pytest.mark.parametrize("levels, words", [
@@ -259,6 +346,12 @@ def test_pwm_windows_sit_in_their_halves_at_their_level():
 def test_pwm_wrong_levels_fail(levels, words):
     with pytest.raises(ValueError, match=words):
         benches.pwm_schedule(Timing(), levels)
+
+
+@pytest.mark.parametrize("two_halves, words", [((0.2,), "not among"), ((), "no sign")])
+def test_pwm_wrong_two_half_levels_fail(two_halves, words):
+    with pytest.raises(ValueError, match=words):
+        benches.pwm_schedule(Timing(), (0.5, 0.0, -0.3), two_halves=two_halves)
 
 
 # CHARGE
@@ -331,7 +424,31 @@ def test_startup_converts_after_the_supply_ramp():
     assert low_over(source["PRE"], pos[0] - Timing().boundary / 2, neg[1])
     assert level(source["VSET"], pos[0]) == pytest.approx(VDD / 2 + schedule["level"])
     assert tran_end(deck[1]) > neg[1]
-    assert any(line == f"save all {benches.MIRROR_CURRENT}" for line in deck[1])
+    probe = benches.mirror_current("palmo_cell")
+    assert schedule["current"] == probe
+    assert any(line == f"save all {probe}" for line in deck[1])
+    assert any(line.startswith("let probe_points = length(") and probe in line for line in deck[1])
+
+
+def test_startup_probe_uses_the_drawn_mirror_model():
+    from bloom_ladder import palmo
+
+    model = palmo.build_circuit(palmo.load_sizing()).device("MIRD").model
+    assert benches.mirror_current("palmo_cell") == f"@m.xdut.xmmird.msky130_fd_pr__{model}[id]"
+
+
+@pytest.mark.parametrize("probe, status", [("@r1[i]", 0), ("@r9[i]", 1)])
+def test_probe_guard_stops_ngspice_when_the_probe_is_missing(tmp_path, probe, status):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (tmp_path / ".spiceinit").write_text((CASES / "spiceinit").read_text())
+    lines = ["guard", "v1 a 0 1", "r1 a 0 1k", ".control", f"save all {probe}", "tran 1u 10u",
+             *benches.probe_guard(probe, "the resistor current"), "echo finished", ".endc", ".end"]
+    (tmp_path / "guard.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "guard.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    log = run.stdout + run.stderr
+    assert run.returncode == status, log
+    assert ("error: no probe of the resistor current" in log) == bool(status), log
+    assert ("finished" in log) != bool(status), log
 
 
 def test_startup_inside_the_ramp_fails():

@@ -280,7 +280,7 @@ def test_window_before_the_data_fails(tmp_path, monkeypatch, capsys):
     fails(tmp_path, schedule, monkeypatch, capsys, "outside the data")
 
 
-@pytest.mark.parametrize("span, width", [((1.99, 20), 12.5), ((0, 14.51), 12.5)])
+@pytest.mark.parametrize("span, width", [((1.99, 20), 12.5), ((0, 14.521), 12.5)])
 def test_pulse_just_inside_the_window_is_read(tmp_path, monkeypatch, capsys, span, width):
     schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, fs={"out": seconds(span)})
     assert figures(tmp_path, schedule, monkeypatch, capsys)["fs_us"] == pytest.approx(width, abs=1e-5)
@@ -293,6 +293,32 @@ def test_pulse_just_inside_the_window_is_read(tmp_path, monkeypatch, capsys, spa
 def test_pulse_high_at_a_window_edge_fails(tmp_path, monkeypatch, capsys, span, words):
     schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, fs={"out": seconds(span)})
     fails(tmp_path, schedule, monkeypatch, capsys, words)
+
+
+@pytest.mark.parametrize("end, read", [(14.519, False), (14.521, True), (14.5001, False)])
+def test_full_scale_ending_as_run_falls_is_a_failed_figure(tmp_path, monkeypatch, capsys, end, read):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, fs={"out": seconds((0, end))})
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    if read:
+        assert found["fs_us"] == pytest.approx(12.5, abs=1e-5)
+        assert found["dead_zone_pct_fs"] == pytest.approx(1.0, abs=1e-5)
+    else:
+        assert found["fs_us"] == "failed" and found["dead_zone_pct_fs"] == "failed"
+        assert found["k_error_pct"] == pytest.approx(2.5, abs=1e-5)
+
+
+@pytest.mark.parametrize("case, failed", [
+    ("p75", ["w_out_p75_us", "k_pos", "dead_zone_pos_pct_fs", "dead_zone_pct_fs", "k_error_pct"]),
+    ("n25", ["w_out_n25_us", "k_neg", "dead_zone_neg_pct_fs", "dead_zone_pct_fs", "k_error_pct"]),
+    ("mix", ["w_out_mix_us", "sign_balance_pct", "k_error_pct"]),
+])
+def test_kgain_output_ending_as_run_falls_is_a_failed_figure(tmp_path, monkeypatch, capsys, case, failed):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    entry = next(each for each in schedule["cases"] if each["name"] == case)
+    start = entry["out"][0] * 1e6
+    entry["out"] = seconds((start, start + 1 + BALANCED_OUT[case] + 0.015))
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert sorted(name for name, value in found.items() if value == "failed") == sorted(failed)
 
 
 def test_two_pulses_in_a_window_fail(tmp_path, monkeypatch, capsys):
@@ -321,21 +347,25 @@ PWM_SCENARIOS = [
 ]
 
 
-def pwm_bench(folder, levels, probes=None):
-    """levels: case -> (dv, pos width, neg width); probes: case -> {probe: {half: crossings}}."""
+def pwm_bench(folder, levels, probes=None, halves=None):
+    """levels: case -> (dv, pos width, neg width); probes: case -> {probe: {half: crossings}}.
+
+    halves: case -> the halves its schedule lists, both by default; an unlisted half keeps its pulse in the data.
+    """
     out, cases = [], []
     edges = {"zero": [], "main": []}
     for slot, (name, (dv, pos, neg)) in enumerate(levels.items()):
         start = 50 * slot
-        halves = {"pos": (start, start + 25), "neg": (start + 25, start + 50)}
+        spans = {"pos": (start, start + 25), "neg": (start + 25, start + 50)}
         for half, width in (("pos", pos), ("neg", neg)):
             if width:
-                out.append((halves[half][0] + 1, halves[half][0] + 1 + width))
-        case = {"name": name, "dv": dv, **{half: seconds(span) for half, span in halves.items()}}
+                out.append((spans[half][0] + 1, spans[half][0] + 1 + width))
+        listed = (halves or {}).get(name, ["pos", "neg"])
+        case = {"name": name, "dv": dv, "halves": listed, **{half: seconds(spans[half]) for half in listed}}
         if probes and name in probes:
             case["probes"] = {"zero": "v(xdut.cmp_zero)", "main": "v(xdut.cmp_main)"}
             for probe, times in probes[name].items():
-                edges[probe] += [halves[half][0] + offset for half, offsets in times.items() for offset in offsets]
+                edges[probe] += [spans[half][0] + offset for half, offsets in times.items() for offset in offsets]
         cases.append(case)
     end = 50 * len(levels)
     write_waves(folder / "pwm.dat", end, {
@@ -349,6 +379,81 @@ def pwm_bench(folder, levels, probes=None):
 def test_pwm_line(tmp_path, monkeypatch, capsys, levels, expected):
     found = figures(tmp_path, pwm_bench(tmp_path, levels), monkeypatch, capsys)
     assert found == pytest.approx(expected, abs=1e-5)
+
+
+ONE_HALF = {"m50": ["neg"], "m25": ["neg"], "p25": ["pos"], "p50": ["pos"]}
+
+
+@pytest.mark.parametrize("levels, expected", PWM_SCENARIOS)
+def test_pwm_one_half_cases_read_their_own_half_alone(tmp_path, monkeypatch, capsys, levels, expected):
+    # the half a one-half case leaves out holds another level's pulse in a real run
+    crowded = {name: (dv, pos or (3.0 if name in ONE_HALF else 0), neg or (3.0 if name in ONE_HALF else 0))
+               for name, (dv, pos, neg) in levels.items()}
+    found = figures(tmp_path, pwm_bench(tmp_path, crowded, halves=ONE_HALF), monkeypatch, capsys)
+    assert found == pytest.approx(expected, abs=1e-5)
+
+
+def test_pwm_probe_edges_of_converted_halves_only(tmp_path, monkeypatch, capsys):
+    probes = {
+        "m50": {"zero": {"pos": [0.3], "neg": [0.45]}, "main": {"pos": [0.2], "neg": [3.5]}},
+        "p25": {"zero": {"pos": [0.4]}, "main": {"neg": [6.75]}},
+    }
+    schedule = pwm_bench(tmp_path, PWM_SCENARIOS[0][0], probes, halves=ONE_HALF)
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    edges = {name: value for name, value in found.items() if name.startswith("edge_") or "missing" in name}
+    assert edges == pytest.approx({
+        "edge_zero_m50_neg_us": 0.45, "edge_main_m50_neg_us": 3.5,
+        "edge_zero_p25_pos_us": 0.4,
+        "zero_edges_missing": 0, "main_edges_missing": 1}, abs=1e-5)
+
+
+@pytest.mark.parametrize("name, clip, failed", [
+    ("p50", 0.015, ["fs_us", "inl_pct_fs", "zero_offset_pct_fs", "zero_offset_signed_pct_fs"]),
+    ("m25", 0.015, ["inl_pct_fs", "zero_offset_pct_fs", "zero_offset_signed_pct_fs"]),
+    ("m25", 0.025, []),
+])
+def test_pwm_output_ending_as_run_falls_is_a_failed_figure(tmp_path, monkeypatch, capsys, name, clip, failed):
+    schedule = pwm_bench(tmp_path, PWM_SCENARIOS[0][0], halves=ONE_HALF)
+    case = next(each for each in schedule["cases"] if each["name"] == name)
+    (half,) = case["halves"]
+    dv, pos, neg = PWM_SCENARIOS[0][0][name]
+    case[half] = [case[half][0], case[half][0] + (1 + pos + neg + clip) * 1e-6]
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert sorted(key for key, value in found.items() if value == "failed") == sorted(failed)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda case: case.pop("halves"), "missing field 'halves'"),
+    (lambda case: case.update(halves=[]), "halves must list"),
+    (lambda case: case.update(halves="pos"), "halves must list"),
+    (lambda case: case.update(halves=["pos", "pos"]), "halves must list"),
+    (lambda case: case.update(halves=["both"]), "halves must list"),
+    (lambda case: case.update(halves=["neg"], neg=case["pos"]), "half alone"),
+    (lambda case: case.update(halves=["pos"]), "does not convert in"),
+    (lambda case: case.pop("neg"), "missing field 'neg'"),
+    (lambda case: case.update(neg=[2.5e-5]), "expected [start, end]"),
+])
+def test_pwm_garbled_halves_fail(tmp_path, monkeypatch, capsys, change, words):
+    schedule = pwm_bench(tmp_path, PWM_SCENARIOS[0][0])
+    change(next(case for case in schedule["cases"] if case["name"] == "p25"))
+    fails(tmp_path, schedule, monkeypatch, capsys, words)
+
+
+@pytest.mark.parametrize("half", [["pos"], ["neg"]])
+def test_pwm_level_at_vref_in_one_half_fails(tmp_path, monkeypatch, capsys, half):
+    schedule = pwm_bench(tmp_path, PWM_SCENARIOS[0][0], halves={"z": half})
+    fails(tmp_path, schedule, monkeypatch, capsys, "half alone")
+
+
+def test_pwm_negative_level_in_the_positive_half_fails(tmp_path, monkeypatch, capsys):
+    schedule = pwm_bench(tmp_path, PWM_SCENARIOS[0][0], halves={"m25": ["pos"]})
+    fails(tmp_path, schedule, monkeypatch, capsys, "half alone")
+
+
+def test_pwm_window_beyond_the_data_fails(tmp_path, monkeypatch, capsys):
+    schedule = pwm_bench(tmp_path, PWM_SCENARIOS[0][0], halves=ONE_HALF)
+    schedule["cases"][-1]["pos"] = seconds((200, 250.001))
+    fails(tmp_path, schedule, monkeypatch, capsys, "outside the data")
 
 
 def test_pwm_probe_edges(tmp_path, monkeypatch, capsys):

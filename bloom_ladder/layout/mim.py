@@ -156,7 +156,7 @@ def build_array(spec, capacitors, geometry, origin, ground, trims=()):
         shapes.append(("m4", bus, net))
         bus_boxes.setdefault(net, []).append(bus)
 
-    # trim plates reach a bus above their row, which the trunk of their net climbs to
+    # trim tabs and buses
     for net in nets:
         own = [(trim, x, y) for trim, _, x, y in placed_trims if trim.device.nets["c0"] == net]
         if not own:
