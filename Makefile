@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CELL ?= palmo_cell
 
-.PHONY: all setup cell schematic test check-guard signoff clean
+.PHONY: all setup cell schematic test check-guard signoff step-cap inject clean
 
 all: cell
 
@@ -25,6 +25,13 @@ check-guard:
 
 signoff:
 	signoff run signoff/$(CELL).toml
+
+# runs outside CI, recorded in doc/runtime.rst and doc/design_review.rst
+step-cap:
+	$(PYTHON) -m bloom_ladder.stepcap --bench kgain --corner tt
+
+inject:
+	$(PYTHON) -m bloom_ladder.inject --corner tt
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import math
 import os
 import re
 import subprocess
@@ -197,24 +198,28 @@ def level_figures(waves, schedule, margin=CLIP_MARGIN):
     A level converts when its pulse lies in that half alone, both comparators give an edge there, and the pulse
     ends before RUN falls. The level at VREF itself is left out.
     """
-    supply, output = schedule["supply"], schedule["output"]
+    supply = measure.text(measure.need(schedule, "supply", "schedule"), "supply")
+    output = measure.text(measure.need(schedule, "output", "schedule"), "output")
     found = []
-    for case in schedule["cases"]:
-        name, level = case["name"], case["dv"]
-        halves = case["halves"]
-        widths = {half: measure.pulse_width(waves, output, supply, case[half], f"{name} {half}") * 1e6
-                  for half in halves}
-        found += [(f"{name}_w_{half}_us", widths[half]) for half in halves]
+    for case in measure.need(schedule, "cases", "schedule"):
+        name = measure.text(measure.need(case, "name", "case"), "case name")
+        level = measure.number(measure.need(case, "dv", f"case {name}"), f"case {name} dv")
+        halves = measure.converted_halves(case, name, level)
+        widths = {half: measure.pulse_width(waves, output, supply, span, f"{name} {half}") * 1e6
+                  for half, span in halves.items()}
+        found += [(f"{name}_w_{half}_us", width) for half, width in widths.items()]
         if level == 0:
             continue
         own, other = ("pos", "neg") if level > 0 else ("neg", "pos")
-        if own not in halves:
-            raise CrossingError(f"{name}: level {level} is not converted in the half of its sign")
-        edges = [measure.first_edge(waves, signal, supply, case[own], f"{name} {own} {probe}")
-                 for probe, signal in case["probes"].items()]
-        ends, _, _ = measure.crossings(waves, output, supply, case[own], f"{name} {own}")
+        probes = measure.need(case, "probes", f"case {name}")
+        if not isinstance(probes, dict) or not probes:
+            raise CrossingError(f"case {name}: no comparator probes")
+        edges = [measure.first_edge(waves, measure.text(signal, f"case {name} {probe} probe"), supply, halves[own],
+                                    f"{name} {own} {probe}")
+                 for probe, signal in probes.items()]
+        ends, _, _ = measure.crossings(waves, output, supply, halves[own], f"{name} {own}")
         converts = (widths[own] > 0 and widths.get(other, 0) == 0 and None not in edges
-                    and case[own][1] - ends[-1] >= margin)
+                    and halves[own][1] - ends[-1] >= margin)
         found.append((f"{name}_converts", int(converts)))
     return found
 
@@ -237,7 +242,7 @@ def dead_band_figures(figures):
     return result + [
         ("levels", len(names)), ("levels_converting", sum(found[f"{name}_converts"] for name in names)),
         ("dead_band_inl_pct_fs", 100 * worst / fs),
-        ("line_fs_us", line_fs), ("dead_band_inl_pct_line_fs", 100 * worst / line_fs)]
+        ("line_fs_us", line_fs), ("dead_band_inl_pct_line_fs", 100 * worst / line_fs if line_fs > 0 else None)]
 
 
 def output_windows(schedule):
@@ -301,8 +306,10 @@ def dead_band_verdict(figures, limit=INL_LIMIT):
     missing = [name for name in wanted if name not in found]
     if missing:
         raise CrossingError(f"dead-band figures missing: {', '.join(missing)}")
-    inl = max(found["dead_band_inl_pct_fs"], found["dead_band_inl_pct_line_fs"])
-    return bool(found["levels_converting"] == found["levels"] and inl <= limit)
+    inls = [found["dead_band_inl_pct_fs"], found["dead_band_inl_pct_line_fs"]]
+    if any(inl is None or not math.isfinite(inl) for inl in inls):
+        return False
+    return bool(found["levels_converting"] == found["levels"] and max(inls) <= limit)
 
 
 # COMMAND LINE

@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 
 from bloom_ladder import benches, measure
-from bloom_ladder.crossings import (CROSSINGS, Crossing, CrossingError, DEAD_BAND_LEVELS, clipped, crossing_named,
-                                    dead_band_figures, dead_band_verdict, level_figures, model_files, model_header,
-                                    spice_options, startup_verdicts)
+from bloom_ladder.crossings import (CROSSINGS, Crossing, CrossingError, DEAD_BAND_LEVELS, TOP_LEVELS, clipped,
+                                    crossing_named, dead_band_figures, dead_band_verdict, level_figures, model_files,
+                                    model_header, spice_options, startup_verdicts)
 
 ROOT = Path(__file__).resolve().parent.parent
 PROCESSES = ("tt", "ss", "ff")
@@ -167,27 +167,29 @@ def test_startup_without_a_nominal_fails(currents):
 
 # PWM LEVELS
 
-def pwm_waves(tmp_path, widths, clip=()):
+def pwm_waves(tmp_path, widths, clip=(), levels=(0.5,) + DEAD_BAND_LEVELS, silent=()):
     """A pwm data file whose OUT pulse in each named half has the given width in us, starting 1 us into RUN.
 
-    Every edge is a 2 ns ramp centred on its time, so the interpolated crossings are exact.
+    Every edge is a 2 ns ramp centred on its time, so the interpolated crossings are exact. Both probes stay low
+    in the halves named in silent.
     """
-    sources, lines, schedule = benches.pwm_deck("cell", 1.0, levels=(0.5,) + DEAD_BAND_LEVELS)
+    sources, lines, schedule = benches.pwm_deck("cell", 1.0, levels=levels)
     out, probes = [], []
     for case in schedule["cases"]:
-        for half in ("pos", "neg"):
+        for half in case["halves"]:
             start, end = case[half]
             width = widths.get((case["name"], half), 0.0) * 1e-6
             if (case["name"], half) in clip:
                 out.append((start + 1e-6, end - 5e-9))
             elif width:
                 out.append((start + 1e-6, start + 1e-6 + width))
-            probes.append((start + 0.5e-6, end - 0.1e-6))
-    stop = schedule["cases"][-1]["neg"][1] + 1e-6
+            if (case["name"], half) not in silent:
+                probes.append((start + 0.5e-6, end - 0.1e-6))
+    stop = max(case[half][1] for case in schedule["cases"] for half in case["halves"]) + 1e-6
 
     def points(pulses):
         found = [(0.0, 0.0)]
-        for rise, fall in pulses:
+        for rise, fall in sorted(pulses):
             found += [(rise - 1e-9, 0.0), (rise + 1e-9, 1.8), (fall - 1e-9, 1.8), (fall + 1e-9, 0.0)]
         return np.array(found + [(stop, 0.0)])
 
@@ -262,6 +264,16 @@ def test_inl_takes_the_worse_of_measured_and_line_fs():
                                               for key in ("w_pos_us", "w_neg_us", "converts")])
 
 
+
+def test_no_pulse_below_vref_fails_without_a_line(tmp_path):
+    waves, schedule = pwm_waves(tmp_path, {("dv_p500mv", "pos"): 8.0})
+    figures = figures_of(waves, schedule, 8.0)
+    found = dict(figures + dead_band_figures(figures))
+    assert found["levels_converting"] == 0 and found["dead_band_inl_pct_line_fs"] is None
+    assert not dead_band_verdict(found.items())
+    base = {"levels": 8, "levels_converting": 8, "dead_band_inl_pct_fs": 0.1}
+    assert not dead_band_verdict({**base, "dead_band_inl_pct_line_fs": float("nan")}.items())
+
 def test_a_clipped_full_scale_is_found(tmp_path):
     waves, schedule = pwm_waves(tmp_path, linear_widths(), clip=[("dv_p500mv", "pos")])
     assert clipped(waves, schedule) == ["dv_p500mv pos"]
@@ -285,6 +297,47 @@ def test_clip_margin_just_inside_and_just_past(tmp_path):
         waves, schedule = pwm_waves(tmp_path, widths)
         assert clipped(waves, schedule) == found
 
+
+
+def test_default_pwm_deck_converts_each_level_in_its_listed_halves(tmp_path):
+    widths = {(benches.level_name(level), "pos" if level > 0 else "neg"): abs(level) / 0.5 * 8.0
+              for level in benches.PWM_LEVELS if level}
+    waves, schedule = pwm_waves(tmp_path, widths, levels=benches.PWM_LEVELS)
+    found = dict(level_figures(waves, schedule))
+    assert all(found[f"{benches.level_name(level)}_converts"] == 1 for level in benches.PWM_LEVELS if level)
+    assert "dv_p0mv_converts" not in found and found["dv_p0mv_w_pos_us"] == found["dv_p0mv_w_neg_us"] == 0
+    assert "dv_m500mv_w_pos_us" not in found and "dv_p400mv_w_neg_us" not in found
+    assert found["dv_p1mv_w_neg_us"] == 0 and abs(found["dv_m1mv_w_neg_us"] - 0.016) < 1e-6
+
+
+def test_top_band_without_a_main_edge_does_not_convert(tmp_path):
+    levels = TOP_LEVELS + (0.5,)
+    widths = {(benches.level_name(level), "pos"): level / 0.5 * 8.0 for level in levels}
+    clip = [("dv_p480mv", "pos"), ("dv_p500mv", "pos")]
+    waves, schedule = pwm_waves(tmp_path, widths, clip=clip, levels=levels, silent=[("dv_p480mv", "pos")])
+    found = dict(level_figures(waves, schedule))
+    assert [found[f"{benches.level_name(level)}_converts"] for level in levels] == [1, 1, 1, 1, 0, 0]
+    assert clipped(waves, schedule) == ["dv_p480mv pos", "dv_p500mv pos"]
+
+
+def test_a_level_without_a_probe_edge_does_not_convert(tmp_path):
+    waves, schedule = pwm_waves(tmp_path, linear_widths(), silent=[("dv_m100mv", "neg")])
+    found = dict(level_figures(waves, schedule))
+    assert found["dv_m100mv_converts"] == 0 and found["dv_m150mv_converts"] == 1
+
+
+@pytest.mark.parametrize("garble", ["other_half", "no_halves", "no_probes", "no_dv", "no_window"])
+def test_a_garbled_pwm_schedule_fails(tmp_path, garble):
+    waves, schedule = pwm_waves(tmp_path, {}, levels=benches.PWM_LEVELS)
+    case = next(case for case in schedule["cases"] if case["dv"] == -0.5)
+    if garble == "other_half":
+        case["halves"], case["pos"] = ["pos"], case.pop("neg")
+    elif garble == "no_window":
+        del case["neg"]
+    else:
+        del case[garble.removeprefix("no_")]
+    with pytest.raises((CrossingError, measure.MeasureError)):
+        level_figures(waves, schedule)
 
 def test_startup_probe_names_the_drawn_mirror_model():
     from bloom_ladder.crossings import mirror_probe
