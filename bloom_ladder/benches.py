@@ -13,7 +13,6 @@ FS_GUESS = 0.13  # share of the period, FS before the bench has measured it
 PRINT_STEPS = 100  # print steps of a period; with no tmax, ngspice also caps its step here
 FULL_SCALE = 0.5  # volts, V_C - VREF
 PWM_LEVELS = tuple(level / 10 for level in range(-5, 6)) + (-1e-3, 1e-3)
-ONE_HALF_LEVEL = 0.1  # volts; a level this far from VREF converts in the half of its own sign alone
 CHARGE_FRACTIONS = {"f05": 0.05, "f25": 0.25, "f75": 0.75}
 IDLE_SAMPLES = 3
 STARTUP_RAMP = 10e-6
@@ -312,14 +311,16 @@ def level_name(level):
 
 
 def default_two_halves(levels):
-    """The bench's own levels within ONE_HALF_LEVEL of VREF; every level of a caller's own list.
+    """The bench's level at VREF, which has no sign; every level of a caller's own list.
 
     A caller's list converts each level in both halves, since a reader of its runs may look for a pulse in the half
     of the other sign.
     """
     if tuple(levels) != PWM_LEVELS:
         return tuple(levels)
-    return tuple(level for level in levels if abs(level) < ONE_HALF_LEVEL)
+    # VREF +- 1 mV convert in their own half, as every other level; the injection run (bloom_ladder.inject)
+    # converts them in both halves
+    return tuple(level for level in levels if level == 0)
 
 
 def pwm_schedule(timing, levels=PWM_LEVELS, name="pwm", two_halves=None):

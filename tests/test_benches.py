@@ -299,7 +299,7 @@ def test_pwm_windows_sit_in_their_halves_at_their_level():
     windows = []
     for case in schedule["cases"]:
         name, dv = case["name"], case["dv"]
-        expected = ["pos", "neg"] if abs(dv) < 0.1 else ["pos" if dv > 0 else "neg"]
+        expected = ["pos", "neg"] if dv == 0 else ["pos" if dv > 0 else "neg"]
         assert case["halves"] == expected, name
         assert not [half for half in ("pos", "neg") if half in case and half not in expected], name
         for half in case["halves"]:
@@ -313,7 +313,7 @@ def test_pwm_windows_sit_in_their_halves_at_their_level():
     windows.sort()
     assert all(later[0] > earlier[1] for earlier, later in zip(windows, windows[1:]))
     # every half of the run converts a level
-    assert len(windows) == 16 and windows[-1][1] == pytest.approx(16 * Timing().half)
+    assert len(windows) == 14 and windows[-1][1] == pytest.approx(14 * Timing().half)
     assert windows[-1][1] <= tran_end(deck[1]) < windows[-1][1] + Timing().boundary
 
 

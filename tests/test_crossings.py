@@ -307,7 +307,7 @@ def test_default_pwm_deck_converts_each_level_in_its_listed_halves(tmp_path):
     assert all(found[f"{benches.level_name(level)}_converts"] == 1 for level in benches.PWM_LEVELS if level)
     assert "dv_p0mv_converts" not in found and found["dv_p0mv_w_pos_us"] == found["dv_p0mv_w_neg_us"] == 0
     assert "dv_m500mv_w_pos_us" not in found and "dv_p400mv_w_neg_us" not in found
-    assert found["dv_p1mv_w_neg_us"] == 0 and abs(found["dv_m1mv_w_neg_us"] - 0.016) < 1e-6
+    assert "dv_p1mv_w_neg_us" not in found and abs(found["dv_m1mv_w_neg_us"] - 0.016) < 1e-6
 
 
 def test_top_band_without_a_main_edge_does_not_convert(tmp_path):
