@@ -33,17 +33,20 @@ First review
      - No step cap. Breakpoints come from the clock edges of the PWL sources, widths from interpolated
        VDD/2 crossings. The simulator runs Gear integration at reltol 1e-4, because the default tolerance
        moved widths by up to 0.5 us.
-     - ``python3 -m bloom_ladder.stepcap`` runs kgain with and without a 1 ns cap and holds every width
-       within 1 ns. It is run outside CI (a capped run takes most of an hour); see doc/runtime.rst for the
-       measured times and the result, which is not yet within 1 ns.
+     - ``python3 -m bloom_ladder.stepcap`` (``make step-cap``) runs kgain with and without a 1 ns cap. Run
+       outside CI on commit 9538865: the widths lie up to 5.44 ns apart, so the 1 ns hold is not met, while K
+       moves by 0.07% (doc/runtime.rst). This miss is kept open.
    * - R3
      - A ramp reset to VREF leaves CMP_ZERO on its own trip point, so its delay cancels in one half only.
      - Blocking
      - The ramp starts at VREF - VPRE in a positive half and VREF + VPRE in a negative half, from two
        xhigh_po resistors fed by bias copies (VPRE about 33 mV at tt). The 0.9 mV offset sigma of each
        comparator is not met yet (see the second review, case 1, and signoff/pending).
-     - pwm prints the CMP_ZERO and CMP_MAIN edge times of every half it converts. The injection run at
-       VREF +- 1 mV with +- 3.6 mV at the CMP_ZERO input is listed in signoff/pending until it exists.
+     - pwm prints the CMP_ZERO and CMP_MAIN edge times of every half it converts, over the 30 mismatch
+       samples too. ``python3 -m bloom_ladder.inject`` (``make inject``) converts VREF +- 1 mV in both halves
+       with +3.6 mV and -3.6 mV in series with the CMP_ZERO reference input of a test copy of the netlist, and
+       requires a CMP_ZERO edge in every half. It passed at tt on commit 9538865 (INJECTION PASS). The offset
+       sigma is far from 0.9 mV, and zero_offset_mc is open in signoff/pending.
    * - R4
      - Terminated cells may drive V_C near the rails.
      - Blocking
@@ -61,13 +64,17 @@ First review
      - nfet_01v8_lvt and pfet_01v8_lvt input pairs. The diode loads, feedback devices and output mirrors
        of the comparator are low-threshold too, because regular-Vt loads left the n pair without drain
        voltage near VREF + 0.5 V at that crossing.
-     - The pwm run at ss, 1.62 V, -40 C from VREF - 0.45 V to VREF - 0.1 V, recorded in doc/crossings.rst.
+     - The dead-band run at ss, 1.62 V, -40 C from VREF - 0.45 V to VREF - 0.1 V, recorded in
+       doc/crossings.rst. On commit 9538865 it fails at the CI step, where both comparators stay high after a
+       held full-scale level, and passes with every level converting at a 0.1 us step. The full pwm bench at
+       that crossing converts every level (INL 0.61% FS). The miss is kept in the bloom:crossings row.
    * - R7
      - A V_GS over R reference can stay at zero current.
      - Serious
      - A start-up branch: two long pfets pull a sense node up while the bias gate is low, and a kick device
        lifts the follower gate until the sense device takes the node down.
-     - The startup bench at ss and ff, -40 C, 1.62 V, recorded in doc/crossings.rst.
+     - The startup bench at ss and ff, -40 C, 1.62 V, recorded in doc/crossings.rst. On commit 9538865 the
+       reference current reached 1.16 and 1.10 times its tt value (274 nA), so both pass.
    * - R8
      - A fixed-bias cell cannot be measured at 50 kHz.
      - Serious, on a stretch row

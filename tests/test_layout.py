@@ -12,7 +12,7 @@ from bloom_ladder.layout.floorplan import Floorplan, FloorplanError, MimArray, f
 from bloom_ladder.layout.geometry import Box, merge_components
 from bloom_ladder.layout.magic import DONE, FIXED_DATE, MagicError, fix_dates, run_magic
 from bloom_ladder.layout.probe import parse_mag
-from bloom_ladder.layout.route import Grid, Router
+from bloom_ladder.layout.route import BLOCKED, Grid, Router
 from bloom_ladder.palmo import build_circuit, load_sizing
 
 needs_magic = pytest.mark.skipif(shutil.which("magic") is None or not os.environ.get("PDK_ROOT"),
@@ -363,6 +363,39 @@ def test_router_reports_a_walled_terminal():
     for layer in (0, 1):
         for row in range(10):
             router.reserve(grid.node(layer, 5, row), "wall")
+    terminals = {"a": [{grid.node(0, 0, 5)}, {grid.node(0, 9, 5)}]}
+    assert router.negotiate(["a"], terminals) == [("a", 1)]
+
+
+@pytest.mark.parametrize("fixed_net, used_net, passable", [
+    ("a", None, True),
+    (None, "a", True),
+    ("a", "a", True),
+    ("wall", None, False),
+    (None, "wall", False),
+    ("a", "wall", False),
+    ("wall", "a", False),
+])
+def test_router_crosses_only_points_held_for_its_own_net(fixed_net, used_net, passable):
+    grid = Grid(10, 10)
+    router = Router(grid, ["a", "wall"])
+    for layer in (0, 1):
+        for row in range(10):
+            node = grid.node(layer, 5, row)
+            if fixed_net:
+                router.reserve(node, fixed_net)
+            if used_net:
+                router.used[node] = router.index[used_net]
+    terminals = {"a": [{grid.node(0, 0, 5)}, {grid.node(0, 9, 5)}]}
+    assert router.negotiate(["a"], terminals) == ([] if passable else [("a", 1)])
+
+
+def test_router_treats_a_blocked_point_as_a_wall():
+    grid = Grid(10, 10)
+    router = Router(grid, ["a"])
+    for layer in (0, 1):
+        for row in range(10):
+            router.fixed[grid.node(layer, 5, row)] = BLOCKED
     terminals = {"a": [{grid.node(0, 0, 5)}, {grid.node(0, 9, 5)}]}
     assert router.negotiate(["a"], terminals) == [("a", 1)]
 

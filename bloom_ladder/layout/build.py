@@ -192,17 +192,26 @@ class RowBuilder:
     def __init__(self, shapes, plan):
         self.shapes = shapes  # variant -> CellShape
         self.plan = plan
+        self.cores = {}
+        self.m1_pieces = {}
+        self.gates = {}
 
     def core(self, unit):
-        shape = self.shapes[unit.variant]
-        return bounding([box for layer, boxes in shape.layers.items() if layer not in ("nwell", "properties")
-                         for box in boxes])
+        if unit.variant not in self.cores:
+            shape = self.shapes[unit.variant]
+            self.cores[unit.variant] = bounding([box for layer, boxes in shape.layers.items()
+                                                 if layer not in ("nwell", "properties") for box in boxes])
+        return self.cores[unit.variant]
 
     def pieces(self, unit):
-        return self.shapes[unit.variant].pieces("m1")
+        if unit.variant not in self.m1_pieces:
+            self.m1_pieces[unit.variant] = self.shapes[unit.variant].pieces("m1")
+        return list(self.m1_pieces[unit.variant])
 
     def gate(self, unit):
-        return min(self.pieces(unit), key=lambda piece: abs(piece.center[0]))
+        if unit.variant not in self.gates:
+            self.gates[unit.variant] = min(self.pieces(unit), key=lambda piece: abs(piece.center[0]))
+        return self.gates[unit.variant]
 
     def anchor(self, unit):
         if unit.kind in "np":

@@ -16,6 +16,8 @@ BLOCKED = -2
 STEP = {"m1": (10, 20), "m2": (20, 10)}  # cost of a horizontal and a vertical step
 VIA_COST = 30
 HALO_COST = 200
+UNREACHED = 1 << 60
+BARRIER = -1  # below any path cost
 
 
 @dataclasses.dataclass
@@ -129,24 +131,29 @@ class Router:
         bottom = min(row_of[node] for node in targets)
         top = max(row_of[node] for node in targets)
 
-        def estimate(node):
-            column, row = column_of[node], row_of[node]
-            return 10 * (max(left - column, 0, column - right) + max(bottom - row, 0, row - top))
+        # Distance to the targets' bounding box, split into a column part and a row part
+        across = [10 * (left - column if column < left else column - right if column > right else 0)
+                  for column in range(self.grid.columns)]
+        along = [10 * (bottom - row if row < bottom else row - top if row > top else 0)
+                 for row in range(self.grid.rows)]
 
-        occupancy = self.occupancy
         history = self.history
+        scale = self.scale
         penalty = HALO_COST * present
-        apart = self.near["quiet" if kind == "digital" else "digital"] if kind else None
+        apart = self.near["quiet" if kind == "digital" else "digital"] if kind else self.calm
         exempt = self.exempt
-        adjacent, fixed, used = self.adjacent, self.fixed, self.used
-        best = {}
+        adjacent = self.adjacent
+        best = self.barrier.copy()
+        for node in self.held.get(number, ()):
+            best[node] = UNREACHED
         parent = {}
         heap = []
+        push, pop = heapq.heappush, heapq.heappop
         for node in sorted(sources):
             best[node] = 0
-            heapq.heappush(heap, (estimate(node), 0, node))
+            push(heap, (across[column_of[node]] + along[row_of[node]], 0, node))
         while heap:
-            _, cost, node = heapq.heappop(heap)
+            _, cost, node = pop(heap)
             if cost > best[node]:
                 continue
             if node in targets:
@@ -155,15 +162,21 @@ class Router:
                     path.append(parent[path[-1]])
                 return path[::-1]
             for neighbour, step in adjacent[node]:
-                if fixed[neighbour] not in (FREE, number) or used[neighbour] not in (FREE, number):
+                # A step costs at least its base price, so a point already reached as cheaply, or held by
+                # another net, is left alone
+                known = best[neighbour]
+                if cost + step >= known:
                     continue
-                total = cost + (step + history[neighbour]) * (1 + present * occupancy[neighbour])
-                if apart is not None and apart[neighbour] and neighbour not in exempt:
+                total = cost + (step + history[neighbour]) * scale[neighbour]
+                if apart[neighbour] and neighbour not in exempt:
                     total += penalty
-                if total < best.get(neighbour, 1 << 60):
+                if total < known:
                     best[neighbour] = total
                     parent[neighbour] = node
-                    heapq.heappush(heap, (total + estimate(neighbour), total, neighbour))
+                    # Add the integer estimate to the float cost in one step: two float additions can round
+                    # differently and reorder ties in the heap, which changes the chosen path
+                    estimate = across[column_of[neighbour]] + along[row_of[neighbour]]
+                    push(heap, (total + estimate, total, neighbour))
         return None
 
     def connect(self, net, terminals, kind, present):
@@ -203,6 +216,8 @@ class Router:
         self.history = [0] * size
         self.near = {"quiet": [0] * size, "digital": [0] * size}
         self.exempt = set(exempt)
+        self.calm = bytes(size)
+        self.barrier, self.held = self.claims()
         kinds = {net: "quiet" if net in quiet else "digital" if net in digital else None for net in nets}
         nodes = {net: set() for net in nets}
         missing = {}
@@ -211,6 +226,7 @@ class Router:
         def mark(net, sign):
             for node in nodes[net]:
                 self.occupancy[node] += sign
+                self.scale[node] = 1 + present * self.occupancy[node]
             if kinds[net]:
                 near = self.near[kinds[net]]
                 for node in nodes[net]:
@@ -225,6 +241,7 @@ class Router:
 
         again = list(nets)
         for _ in range(rounds):
+            self.scale = [1 + present * count for count in self.occupancy]
             for net in again:
                 mark(net, -1)
                 paths, missing[net] = self.connect(net, terminals[net], kinds[net], present)
@@ -249,6 +266,20 @@ class Router:
                 if self.used[node] == FREE:
                     self.used[node] = number
         return failures
+
+    def claims(self):
+        """Start costs that bar every point held by fixed metal or earlier routing, and for each net the held
+        points it may still use."""
+        barrier = [UNREACHED] * len(self.fixed)
+        held = {}
+        for node, (fixed, used) in enumerate(zip(self.fixed, self.used)):
+            if fixed == FREE and used == FREE:
+                continue
+            barrier[node] = BARRIER
+            owners = {fixed, used} - {FREE}
+            if len(owners) == 1 and BLOCKED not in owners:
+                held.setdefault(owners.pop(), set()).add(node)
+        return barrier, held
 
     # METAL
     def shapes(self, net):

@@ -1,0 +1,68 @@
+Run times
+=========
+
+CI must end within 60 minutes on a two-core machine. Every bench runs on the extracted netlist at three corners,
+kgain and pwm also over 30 mismatch samples at tt, and the faults rebuild the layout and run kgain again, so the
+bench run time sets the CI time. This note gives the measured times and the choices that keep CI inside its
+budget.
+
+Simulator settings
+------------------
+
+The benches have no step cap. Breakpoints come from the clock edges of the PWL sources, and widths from
+interpolated VDD/2 crossings. The options in signoff/palmo_cell.toml are ``method=gear reltol=1e-4 bypass=1``:
+
+- In scratch runs on an earlier, uncommitted version of the cell, trapezoidal integration and Gear at the default
+  reltol (1e-3) both gave K several percent away from Gear at reltol 1e-4, and a run at reltol 2e-4 of the
+  injection deck (``python3 -m bloom_ladder.inject`` on commit 9538865, with the option changed by hand) reached a
+  state with a node at 2.9 V on a 1.8 V supply. Gear at reltol 1e-4 showed neither.
+- Device bypass cut the analysis time of one kgain run on the schematic from 39.6 s to 31.0 s. The printed widths
+  moved by 2.4 ns at most (n25 and mix outputs), and the pwm figures by 0.006% FS at most (two copies of the signoff run folder of
+  ``signoff sim signoff/palmo_cell.toml kgain --corner tt --samples 0 --schematic`` on commit 9538865, run
+  by hand with and without ``bypass=1``, and the same for pwm).
+
+Step-cap check (R2)
+-------------------
+
+``python3 -m bloom_ladder.stepcap --bench kgain --corner tt`` runs kgain on the schematic netlist twice, with and
+without a 1 ns step cap, and holds every width within 1 ns. It was run on commit 9538865 with
+``method=gear reltol=1e-4`` (before device bypass was added). The free run took 53 s and the capped run 27 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Free (us)
+     - 1 ns cap (us)
+     - Apart (ns)
+   * - fs_us
+     - 8.390700
+     - 8.392970
+     - 2.27
+   * - w_out_p25_us
+     - 1.680089
+     - 1.680792
+     - 0.70
+   * - w_out_p75_us
+     - 5.055001
+     - 5.060443
+     - 5.44
+   * - w_out_n25_us
+     - 1.680634
+     - 1.683153
+     - 2.52
+   * - w_out_n75_us
+     - 5.050466
+     - 5.053605
+     - 3.14
+   * - w_out_mix_us
+     - 1.683336
+     - 1.684635
+     - 1.30
+
+The check fails: the worst width is 5.44 ns from the capped run, against 1 ns. The input widths differ too (up to
+4.7 ns), because each run sets them from its own FS measurement. K moves by 0.07% between the runs, which is far
+inside the K rows, but the 1 ns hold is not met and stays open in signoff/pending.
+
+CI steps
+--------
