@@ -27,6 +27,8 @@ First review
        C_R / C_INT. The devices stay small (2/1 um) and their turn-on charge is budgeted at 0.3% FS.
      - Project rows dead_zone (kgain.dead_zone_pct_fs at every corner) and turn_on_loss_p, turn_on_loss_n
        (the charge bench at 5% FS, tt and ss_hot). The charge bench also prints the loss at 25% and 75% FS.
+       In the CI run of commit b05942f the removal loss met its row (0.15% FS at most), while the dump loss
+       (0.45% and 0.70% FS) and the dead zone at ss_hot (0.60% FS) did not; both are open in signoff/pending.
    * - R2
      - A global 5 ns step cap makes every bench too slow for CI.
      - Blocking
@@ -108,8 +110,8 @@ These cases were raised by reading the plan. Each was checked with the shortest 
    current ratio, and no locked row samples it under mismatch. The source's gate line is now fed from the
    sink's, and every copy is cascoded at the drain voltage of the device it copies, which brings the
    systematic ratio within 0.1% at all three corners. The random part remains: the project row
-   sign_balance_mc (kgain.sign_balance_pct within +-2% over 30 mismatch samples) fails, and it is listed in
-   signoff/pending with its figure. Closing it needs the source and sink devices and their mirrors in strong
+   sign_balance_mc (kgain.sign_balance_pct within +-2% over 30 mismatch samples) fails, from -100% to +40.6%
+   in the CI run of commit b05942f, and it is listed in signoff/pending with its figure. Closing it needs the source and sink devices and their mirrors in strong
    inversion with far larger gates, which the turn-on charge budget of R1 does not allow at this current,
    or a trimmed or chopped current; that is work for the sizing step.
 2. **The cut-off of the worked example falls near 594 Hz.** The case holds for the plan as written: a
@@ -120,8 +122,10 @@ These cases were raised by reading the plan. Each was checked with the shortest 
 3. **Charge that the cell's own switches put on C_INT is in no row.** The case holds for the plan's
    benches, which drive V_C from a source. The cell resets the ramp and the steering node before CONV
    moves, and CONV moves in the middle of the boundary interval. The idle bench leaves V_C undriven over
-   several samples with a conversion in each, and the project rows idle_drift (every corner) and
-   idle_drift_mc (mismatch samples) hold the drift per sample to 1% FS.
+   four samples with a conversion in each, and the project row idle_drift holds the drift per sample to 1% FS
+   at every corner (0.099% FS at most in the CI run of commit b05942f). The mismatch samples run outside CI to
+   save CI time: ``signoff sim signoff/palmo_cell.toml idle --corner tt --samples 10`` on commit 64b6e93 gave
+   0.129% FS at most.
 4. **Bilinear feed-in branches need a second, matched current source.** The case holds for bilinear
    filters. palmo_cell has one input structure, which is all that backward-difference synthesis needs.
    A feed-in structure, its ports and its kgain case are listed in signoff/pending under bloom:synthesis.

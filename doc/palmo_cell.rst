@@ -18,8 +18,8 @@ Bias
    returns the current. A 0.8 pF MOS capacitor on the follower gate (BX) keeps the loop stable, because
    without it the loop oscillated near 3 MHz and the source current followed it. RATE shorts eight of the
    ten segments for 50 kHz sampling. The start-up branch pulls a sense node up through two long pfets
-   while the bias gate is low, and a kick device then lifts the follower gate. The reference current is
-   about 274 nA at tt.
+   while the bias gate is low, and a kick device then lifts the follower gate. The reference current was
+   274 nA at tt in the startup run of doc/crossings.rst.
 
 Source and sink
    The sink's gate line LN is a cascoded diode fed from the bias mirror, and the source's gate line LP is a
@@ -127,4 +127,139 @@ bloom_ladder/measure.py from the waveforms each deck writes.
 Measured figures
 ----------------
 
-The table is filled from the sign-off run named below it.
+Every figure below comes from one run: ``.ci/run`` on a fresh clone of commit b05942f, which ran
+``signoff run signoff/palmo_cell.toml`` on the extracted netlist of the generated layout. The figures were read from
+build/signoff/palmo_cell/spec/values.csv and the post logs of that run, record by record. The next commit converts
+VREF +- 1 mV in their own halves of the pwm bench only, so the pwm figures of later runs may differ slightly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Status
+   * - K error (%)
+     - 2 at most
+     - 1.42
+     - 1.60
+     - 1.66
+     - met
+   * - k_pos, k_neg
+     - (against 9/11 = 0.818)
+     - 0.818, 0.814
+     - 0.817, 0.811
+     - 0.820, 0.817
+     -
+   * - Sign balance (%)
+     - (part of K error)
+     - 1.42
+     - 1.60
+     - 1.66
+     -
+   * - K sigma/mean, positive inputs
+     - 0.01 at most
+     - 0.0035
+     -
+     -
+     - met
+   * - K sigma/mean, negative inputs
+     - 0.01 at most
+     - 0.042
+     -
+     -
+     - missed
+   * - INL (% FS)
+     - 0.5 at most
+     - 0.37
+     - 0.56
+     - 0.36
+     - missed at ss_hot
+   * - Zero offset (% FS)
+     - 1 at most
+     - 0.12
+     - 0.16
+     - 0.10
+     - met
+   * - Zero offset, 30 mismatch samples (% FS)
+     - 1 at most
+     - -7.7 to +5.8, 3 samples without a figure
+     -
+     -
+     - missed
+   * - Supply current (uA)
+     - 20 at most
+     - 3.12
+     - 2.37
+     - 4.22
+     - met
+   * - Area (um2)
+     - 15000 at most, 8000 stretch
+     - 5836
+     -
+     -
+     - met
+   * - Sign balance, 30 mismatch samples (%)
+     - +-2 (project row)
+     - -100 to +40.6, 29 outside
+     -
+     -
+     - missed
+   * - Dead zone (% FS)
+     - +-0.3 (project row)
+     - 0.20
+     - 0.60
+     - 0.19
+     - missed at ss_hot
+   * - Turn-on loss, 5% FS dump (% FS)
+     - +-0.3 (project row)
+     - 0.45
+     - 0.70
+     -
+     - missed
+   * - Turn-on loss, 5% FS removal (% FS)
+     - +-0.3 (project row)
+     - 0.15
+     - 0.09
+     -
+     - met
+   * - Idle drift per sample (% FS)
+     - 1 at most (project row)
+     - 0.099
+     - 0.086
+     - 0.091
+     - met
+   * - K error at 50 kHz (%)
+     - 2 at most (stretch)
+     - 2.84
+     - no figure
+     - 2.42
+     - missed
+   * - FS (us)
+     -
+     - 9.34
+     - 13.55
+     - 6.28
+     -
+   * - FS at 50 kHz (us)
+     -
+     - 1.72
+     - no figure
+     - 1.20
+     -
+
+The three faults of the specification were all caught in the same run's faults group (4 of 4 items). Every row
+that is missed is listed in signoff/pending with its figure and reason, and the crossings are in doc/crossings.rst.
+
+Open problems
+-------------
+
+- The comparator offset is far from its budget. Across 30 mismatch samples the zero offset spreads over several
+  percent of FS, which is an offset sigma near 15 mV against 0.9 mV. Meeting it with device area alone would put
+  several picofarads of gate on the ramp node, so offset cancellation is the likely way.
+- One mismatch sample (4) gives no full-scale pulse in pwm and a low k_neg in kgain. Its ramp or a comparator
+  fails near the ends of VREF +- 0.5 V, and it has not been traced.
+- The turn-on loss of a dump is about three times larger on the extracted netlist than on the schematic.
+- At 50 kHz, case n25 at ss_hot gives two output pulses, and K error is over 2% at tt and ff_cold.
