@@ -122,7 +122,7 @@ These cases were raised by reading the plan. Each was checked with the shortest 
 3. **Charge that the cell's own switches put on C_INT is in no row.** The case holds for the plan's
    benches, which drive V_C from a source. The cell resets the ramp and the steering node before CONV
    moves, and CONV moves in the middle of the boundary interval. The idle bench leaves V_C undriven over
-   four samples with a conversion in each, and the project row idle_drift holds the drift per sample to 1% FS
+   three samples with a conversion in each, and the project row idle_drift holds the drift per sample to 1% FS
    at every corner (0.099% FS at most in the CI run of commit b05942f). The mismatch samples run outside CI to
    save CI time: ``signoff sim signoff/palmo_cell.toml idle --corner tt --samples 10`` on commit 64b6e93 gave
    0.129% FS at most.

@@ -127,10 +127,10 @@ bloom_ladder/measure.py from the waveforms each deck writes.
 Measured figures
 ----------------
 
-Every figure below comes from one run: ``.ci/run`` on a fresh clone of commit b05942f, which ran
-``signoff run signoff/palmo_cell.toml`` on the extracted netlist of the generated layout. The figures were read from
-build/signoff/palmo_cell/spec/values.csv and the post logs of that run, record by record. The next commit converts
-VREF +- 1 mV in their own halves of the pwm bench only, so the pwm figures of later runs may differ slightly.
+Every figure below comes from one run: ``.ci/run`` on a fresh clone of commit 64b6e93, which ran
+``signoff run signoff/palmo_cell.toml`` on the extracted netlist of the generated layout and ended SIGNOFF OPEN.
+The figures were read from build/signoff/palmo_cell/spec/values.csv and the post logs of that run, record by
+record.
 
 .. list-table::
    :header-rows: 1
@@ -173,19 +173,19 @@ VREF +- 1 mV in their own halves of the pwm bench only, so the pwm figures of la
      - missed
    * - INL (% FS)
      - 0.5 at most
-     - 0.37
+     - 0.38
      - 0.56
-     - 0.36
+     - 0.37
      - missed at ss_hot
    * - Zero offset (% FS)
      - 1 at most
      - 0.12
      - 0.16
-     - 0.10
+     - 0.11
      - met
    * - Zero offset, 30 mismatch samples (% FS)
      - 1 at most
-     - -7.7 to +5.8, 3 samples without a figure
+     - -7.9 to +5.8, 2 samples without a figure
      -
      -
      - missed
@@ -259,7 +259,7 @@ Open problems
 - The comparator offset is far from its budget. Across 30 mismatch samples the zero offset spreads over several
   percent of FS, which is an offset sigma near 15 mV against 0.9 mV. Meeting it with device area alone would put
   several picofarads of gate on the ramp node, so offset cancellation is the likely way.
-- One mismatch sample (4) gives no full-scale pulse in pwm and a low k_neg in kgain. Its ramp or a comparator
-  fails near the ends of VREF +- 0.5 V, and it has not been traced.
+- Mismatch sample 4 gives a low k_neg and no mix output in kgain, and samples 20 and 29 give no full-scale pulse
+  in pwm. Their ramp or a comparator fails near the ends of VREF +- 0.5 V, and this has not been traced.
 - The turn-on loss of a dump is about three times larger on the extracted netlist than on the schematic.
 - At 50 kHz, case n25 at ss_hot gives two output pulses, and K error is over 2% at tt and ff_cold.

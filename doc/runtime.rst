@@ -66,3 +66,71 @@ inside the K rows, but the 1 ns hold is not met and stays open in signoff/pendin
 
 CI steps
 --------
+
+.ci/run was timed on a fresh clone of commit 64b6e93, with an empty HOME and pinned to two cores of this machine
+(``taskset -c 2,3``), while the other cores were mostly idle. It ended SIGNOFF OPEN after 55.5 minutes
+(``time`` gave 55 min 30 s of wall time and 106 min of user time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - Python packages
+     - 2 s
+   * - Unit tests (400, including the size probe at five corners)
+     - 106 s
+   * - Netlists, bench decks and layout (``make cell``)
+     - 57 s
+   * - Guard-ring check
+     - 1 s
+   * - signoff: DRC, LVS and extraction
+     - 27 s
+   * - signoff: every spec row (84 bench runs)
+     - 2862 s
+   * - signoff: the four faults, each with its own build
+     - 300 s
+   * - Whole run
+     - 3329 s
+
+One run of each bench in that sign-off, from the run folder's deck to its post script, on the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - tt
+     - ss_hot
+     - ff_cold
+   * - kgain
+     - 26 + 325 us
+     - 89 s
+     - 69 s
+     - 84 s
+   * - pwm
+     - 350 us
+     - 90 s
+     - 91 s
+     - 108 s
+   * - kgain50
+     - 5.2 + 65 us
+     - 61 s
+     - 50 s
+     - 66 s
+   * - charge
+     - 27 + 175 us
+     - 38 s
+     - 30 s
+     -
+   * - idle
+     - 301 us
+     - 40 s
+     - 40 s
+     - 48 s
+
+A kgain or pwm run takes 70 to 110 s of one core, against the plan's 20 s. About 7 to 10 s of every run is spent
+loading the kit's models and the cell before the first analysis. The rest goes to device evaluation at clock
+edges, comparator trips and ramp resets, where Gear integration at reltol 1e-4 needs steps of a few nanoseconds.
+The margin under 60 minutes is small, so the next cell should cut device count or bench length before it adds
+corners or samples.
