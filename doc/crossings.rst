@@ -2,7 +2,7 @@ Crossings outside CI
 ====================
 
 CI signs palmo_cell off at three corners. Before the corners count as closed, we run the cell once at the
-crossings of process, supply, temperature and R and C that CI does not reach. These runs are made by hand with
+crossings of process, supply, temperature and R and C that CI does not reach. These runs are made outside CI with
 ``python3 -m bloom_ladder.crossings``, and their results are kept here.
 
 Cell and runner

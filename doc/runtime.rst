@@ -14,12 +14,12 @@ interpolated VDD/2 crossings. The options in signoff/palmo_cell.toml are ``metho
 
 - In scratch runs on an earlier, uncommitted version of the cell, trapezoidal integration and Gear at the default
   reltol (1e-3) both gave K several percent away from Gear at reltol 1e-4, and a run at reltol 2e-4 of the
-  injection deck (``python3 -m bloom_ladder.inject`` on commit 9538865, with the option changed by hand) reached a
+  injection deck (``python3 -m bloom_ladder.inject`` on commit 9538865, with the option changed in a copy of the deck) reached a
   state with a node at 2.9 V on a 1.8 V supply. Gear at reltol 1e-4 showed neither.
 - Device bypass cut the analysis time of one kgain run on the schematic from 39.6 s to 31.0 s. The printed widths
   moved by 2.4 ns at most (n25 and mix outputs), and the pwm figures by 0.006% FS at most (two copies of the signoff run folder of
   ``signoff sim signoff/palmo_cell.toml kgain --corner tt --samples 0 --schematic`` on commit 9538865, run
-  by hand with and without ``bypass=1``, and the same for pwm).
+  again with and without ``bypass=1``, and the same for pwm).
 
 Step-cap check (R2)
 -------------------

@@ -33,7 +33,7 @@ The project needs these on PATH, with the sky130A PDK in $PDK_ROOT:
 SIGNOFF PASS is signed off. Items that are not met yet are listed in signoff/pending with their figures and
 reasons, and such a run ends SIGNOFF OPEN.
 
-Some runs are too long for CI and are made by hand, with their results recorded in doc/:
+Some runs are too long for CI. They are run separately, and their results are recorded in doc/:
 
     make step-cap                                  # kgain widths against a run with a 1 ns step cap
     make inject                                    # pwm near VREF with +-3.6 mV at the CMP_ZERO input
