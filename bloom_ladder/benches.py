@@ -270,12 +270,9 @@ def kgain_schedule(timing, fs_guess, k, name="kgain"):
     return clocks, preset, xip, xin, end, schedule
 
 
-def kgain_deck(cell, k, timing=Timing(), name="kgain", rate=False, fs_guess=None):
-    fs_guess = fs_guess_for(timing) if fs_guess is None else fs_guess
-    clocks, preset, xip, xin, end, schedule = kgain_schedule(timing, fs_guess, k, name)
-    fs_stop = schedule["fs"]["out"][1]
-    supply_from, supply_to = (timing.half_start(*timing.nth(index)) for index in KGAIN_SUPPLY_HALVES)
-    sources = clocks.sources() + [
+def integrating_sources(clocks, xip, xin, preset, fs_stop, rate):
+    """Sources of a bench that integrates inputs on an undriven V_C, preset through the bench switch."""
+    return clocks.sources() + [
         ("VXIP", "XIP", "0", param_pwl(xip, clocks.end)),
         ("VXIN", "XIN", "0", param_pwl(xin, clocks.end)),
         ("VPRE", "PRE", "0", preset.pwl(clocks.end)),
@@ -284,6 +281,14 @@ def kgain_deck(cell, k, timing=Timing(), name="kgain", rate=False, fs_guess=None
         ("VRATE", "RATE", "0", "{vdd}" if rate else "0"),
         ("VSET", "VSET", "0", preset_level(fs_stop, clocks.end)),
     ]
+
+
+def kgain_deck(cell, k, timing=Timing(), name="kgain", rate=False, fs_guess=None):
+    fs_guess = fs_guess_for(timing) if fs_guess is None else fs_guess
+    clocks, preset, xip, xin, end, schedule = kgain_schedule(timing, fs_guess, k, name)
+    fs_stop = schedule["fs"]["out"][1]
+    supply_from, supply_to = (timing.half_start(*timing.nth(index)) for index in KGAIN_SUPPLY_HALVES)
+    sources = integrating_sources(clocks, xip, xin, preset, fs_stop, rate)
     lines = [
         f".param fs_guess={fs_guess:g} f25=0.25 f75=0.75 f50=0.5",
         *preset_switch("VSET"),
@@ -440,15 +445,7 @@ def charge_deck(cell, k, timing=Timing(), name="charge", rate=False, fs_guess=No
     fs_guess = fs_guess_for(timing) if fs_guess is None else fs_guess
     clocks, preset, xip, xin, end, schedule = charge_schedule(timing, name)
     fs_stop = schedule["fs"]["out"][1]
-    sources = clocks.sources() + [
-        ("VXIP", "XIP", "0", param_pwl(xip, clocks.end)),
-        ("VXIN", "XIN", "0", param_pwl(xin, clocks.end)),
-        ("VPRE", "PRE", "0", preset.pwl(clocks.end)),
-        ("VDD", "VDD", "0", "{vdd}"),
-        ("VREF", "VREF", "0", "{vdd/2}"),
-        ("VRATE", "RATE", "0", "{vdd}" if rate else "0"),
-        ("VSET", "VSET", "0", preset_level(fs_stop, clocks.end)),
-    ]
+    sources = integrating_sources(clocks, xip, xin, preset, fs_stop, rate)
     parameters = " ".join(f"{key}={value:g}" for key, value in CHARGE_FRACTIONS.items())
     lines = [
         f".param fs_guess={fs_guess:g} {parameters}",
