@@ -19,6 +19,9 @@ STARTUP_RAMP = 10e-6
 STARTUP_LEVEL = 0.25  # volts above VREF converted after start-up
 STARTUP_DELAY = 40e-6  # from t = 0 to the converting sample
 MIRROR_DEVICE = "MIRD"  # the bias mirror's diode
+# nodes that a run must keep inside the supply, or the post script voids it
+BOUNDED = ("v(vc)", "v(xdut.ramp)", "v(xdut.vh)", "v(xdut.vl)")
+START_LEVELS = {"pos": "v(xdut.vl)", "neg": "v(xdut.vh)"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -191,7 +194,22 @@ def preset_switch(level):
 
 
 def data_lines(name, vectors):
-    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat " + " ".join(vectors)]
+    """wrdata of the bench's own vectors and of every bounded node."""
+    written = list(vectors) + [vector for vector in BOUNDED if vector not in vectors]
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat " + " ".join(written)]
+
+
+def reset_entry(timing, index, name):
+    """Where the reset figure reads a converting half: the ramp as RUN rises, the start level late in the window."""
+    sample, phase, positive = timing.nth(index)
+    start, end = timing.window(sample, phase, positive)
+    return {"name": name, "half": "pos" if positive else "neg", "run": start, "settled": end - timing.boundary / 8}
+
+
+def reset_plan(timing, halves):
+    """halves are (half index, case name) of the converting halves."""
+    return {"ramp": "v(xdut.ramp)", "reference": "v(vref)", "levels": dict(START_LEVELS),
+            "halves": [reset_entry(timing, index, name) for index, name in halves]}
 
 
 def measured_fs_lines(fs_window, first_end, step):
@@ -265,8 +283,9 @@ def kgain_schedule(timing, fs_guess, k, name="kgain"):
         cases.append(entry)
 
     end = start_of(last + 1) + t.boundary / 8
+    reset = reset_plan(t, [(0, "fs")] + [(out, case) for case, *_, out in KGAIN_PLAN])
     schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)", "k_programmed": k,
-                "fs": {"out": fs_window}, "cases": cases}
+                "bounded": list(BOUNDED), "fs": {"out": fs_window}, "cases": cases, "reset": reset}
     return clocks, preset, xip, xin, end, schedule
 
 
@@ -299,7 +318,7 @@ def kgain_deck(cell, k, timing=Timing(), name="kgain", rate=False, fs_guess=None
         f"meas tran idd_avg avg i(vdd) from={time_text(supply_from)} to={time_text(supply_to)}",
         "let idd_ua = -idd_avg*1e6",
         "print idd_ua",
-        *data_lines(name, ["v(out)", "v(xip)", "v(xin)", "v(vdd)", "v(vc)"]),
+        *data_lines(name, ["v(out)", "v(xip)", "v(xin)", "v(vdd)", "v(vc)", "v(vref)"]),
         ".endc",
     ]
     return sources, lines, schedule
@@ -381,7 +400,7 @@ def pwm_schedule(timing, levels=PWM_LEVELS, name="pwm", two_halves=None):
     end = t.half_start(*t.nth(len(slots))) + t.boundary / 8
     points.append((clocks.end, points[-1][1]))
     schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)",
-                "cases": [cases[level] for level in levels]}
+                "bounded": list(BOUNDED), "cases": [cases[level] for level in levels]}
     return clocks, pwl_text(points), end, schedule
 
 
@@ -437,7 +456,7 @@ def charge_schedule(timing, name="charge"):
                       "state_at": [window_start + INPUT_DELAY * t.half / 2, window_end - t.boundary / 2]})
     end = t.half_start(*halves[len(plan) + 1]) + t.boundary / 8
     schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)", "state": "v(vc)",
-                "fs": {"out": fs_window}, "cases": cases}
+                "bounded": list(BOUNDED), "fs": {"out": fs_window}, "cases": cases}
     return clocks, preset, xip, xin, end, schedule
 
 
@@ -470,7 +489,8 @@ def idle_schedule(timing, samples=IDLE_SAMPLES, name="idle"):
     end = readings[-1] + t.boundary / 8
     preset = Wave("preset")
     preset.pulse(0.0, release)
-    schedule = {"bench": name, "data": f"{name}.dat", "state": "v(vc)", "samples": readings}
+    schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "bounded": list(BOUNDED), "state": "v(vc)",
+                "samples": readings}
     return clocks, preset, end, schedule
 
 
@@ -524,7 +544,7 @@ def startup_schedule(timing, current, name="startup", level=STARTUP_LEVEL, ramp=
     preset.pulse(0.0, t.half_start(0, "A", True) + t.boundary / 4)
     end = t.window(0, "A", False)[1] + t.boundary / 8
     schedule = {"bench": "startup_bias", "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)",
-                "bias": "v(xdut.bg)", "current": current, "settled_at": t.start, "level": level,
+                "bounded": list(BOUNDED), "bias": "v(xdut.bg)", "current": current, "settled_at": t.start, "level": level,
                 "out": {"pos": list(t.window(0, "A", True)), "neg": list(t.window(0, "A", False))}}
     return clocks, preset, end, schedule
 
