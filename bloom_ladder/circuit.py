@@ -18,10 +18,12 @@ MODELS = {
     "res_xhigh_po_0p35": "res",
     "res_xhigh_po_0p69": "res",
     "res_xhigh_po_1p41": "res",
+    "res_high_po_0p35": "res",
     "cap_mim_m3_1": "cap",
 }
 
-RESISTOR_WIDTH = {"res_xhigh_po_0p35": 0.35, "res_xhigh_po_0p69": 0.69, "res_xhigh_po_1p41": 1.41}
+RESISTOR_WIDTH = {"res_xhigh_po_0p35": 0.35, "res_xhigh_po_0p69": 0.69, "res_xhigh_po_1p41": 1.41,
+                  "res_high_po_0p35": 0.35}
 
 
 @dataclasses.dataclass

@@ -231,18 +231,23 @@ def _ramp(build, sizing):
     # START LEVELS, VREF -+ VPRE
     build.p_mirror("PREP", "VH", "VDD", build.size("ramp", "pre_feed_p"), group)
     build.n("PREN", "VL", "BG", "VSS", build.size("ramp", "pre_feed_n"), group)
-    # RATE shorts all but the first segments, as in the bias resistor, so VPRE stays put at 50 kHz
+    # The chains are res_high_po, because the res_xhigh_po model turns negative near 100 V and the solver has
+    # landed there. RATE shorts all but the first segments, as in the bias resistor, so VPRE stays put at 50 kHz.
+    # The switch sits near VREF, where only a low-threshold device conducts well at 1.62 V.
     segments, kept = ramp["pre_segments"], ramp["pre_rate_segments"]
     for side, start in (("H", "VH"), ("L", "VL")):
         nets = [start] + [f"P{side}{index}" for index in range(1, segments)] + ["VREF"]
         for index in range(segments):
-            build.circuit.add(f"PRE{side}{index}", "res_xhigh_po_0p35", (nets[index], nets[index + 1], "VSS"),
-                              w=sizing["bias"]["res_w"], l=ramp["pre_segment_l"], group="ramp.res")
-        build.n(f"PRE{side}R", nets[kept], "RATE", "VREF", build.size("ramp", "pre_rate_switch"), group)
+            build.circuit.add(f"PRE{side}{index}", ramp["pre_model"], (nets[index], nets[index + 1], "VSS"),
+                              w=ramp["pre_w"], l=ramp["pre_segment_l"], group="ramp.res")
+        build.mos(f"PRE{side}R", "nfet_01v8_lvt", nets[kept], "RATE", "VREF", build.size("ramp", "pre_rate_switch"),
+                  group)
 
     # RESET SWITCHES
-    build.tgate("RSL", "RAMP", "VL", "RSLN", "RSLP", group, "ramp", "switch_n", "switch_p")
-    build.tgate("RSH", "RAMP", "VH", "RSHN", "RSHP", group, "ramp", "switch_n", "switch_p")
+    # low-threshold n sides, so that the ramp settles on VREF -+ VPRE within the 50 kHz boundary interval
+    for name, level, on, off in (("RSL", "VL", "RSLN", "RSLP"), ("RSH", "VH", "RSHN", "RSHP")):
+        build.mos(f"{name}_N", "nfet_01v8_lvt", "RAMP", on, level, build.size("ramp", "switch_n"), group)
+        build.p(f"{name}_P", "RAMP", off, level, build.size("ramp", "switch_p"), group)
     build.nor("RLN", ["RUNC", "SB"], "RSLN", "logic.ramp")
     build.inv("RLI", "RSLN", "RSLP", "logic.ramp")
     build.nor("RHN", ["RUNC", "S"], "RSHN", "logic.ramp")
@@ -311,5 +316,15 @@ def _logic(build):
     build.nand("NOP", ["S", "ZERO", "MAINB"], "OPB", "logic.out")
     build.nand("NON3", ["SB", "ZEROB", "MAIN"], "ONB", "logic.out")
     build.nand("NOU", ["OPB", "ONB"], "OU", "logic.out")
-    build.nand("NOR2", ["OU", "RUNC"], "OUTB", "logic.out")
+
+    # ARMED ONCE THE RAMP IS BEHIND VREF
+    # ARM is charged while RUN is high and CMP_ZERO still reads the start side, and is held on its own
+    # capacitance until RUN falls, so OUT can start only on a ZERO edge after RUN. A ramp still settling at RUN
+    # gives no pulse rather than two. ARM is dynamic on purpose: a latch here can rest on its balance point in the
+    # simulator at long time steps.
+    build.aoi22("AST", "S", "ZEROB", "SB", "ZERO", "STARTB", "logic.out")
+    build.p("ARC1", "ARMM", "RUNCB", "VDD", build.size("logic", "p"), "logic.out")
+    build.p("ARC2", "ARM", "STARTB", "ARMM", build.size("logic", "p"), "logic.out")
+    build.n("ARD", "ARM", "RUNCB", "VSS", build.size("logic", "arm_clear"), "logic.out")
+    build.nand("NOR2", ["OU", "ARM"], "OUTB", "logic.out")
     build.inv("IOUT", "OUTB", "OUT", "logic.out", strong=True)
