@@ -20,6 +20,8 @@ SETTLE_BAND = 0.01                      # share of the final bias voltage
 EQUAL_WIDTHS = 1e-3                     # us, below the width accuracy of a bench
 RUN_FALL = 20e-9                        # s; RUN falls over the last 5 ns of a conversion window
 HALVES = ("pos", "neg")
+BOUND_MARGIN = 0.3                      # volts a bounded node may pass either rail by
+LEAST_VPRE = 5e-3                       # volts; a smaller settled start level is a broken reset, not a figure
 
 
 class MeasureError(Exception):
@@ -252,6 +254,68 @@ def percent_fs(value, fs):
     return None if value is None or fs is None or fs <= 0 else 100 * value / fs
 
 
+# BOUNDED NODES
+
+def check_bounds(waves, schedule):
+    """Voids a run in which a bounded node leaves -0.3 V to VDD + 0.3 V, VDD read at the same sample."""
+    supply = text(need(schedule, "supply", "schedule"), "supply")
+    listed = need(schedule, "bounded", "schedule")
+    if not isinstance(listed, list) or not listed:
+        raise MeasureError(f"schedule: 'bounded' must list one or more nodes, got {listed!r}")
+    names = [text(each, "bounded node") for each in listed]
+
+    values = np.column_stack([waves.column(name) for name in names])
+    top = waves.column(supply)[:, np.newaxis] + BOUND_MARGIN
+    outside = np.argwhere((values < -BOUND_MARGIN) | (values > top))
+    if len(outside):
+        sample, node = outside[0]
+        raise MeasureError(
+            f"{column_key(names[node])} reaches {values[sample, node]:.6g} V at {waves.time[sample]:.6g} s, "
+            f"outside -{BOUND_MARGIN:g} V to VDD + {BOUND_MARGIN:g} V")
+
+
+# RESET
+
+def reset_figures(waves, schedule):
+    """Share of the settled VPRE that the ramp has reached as RUN rises, for each listed half, and the least share."""
+    plan = need(schedule, "reset", "schedule")
+    ramp = text(need(plan, "ramp", "reset"), "reset ramp")
+    reference = text(need(plan, "reference", "reset"), "reset reference")
+    levels = need(plan, "levels", "reset")
+    starts = {half: text(need(levels, half, "reset levels"), f"reset {half} level") for half in HALVES}
+    listed = need(plan, "halves", "reset")
+    if not isinstance(listed, list) or not listed:
+        raise MeasureError(f"reset: 'halves' must list one or more halves, got {listed!r}")
+
+    figures, seen = [], set()
+    for entry in listed:
+        name = text(need(entry, "name", "reset half"), "reset half name")
+        what = f"reset {name}"
+        if not CASE_NAME.fullmatch(name):
+            raise MeasureError(f"{what}: a name may hold only letters, digits and underscores")
+        if name in seen:
+            raise MeasureError(f"{what} appears twice")
+        seen.add(name)
+        half = need(entry, "half", what)
+        if half not in HALVES:
+            raise MeasureError(f"{what}: half must be 'pos' or 'neg', got {half!r}")
+        run = number(need(entry, "run", what), f"{what} run")
+        settled = number(need(entry, "settled", what), f"{what} settled")
+
+        # the ramp starts below VREF in a positive half and above it in a negative one
+        side = -1.0 if half == "pos" else 1.0
+        vpre = side * (waves.value(starts[half], settled, what) - waves.value(reference, settled, what))
+        if vpre < LEAST_VPRE:
+            raise MeasureError(
+                f"{what}: VPRE on {starts[half]} is {vpre * 1e3:.4g} mV at {settled:.9g} s, not "
+                f"{LEAST_VPRE * 1e3:g} mV or more {'below' if half == 'pos' else 'above'} VREF")
+        reached = side * (waves.value(ramp, run, what) - waves.value(reference, run, what))
+        figures.append((f"reset_settle_{name}", reached / vpre))
+
+    figures.append(("reset_settle", min(value for _, value in figures)))
+    return figures
+
+
 # KGAIN AND KGAIN50
 
 def measure_kgain(waves, schedule):
@@ -262,6 +326,7 @@ def measure_kgain(waves, schedule):
     output = text(need(schedule, "output", "schedule"), "output")
     fs = full_scale(waves, schedule)
     cases = named_cases(schedule, KGAIN_CASES)
+    reset = reset_figures(waves, schedule)
 
     widths_in, widths_out, signals = {}, {}, {}
     for name in ("p25", "p75", "n25", "n75"):
@@ -313,7 +378,7 @@ def measure_kgain(waves, schedule):
         else:
             figures.append((f"w_in_{name}_us", widths_in[name]))
         figures.append((f"w_out_{name}_us", widths_out[name]))
-    return figures
+    return figures + reset
 
 
 # PWM
@@ -537,6 +602,7 @@ def measure(schedule_path, run_folder):
     if os.path.basename(data) != data:
         raise MeasureError(f"data must be a file name in the run folder, got {data!r}")
     waves = Waveforms(os.path.join(run_folder, data))
+    check_bounds(waves, schedule)
     return BENCHES[bench](waves, schedule)
 
 

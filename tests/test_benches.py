@@ -253,13 +253,20 @@ def test_kgain_converts_in_the_half_after_its_integration(bench):
         assert abs(offset - t.boundary / 2) <= EDGE * 1.001, moment
 
 
-def test_kgain_runs_are_short():
-    _, lines, schedule = DECKS["kgain"]()
-    t = Timing()
+@pytest.mark.parametrize("name, period", [("kgain", 100e-6), ("kgain50", 20e-6)])
+def test_kgain_runs_are_short(name, period):
+    # the two passes now take 3.51 periods, and one more half (0.25 periods) would pass 3.55
+    _, lines, schedule = DECKS[name]()
     ends = [float(line.split()[2]) for line in lines if line.startswith("tran ")]
-    assert ends[0] == pytest.approx(schedule["fs"]["out"][1] + t.boundary / 2)
-    assert ends[1] == pytest.approx(13 * t.half + t.boundary / 8)
+    assert len(ends) == 2
+    assert ends[0] <= 0.3 * period
+    assert sum(ends) <= 3.55 * period
+
+    # the second pass must still hold every window that a figure reads
+    assert schedule["fs"]["out"][1] <= ends[0]
     assert max(case["out"][1] for case in schedule["cases"]) <= ends[1]
+    assert max(half["settled"] for half in schedule["reset"]["halves"]) <= ends[1]
+    t = Timing(period=period)
     (meas,) = [line for line in lines if line.startswith("meas tran idd_avg")]
     assert f"from={benches.time_text(t.half)} to={benches.time_text(5 * t.half)}" in meas
 

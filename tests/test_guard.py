@@ -153,6 +153,20 @@ def test_gap_just_closed_passes(tmp_path, capsys):
     assert_pass(*run(sketch.save(tmp_path), capsys=capsys), rings=1)
 
 
+def test_failing_report_places_the_gates_and_the_ring(tmp_path, capsys):
+    sketch = Sketch()
+    nfet_in_ring(sketch, gap={"met1"})
+    sketch.pair("nfet", 11.5, 1.5)
+    code, output = run(sketch.save(tmp_path), capsys=capsys)
+    assert code == 1
+    assert output.splitlines() == [
+        "ring 1: p+ substrate tap around 2 lvt gates (2 nfet), hole (0.500, 0.500)-(5.500, 3.500) um",
+        "nfet lvt gate at (12.375, 2.000) um has no closed guard ring of tap around it",
+        "nfet lvt gate at (13.625, 2.000) um has no closed guard ring of tap around it",
+        "ring 1 has no closed met1 ring on its tap",
+        "GUARD FAIL"]
+
+
 def test_metal_beside_tap_fails(tmp_path, capsys):
     sketch = Sketch()
     sketch.pair("nfet", 1.5, 1.5)

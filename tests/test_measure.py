@@ -8,13 +8,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bloom_ladder import measure
+from bloom_ladder import benches, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 VDD = 1.8
 RISE = 0.010                            # us, edge around a rising crossing
 FALL = 0.040                            # us, slower so a wrong threshold moves the width
+VREF = VDD / 2
+VPRE = 0.04
+BOUNDED = list(benches.BOUNDED)
+RESTING = {                             # bounded nodes well inside the supply
+    "v(vc)": [(0.0, VREF)], "v(xdut.ramp)": [(0.0, VREF)],
+    "v(xdut.vh)": [(0.0, VREF + VPRE)], "v(xdut.vl)": [(0.0, VREF - VPRE)]}
 
 
 # SYNTHETIC WAVEFORMS
@@ -37,9 +43,11 @@ def pulses(*spans):
 def write_waves(path, end, columns, supply=None):
     """Writes a file laid out as wrdata writes it with wr_singlescale and wr_vecnames.
 
-    Values carry more digits than the 9 that wrdata gives, so the hand figures hold to 1e-5.
+    Values carry more digits than the 9 that wrdata gives, so the hand figures hold to 1e-5. The bounded nodes rest
+    inside the supply unless columns draws them, and a column given as None is left out.
     """
-    columns = {"v(vdd)": supply or [(0.0, VDD)], **columns}
+    columns = {"v(vdd)": supply or [(0.0, VDD)], **RESTING, **columns}
+    columns = {name: points for name, points in columns.items() if points is not None}
     grid = sorted({0.0, end} | {time for points in columns.values() for time, _ in points if 0 <= time <= end})
     grid = np.array(grid)
     table = [grid * 1e-6]
@@ -91,10 +99,28 @@ KGAIN_SLOTS = {                         # us: input windows and output window of
     "mix": ([("v(xip)", (180, 200)), ("v(xin)", (200, 220))], (220, 240)),
 }
 KGAIN_END = 250
+RESET_HALVES = (                        # name, half, RUN rises (us), start level read (us)
+    ("fs", "pos", 2, 19), ("p25", "pos", 42, 59), ("p75", "pos", 82, 99),
+    ("n25", "neg", 122, 139), ("n75", "neg", 162, 179), ("mix", "pos", 222, 239))
+SETTLE = {"fs": 0.97, "p25": 0.95, "p75": 0.99, "n25": 0.96, "n75": 1.0, "mix": 0.98}
 
 
-def kgain_bench(folder, inputs, outputs, full_scale=12.5, extra_out=(), layout=KGAIN_SLOTS, **changes):
-    """inputs: case -> widths (us) in slot order; outputs: case -> width (us)."""
+def reset_plan(settle):
+    """The ramp as RUN rises, settle[name] of VPRE from VREF in each half, and the reset schedule that reads it."""
+    ramp = sorted((run, VREF + (1 if half == "neg" else -1) * settle[name] * VPRE)
+                  for name, half, run, _ in RESET_HALVES)
+    plan = {"ramp": "v(xdut.ramp)", "reference": "v(vref)", "levels": {"pos": "v(xdut.vl)", "neg": "v(xdut.vh)"},
+            "halves": [{"name": name, "half": half, "run": run * 1e-6, "settled": settled * 1e-6}
+                       for name, half, run, settled in RESET_HALVES]}
+    return {"v(xdut.ramp)": ramp, "v(vref)": [(0.0, VREF)]}, plan
+
+
+def kgain_bench(folder, inputs, outputs, full_scale=12.5, extra_out=(), layout=KGAIN_SLOTS, settle=SETTLE,
+                drawn=None, **changes):
+    """inputs: case -> widths (us) in slot order; outputs: case -> width (us).
+
+    settle: reset half -> share of VPRE the ramp has reached as RUN rises; drawn: columns that replace the bench's own.
+    """
     traces = {"v(xip)": [], "v(xin)": [], "v(out)": [(2, 2 + full_scale)] if full_scale else []}
     cases = []
     for name, (slots, out) in layout.items():
@@ -108,11 +134,12 @@ def kgain_bench(folder, inputs, outputs, full_scale=12.5, extra_out=(), layout=K
             "inputs": [{"signal": signal, "window": seconds(span)} for signal, span in slots],
             "out": seconds(out)})
     traces["v(out)"] += list(extra_out)
-    write_waves(folder / "kgain.dat", KGAIN_END,
-                {name: pulses(*sorted(spans)) for name, spans in traces.items()})
+    reset_columns, reset = reset_plan(settle)
+    columns = {name: pulses(*sorted(spans)) for name, spans in traces.items()}
+    write_waves(folder / "kgain.dat", KGAIN_END, {**columns, **reset_columns, **(drawn or {})})
     schedule = {
-        "bench": "kgain", "data": "kgain.dat", "supply": "v(vdd)", "output": "v(out)",
-        "k_programmed": 0.8, "fs": {"out": seconds((0, 20))}, "cases": cases, "note": "extra field"}
+        "bench": "kgain", "data": "kgain.dat", "supply": "v(vdd)", "output": "v(out)", "bounded": BOUNDED,
+        "k_programmed": 0.8, "fs": {"out": seconds((0, 20))}, "cases": cases, "reset": reset, "note": "extra field"}
     schedule.update(changes)
     return schedule
 
@@ -130,7 +157,8 @@ def test_kgain_negative_gain_is_worst(tmp_path, monkeypatch, capsys):
         "sign_balance_pct": 1.0, "k_error_pct": 2.5,
         "w_in_p25_us": 3, "w_out_p25_us": 2.3, "w_in_p75_us": 9, "w_out_p75_us": 7.1,
         "w_in_n25_us": 3, "w_out_n25_us": 2.51125, "w_in_n75_us": 9, "w_out_n75_us": 7.43125,
-        "w_in_mix_dump_us": 9, "w_in_mix_remove_us": 6, "w_out_mix_us": 2.323}
+        "w_in_mix_dump_us": 9, "w_in_mix_remove_us": 6, "w_out_mix_us": 2.323,
+        **{f"reset_settle_{name}": share for name, share in SETTLE.items()}, "reset_settle": 0.95}
     assert found == pytest.approx(expected, abs=1e-5)
 
 
@@ -205,9 +233,10 @@ def test_kgain_equal_inputs_fail(tmp_path, monkeypatch, capsys, width):
     fails(tmp_path, kgain_bench(tmp_path, inputs, BALANCED_OUT), monkeypatch, capsys, "equal widths")
 
 
-def test_kgain_inputs_just_over_a_nanosecond_apart_give_a_slope(tmp_path, monkeypatch, capsys):
-    inputs = {**BALANCED_IN, "p75": [3.0011]}
-    outputs = {**BALANCED_OUT, "p75": 2.3011}
+@pytest.mark.parametrize("width", [3.0011, 2.9989])
+def test_kgain_inputs_just_over_a_nanosecond_apart_give_a_slope(tmp_path, monkeypatch, capsys, width):
+    inputs = {**BALANCED_IN, "p75": [width]}
+    outputs = {**BALANCED_OUT, "p75": width - 0.7}
     found = figures(tmp_path, kgain_bench(tmp_path, inputs, outputs), monkeypatch, capsys)
     assert found["k_pos"] == pytest.approx(1.0, abs=1e-4)
 
@@ -248,7 +277,8 @@ def test_kgain_unknown_case_fails(tmp_path, monkeypatch, capsys):
     fails(tmp_path, schedule, monkeypatch, capsys, "case p50 is not one of")
 
 
-@pytest.mark.parametrize("field", ["bench", "data", "supply", "output", "k_programmed", "fs", "cases"])
+@pytest.mark.parametrize("field", ["bench", "data", "supply", "bounded", "output", "k_programmed", "fs", "cases",
+                                   "reset"])
 def test_kgain_missing_field_fails(tmp_path, monkeypatch, capsys, field):
     schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
     del schedule[field]
@@ -259,6 +289,99 @@ def test_kgain_missing_case_field_fails(tmp_path, monkeypatch, capsys):
     schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
     del schedule["cases"][2]["out"]
     fails(tmp_path, schedule, monkeypatch, capsys, "missing field 'out'")
+
+
+# RESET
+
+def reset_figures(found):
+    return {name: value for name, value in found.items() if name.startswith("reset_settle")}
+
+
+@pytest.mark.parametrize("shares, least", [
+    ({"p25": 0.92, "n25": 0.96}, 0.92),
+    ({"p25": 0.96, "n25": 0.92}, 0.92),
+    ({"fs": 0.93, "mix": 0.931}, 0.93),
+    ({"fs": 0.931, "mix": 0.93}, 0.93),
+])
+def test_reset_settle_is_the_least_half(tmp_path, monkeypatch, capsys, shares, least):
+    settle = {**SETTLE, **shares}
+    found = figures(tmp_path, kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, settle=settle), monkeypatch, capsys)
+    expected = {f"reset_settle_{name}": share for name, share in settle.items()}
+    assert reset_figures(found) == pytest.approx({**expected, "reset_settle": least}, abs=1e-6)
+
+
+def test_reset_reads_vref_at_each_time(tmp_path, monkeypatch, capsys):
+    # VREF moves between RUN (42 us) and the settled reading (59 us): (0.9 - 0.864) / (0.92 - 0.88) = 0.9
+    drawn = {
+        "v(vref)": [(0, VREF), (42, VREF), (59, 0.92), (60, VREF)],
+        "v(xdut.vl)": [(0, VREF - VPRE), (58, VREF - VPRE), (59, 0.88), (60, VREF - VPRE)],
+        "v(xdut.ramp)": reset_plan({**SETTLE, "p25": 0.9})[0]["v(xdut.ramp)"]}
+    found = figures(tmp_path, kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn=drawn), monkeypatch, capsys)
+    assert found["reset_settle_p25"] == pytest.approx(0.9, abs=1e-6)
+    assert found["reset_settle"] == pytest.approx(0.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["p25", "n25"])
+def test_reset_ramp_on_the_wrong_side_is_a_negative_figure(tmp_path, monkeypatch, capsys, name):
+    settle = {**SETTLE, name: -0.25}
+    found = figures(tmp_path, kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, settle=settle), monkeypatch, capsys)
+    assert found[f"reset_settle_{name}"] == pytest.approx(-0.25, abs=1e-6)
+    assert found["reset_settle"] == pytest.approx(-0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("half, node, level", [
+    ("pos", "v(xdut.vl)", VREF - 0.0051),
+    ("neg", "v(xdut.vh)", VREF + 0.0051),
+])
+def test_reset_vpre_just_over_5_mv_gives_a_figure(tmp_path, monkeypatch, capsys, half, node, level):
+    # settle is a share of the usual 40 mV, so the ramp reaches 0.9 of 5.1 mV in the halves of this sign
+    settle = {name: 0.9 * (0.0051 / VPRE if own == half else 1) for name, own, *_ in RESET_HALVES}
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, settle=settle, drawn={node: [(0, level)]})
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert reset_figures(found) == pytest.approx({
+        **{f"reset_settle_{name}": 0.9 for name in SETTLE}, "reset_settle": 0.9}, abs=1e-6)
+
+
+@pytest.mark.parametrize("node, level, message", [
+    ("v(xdut.vl)", VREF - 0.0049, "reset fs: VPRE on v(xdut.vl) is 4.9 mV at 1.9e-05 s, not 5 mV or more below VREF"),
+    ("v(xdut.vh)", VREF + 0.0049, "reset n25: VPRE on v(xdut.vh) is 4.9 mV at 0.000139 s, not 5 mV or more above VREF"),
+    ("v(xdut.vl)", VREF + 0.02, "reset fs: VPRE on v(xdut.vl) is -20 mV at 1.9e-05 s, not 5 mV or more below VREF"),
+    ("v(xdut.vh)", VREF - 0.02, "reset n25: VPRE on v(xdut.vh) is -20 mV at 0.000139 s, not 5 mV or more above VREF"),
+])
+def test_reset_vpre_under_5_mv_or_of_the_wrong_sign_fails(tmp_path, monkeypatch, capsys, node, level, message):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn={node: [(0, level)]})
+    status, out = run(tmp_path, schedule, monkeypatch, capsys)
+    assert status == 1 and out.strip() == f"error: {message}"
+
+
+@pytest.mark.parametrize("column", ["v(xdut.ramp)", "v(vref)"])
+def test_reset_column_missing_from_the_data_fails(tmp_path, monkeypatch, capsys, column):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn={column: None},
+                           bounded=[node for node in BOUNDED if node != column])
+    fails(tmp_path, schedule, monkeypatch, capsys, f"no column '{column}'")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda plan: plan.pop("ramp"), "reset: missing field 'ramp'"),
+    (lambda plan: plan.pop("reference"), "reset: missing field 'reference'"),
+    (lambda plan: plan.pop("levels"), "reset: missing field 'levels'"),
+    (lambda plan: plan["levels"].pop("neg"), "reset levels: missing field 'neg'"),
+    (lambda plan: plan.pop("halves"), "reset: missing field 'halves'"),
+    (lambda plan: plan.update(halves=[]), "'halves' must list one or more halves"),
+    (lambda plan: plan["halves"][1].pop("name"), "reset half: missing field 'name'"),
+    (lambda plan: plan["halves"][1].pop("half"), "reset p25: missing field 'half'"),
+    (lambda plan: plan["halves"][1].pop("run"), "reset p25: missing field 'run'"),
+    (lambda plan: plan["halves"][1].pop("settled"), "reset p25: missing field 'settled'"),
+    (lambda plan: plan["halves"][1].update(half="both"), "half must be 'pos' or 'neg'"),
+    (lambda plan: plan["halves"][1].update(run="42u"), "reset p25 run: expected a number"),
+    (lambda plan: plan["halves"][1].update(name="p-25"), "only letters, digits and underscores"),
+    (lambda plan: plan["halves"][1].update(name="fs"), "reset fs appears twice"),
+    (lambda plan: plan["halves"][1].update(settled=250.001e-6), "outside the data"),
+])
+def test_reset_garbled_field_fails(tmp_path, monkeypatch, capsys, change, words):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    change(schedule["reset"])
+    fails(tmp_path, schedule, monkeypatch, capsys, words)
 
 
 # WINDOWS AND PULSES
@@ -372,7 +495,8 @@ def pwm_bench(folder, levels, probes=None, halves=None):
         "v(out)": pulses(*out),
         "v(xdut.cmp_zero)": square(sorted(edges["zero"])),
         "v(xdut.cmp_main)": square(sorted(edges["main"]), start_high=True)})
-    return {"bench": "pwm", "data": "pwm.dat", "supply": "v(vdd)", "output": "v(out)", "cases": cases}
+    return {"bench": "pwm", "data": "pwm.dat", "supply": "v(vdd)", "output": "v(out)", "bounded": BOUNDED,
+            "cases": cases}
 
 
 @pytest.mark.parametrize("levels, expected", PWM_SCENARIOS)
@@ -520,7 +644,7 @@ def charge_bench(folder, steps=CHARGE_STEPS):
     write_waves(folder / "charge.dat", 150, {
         "v(out)": pulses((2, 14.5)), "v(xdut.vc)": state,
         **{name: pulses(*spans) for name, spans in traces.items()}})
-    return {"bench": "charge", "data": "charge.dat", "supply": "v(vdd)", "output": "v(out)",
+    return {"bench": "charge", "data": "charge.dat", "supply": "v(vdd)", "output": "v(out)", "bounded": BOUNDED,
             "state": "v(xdut.vc)", "fs": {"out": seconds((0, 20))}, "cases": cases}
 
 
@@ -550,9 +674,10 @@ def test_charge_state_time_beyond_the_data_fails(tmp_path, monkeypatch, capsys):
 
 # IDLE
 
-def idle_bench(folder, levels, samples):
-    write_waves(folder / "idle.dat", 400, {"v(xdut.vc)": levels})
-    return {"bench": "idle", "data": "idle.dat", "state": "v(xdut.vc)", "samples": [time * 1e-6 for time in samples]}
+def idle_bench(folder, levels, samples, drawn=None, supply=None):
+    write_waves(folder / "idle.dat", 400, {"v(xdut.vc)": levels, **(drawn or {})}, supply=supply)
+    return {"bench": "idle", "data": "idle.dat", "supply": "v(vdd)", "bounded": BOUNDED, "state": "v(xdut.vc)",
+            "samples": [time * 1e-6 for time in samples]}
 
 
 @pytest.mark.parametrize("levels, worst, mean", [
@@ -574,6 +699,121 @@ def test_idle_three_samples_are_enough(tmp_path, monkeypatch, capsys):
 def test_idle_two_samples_fail(tmp_path, monkeypatch, capsys):
     schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100])
     fails(tmp_path, schedule, monkeypatch, capsys, "three or more")
+
+
+# STARTUP
+
+def startup_bench(folder, supply=((0, 0), (10, VDD), (92, VDD)), current=270e-9, bias=(), drawn=None):
+    """VDD ramps up, the bias reaches 0.5 V at 8 us with the extra (us, V) points given, one pulse in the pos half.
+
+    The bounded nodes ramp up with VDD unless drawn replaces them.
+    """
+    ramped = {name: [(0, 0), (10, points[0][1]), (92, points[0][1])] for name, points in RESTING.items()}
+    write_waves(folder / "startup.dat", 92, {
+        **ramped, "v(out)": pulses((45, 50)), "v(xdut.bg)": sorted([(0, 0), (8, 0.5), (92, 0.5), *bias]),
+        "@m.xdut.xmmird[id]": [(0, current)], **(drawn or {})}, supply=list(supply))
+    return {"bench": "startup_bias", "data": "startup.dat", "supply": "v(vdd)", "output": "v(out)",
+            "bounded": BOUNDED, "bias": "v(xdut.bg)", "current": "@m.xdut.xmmird[id]", "settled_at": 40e-6,
+            "level": 0.25, "out": {"pos": seconds((42, 65)), "neg": seconds((67, 90))}}
+
+
+@pytest.mark.parametrize("current", [270e-9, -270e-9])
+def test_startup_reference_current_of_either_sign(tmp_path, monkeypatch, capsys, current):
+    found = figures(tmp_path, startup_bench(tmp_path, current=current), monkeypatch, capsys)
+    assert found["iref_na"] == pytest.approx(270, abs=1e-6)
+    assert found["w_out_pos_us"] == pytest.approx(5, abs=1e-5)
+
+
+def test_startup_supply_sample_on_the_threshold_then_a_dip(tmp_path, monkeypatch, capsys):
+    # 0.9 of 1.8 V is 1.62 V to the last bit, so the sample at 9 us lies on the threshold itself
+    supply = [(0, 0), (9, 0.9 * VDD), (9.5, 1.5), (10, VDD), (92, VDD)]
+    bias = [(11, 0.5), (11.5, 0.52), (12.5, 0.5)]
+    found = figures(tmp_path, startup_bench(tmp_path, supply=supply, bias=bias), monkeypatch, capsys)
+    # the bias leaves the 5 mV band for the last time at 11.5 + 0.75 us
+    assert found["ref_settle_us"] == pytest.approx(12.25 - 9, abs=1e-6)
+
+
+# BOUNDED NODES
+
+def bounded_message(node, value, time):
+    return f"error: {measure.column_key(node)} reaches {value:g} V at {time:g} s, outside -0.3 V to VDD + 0.3 V"
+
+
+def spike(at, value, rest):
+    return [(0, rest), (at - 1, rest), (at, value), (at + 1, rest)]
+
+
+@pytest.mark.parametrize("node", BOUNDED)
+@pytest.mark.parametrize("value", [-0.2999, VDD + 0.2999])
+def test_bounded_node_just_inside_passes(tmp_path, monkeypatch, capsys, node, value):
+    drawn = {node: spike(200, value, RESTING[node][0][1])}
+    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200], drawn)
+    assert figures(tmp_path, schedule, monkeypatch, capsys)["idle_drift_pct_fs"] == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("node", BOUNDED)
+@pytest.mark.parametrize("value", [-0.3001, VDD + 0.3001])
+def test_bounded_node_just_outside_fails(tmp_path, monkeypatch, capsys, node, value):
+    drawn = {node: spike(200, value, RESTING[node][0][1])}
+    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200], drawn)
+    status, out = run(tmp_path, schedule, monkeypatch, capsys)
+    assert status == 1
+    assert out.strip() == bounded_message(node, value, 200e-6)
+
+
+@pytest.mark.parametrize("value, inside", [(0.4799, True), (0.4801, False)])
+def test_bound_follows_a_ramping_supply(tmp_path, monkeypatch, capsys, value, inside):
+    # VDD is 0.18 V at 1 us, so the bound there is 0.48 V although VDD ends at 1.8 V
+    schedule = startup_bench(tmp_path, drawn={"v(xdut.ramp)": [(0, 0), (1, value), (2, 0), (10, VREF), (92, VREF)]})
+    status, out = run(tmp_path, schedule, monkeypatch, capsys)
+    if inside:
+        assert status == 0, out
+    else:
+        assert status == 1 and out.strip() == bounded_message("v(xdut.ramp)", value, 1e-6)
+
+
+@pytest.mark.parametrize("first, second", [("v(xdut.vh)", "v(xdut.vl)"), ("v(xdut.vl)", "v(xdut.vh)")])
+def test_bounds_name_the_earliest_node_out(tmp_path, monkeypatch, capsys, first, second):
+    drawn = {first: spike(100, 212.4, VREF), second: spike(300, -5, VREF)}
+    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200], drawn)
+    status, out = run(tmp_path, schedule, monkeypatch, capsys)
+    assert status == 1 and out.strip() == bounded_message(first, 212.4, 100e-6)
+
+
+def test_bounded_vector_missing_from_the_data_fails(tmp_path, monkeypatch, capsys):
+    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200], {"v(xdut.vh)": None})
+    fails(tmp_path, schedule, monkeypatch, capsys, "no column 'v(xdut.vh)'")
+
+
+def test_supply_missing_from_the_data_fails(tmp_path, monkeypatch, capsys):
+    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200])
+    schedule["supply"] = "v(vdd_core)"
+    fails(tmp_path, schedule, monkeypatch, capsys, "no column 'v(vdd_core)'")
+
+
+def test_garbled_bounded_column_fails(tmp_path, monkeypatch, capsys):
+    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200])
+    path = tmp_path / "idle.dat"
+    lines = path.read_text().splitlines()
+    position = lines[0].split().index("v(xdut.vh)")
+    values = lines[2].split()
+    values[position] = "1.1500000O0000e+00"
+    lines[2] = "  ".join(values)
+    path.write_text("\n".join(lines) + "\n")
+    fails(tmp_path, schedule, monkeypatch, capsys, "idle.dat:3: not a line of numbers")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda schedule: schedule.pop("bounded"), "missing field 'bounded'"),
+    (lambda schedule: schedule.pop("supply"), "missing field 'supply'"),
+    (lambda schedule: schedule.update(bounded=[]), "'bounded' must list one or more nodes"),
+    (lambda schedule: schedule.update(bounded="v(vc)"), "'bounded' must list one or more nodes"),
+    (lambda schedule: schedule.update(bounded=["v(vc)", 3]), "bounded node: expected a name"),
+])
+def test_garbled_bounded_field_fails(tmp_path, monkeypatch, capsys, change, words):
+    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200])
+    change(schedule)
+    fails(tmp_path, schedule, monkeypatch, capsys, words)
 
 
 # FILES AND FORMAT
