@@ -287,7 +287,7 @@ def reset_figures(waves, schedule):
     if not isinstance(listed, list) or not listed:
         raise MeasureError(f"reset: 'halves' must list one or more halves, got {listed!r}")
 
-    figures, seen = [], set()
+    figures, seen, start_levels = [], set(), []
     for entry in listed:
         name = text(need(entry, "name", "reset half"), "reset half name")
         what = f"reset {name}"
@@ -311,8 +311,10 @@ def reset_figures(waves, schedule):
                 f"{LEAST_VPRE * 1e3:g} mV or more {'below' if half == 'pos' else 'above'} VREF")
         reached = side * (waves.value(ramp, run, what) - waves.value(reference, run, what))
         figures.append((f"reset_settle_{name}", reached / vpre))
+        start_levels.append(vpre)
 
     figures.append(("reset_settle", min(value for _, value in figures)))
+    figures += [("vpre_least_mv", 1e3 * min(start_levels)), ("vpre_most_mv", 1e3 * max(start_levels))]
     return figures
 
 

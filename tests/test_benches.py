@@ -470,7 +470,8 @@ CURRENT = "@m.xdut.xmmird.msky130_fd_pr__pfet_01v8[id]"
 
 def startup_schedule(**changes):
     schedule = {"bench": "startup_bias", "data": "startup.dat", "supply": "v(vdd)", "output": "v(out)",
-                "bias": "v(xdut.bg)", "current": CURRENT, "settled_at": 40e-6, "level": 0.25,
+                "bounded": list(benches.BOUNDED), "bias": "v(xdut.bg)", "current": CURRENT, "settled_at": 40e-6,
+                "level": 0.25,
                 "out": {"pos": [42e-6, 65e-6], "neg": [67e-6, 90e-6]}}
     schedule.update(changes)
     return schedule
@@ -488,7 +489,7 @@ def write_startup(folder, bias=(), current=270e-9, out=((45e-6, 50e-6),), supply
     for start, stop in out:
         output[(grid >= start) & (grid <= stop)] = VDD
     columns = {"time": grid, "v(vdd)": supply, "v(xdut.bg)": bias_values, "v(out)": output,
-               CURRENT: np.full_like(grid, current)}
+               CURRENT: np.full_like(grid, current), **{node: supply / 2 for node in benches.BOUNDED}}
     with open(folder / "startup.dat", "w") as file:
         file.write(" ".join(columns) + "\n")
         for row in zip(*(columns[name] for name in columns)):

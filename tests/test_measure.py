@@ -158,7 +158,8 @@ def test_kgain_negative_gain_is_worst(tmp_path, monkeypatch, capsys):
         "w_in_p25_us": 3, "w_out_p25_us": 2.3, "w_in_p75_us": 9, "w_out_p75_us": 7.1,
         "w_in_n25_us": 3, "w_out_n25_us": 2.51125, "w_in_n75_us": 9, "w_out_n75_us": 7.43125,
         "w_in_mix_dump_us": 9, "w_in_mix_remove_us": 6, "w_out_mix_us": 2.323,
-        **{f"reset_settle_{name}": share for name, share in SETTLE.items()}, "reset_settle": 0.95}
+        **{f"reset_settle_{name}": share for name, share in SETTLE.items()}, "reset_settle": 0.95,
+        "vpre_least_mv": 1e3 * VPRE, "vpre_most_mv": 1e3 * VPRE}
     assert found == pytest.approx(expected, abs=1e-5)
 
 
@@ -295,6 +296,19 @@ def test_kgain_missing_case_field_fails(tmp_path, monkeypatch, capsys):
 
 def reset_figures(found):
     return {name: value for name, value in found.items() if name.startswith("reset_settle")}
+
+
+@pytest.mark.parametrize("below, above", [(0.031, 0.049), (0.049, 0.031)])
+def test_vpre_least_and_most_of_both_start_levels(tmp_path, monkeypatch, capsys, below, above):
+    # the ramp reaches the same share of each level, so only the start levels differ
+    drawn = {"v(xdut.vl)": [(0.0, VREF - below)], "v(xdut.vh)": [(0.0, VREF + above)]}
+    ramp = sorted((run, VREF + (above if half == "neg" else -below) * SETTLE[name])
+                  for name, half, run, _ in RESET_HALVES)
+    drawn["v(xdut.ramp)"] = ramp
+    found = figures(tmp_path, kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn=drawn), monkeypatch, capsys)
+    assert found["vpre_least_mv"] == pytest.approx(1e3 * min(below, above), abs=1e-6)
+    assert found["vpre_most_mv"] == pytest.approx(1e3 * max(below, above), abs=1e-6)
+    assert found["reset_settle"] == pytest.approx(min(SETTLE.values()), abs=1e-6)
 
 
 @pytest.mark.parametrize("shares, least", [
