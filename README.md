@@ -14,6 +14,11 @@ Two commands do the whole set-up on a machine with the tools below:
     make cell     # the main job: schematic, netlist, bench decks and layout of palmo_cell under build/
     make test     # the unit tests
 
+Whichever runs first makes a virtual environment in .venv, once, with the packages pinned in pyproject.toml
+(numpy, klayout and pytest) and nothing else. The project itself is not installed, so every command runs from the
+repository root, and no other Python installation is changed. Every make target puts .venv/bin first on PATH, so
+the post scripts that `make signoff` starts find the same packages.
+
 `make cell` reads bloom_ladder/cells/palmo_cell.toml, the only place where unit counts and device sizes are
 set. Generated files stay under build/ and are never committed.
 
@@ -23,10 +28,12 @@ The project needs these on PATH, with the sky130A PDK in $PDK_ROOT:
 
 | tool | used for |
 |---|---|
+| make | the commands above |
+| Python 3.11 or newer, with venv (python3-venv on Debian) | the tool itself and the environment in .venv |
 | xschem | schematic and testbench netlists |
 | ngspice | bench simulation |
 | Magic, Netgen | layout, extraction and LVS |
-| KLayout (Python module) | the guard-ring check, `make check-guard` |
+| KLayout (Python module, in .venv) | the guard-ring check, `make check-guard` |
 | signoff | sign-off of every figure, DRC and LVS |
 
 `signoff run signoff/palmo_cell.toml` is the project's sign-off. Only a run whose last line reads
@@ -35,9 +42,12 @@ reasons, and such a run ends SIGNOFF OPEN.
 
 Some runs are too long for CI. They are run separately, and their results are recorded in doc/:
 
-    make step-cap                                  # kgain widths against a run with a 1 ns step cap
-    make inject                                    # pwm near VREF with +-3.6 mV at the CMP_ZERO input
-    python3 -m bloom_ladder.crossings pwm ss_cold  # any bench at a corner or crossing
+    make step-cap                                            # kgain widths against a run with a 1 ns step cap
+    make inject                                              # pwm near VREF with +-3.6 mV at the CMP_ZERO input
+    .venv/bin/python3 -m bloom_ladder.crossings pwm ss_cold  # any bench at a corner or crossing
 
-CI runs .ci/run, which installs the Python packages, runs the tests, builds the cell from source and runs
-signoff on it.
+A run of signoff started by hand must have .venv/bin first on PATH, because its post scripts call
+`python3 -m bloom_ladder.measure` from the repository root.
+
+CI runs .ci/run, which installs make and venv where they are missing, makes .venv, runs the tests, builds the cell
+from source and runs signoff on it.
