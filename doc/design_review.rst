@@ -1,11 +1,14 @@
 Design review findings
 ======================
 
-This is the project's table of the findings R1 to R11 of the plan's design review, and of the cases of the
-second review of the plan. Each entry gives the failing case as we understand it, its severity, what the
-design does about it, and the test or run that covers it. Findings that belong to a later step say which
-step will cover them. Figures name the run that made them, and doc/palmo_cell.rst holds the cell's full
-table.
+This is the project's table of the findings R1 to R20 of the shared document "Design review of the
+architecture plan", and of the cases of the second review of the plan. Each entry gives the failing case as we
+understand it, its severity, what the design does about it, and the test or run that covers it. An entry whose
+fix is not built says so and names the step or issue that builds it. Figures name the run that made them, and
+doc/palmo_cell.rst holds the cell's full table.
+
+R12 to R20 came out of the first cell's measurements and of the review of the revised plan. Revision B of
+palmo_cell builds them in four issues: 6 (part 1), 7 (part 2), 8 (part 3) and 9 (part 4).
 
 First review
 ------------
@@ -27,23 +30,28 @@ First review
        C_R / C_INT. The devices stay small (2/1 um) and their turn-on charge is budgeted at 0.3% FS.
      - Project rows dead_zone (kgain.dead_zone_pct_fs at every corner) and turn_on_loss_p, turn_on_loss_n
        (the charge bench at 5% FS, tt and ss_hot). The charge bench also prints the loss at 25% and 75% FS.
-       In the CI run of commit b05942f the removal loss met its row (0.15% FS at most), while the dump loss
-       (0.45% and 0.70% FS) and the dead zone at ss_hot (0.60% FS) did not; both are open in signoff/pending.
+       In the CI run of commit 64b6e93 (the run of doc/palmo_cell.rst) the removal loss met its row (0.15% FS
+       at most), while the dump loss (0.45% and 0.70% FS) and the dead zone at ss_hot (0.60% FS) did not. Both
+       are open in signoff/pending.
    * - R2
      - A global 5 ns step cap makes every bench too slow for CI.
      - Blocking
-     - No step cap. Breakpoints come from the clock edges of the PWL sources, widths from interpolated
-       VDD/2 crossings. The simulator runs Gear integration at reltol 1e-4, because the default tolerance
-       moved widths by up to 0.5 us.
+     - No fine step cap. The only limit is the print step, which ngspice takes as its largest step when no
+       tmax is given (1 us at 10 kHz, 0.2 us in kgain50). Breakpoints come from the clock edges of the PWL
+       sources, widths from interpolated VDD/2 crossings. The simulator runs Gear integration at reltol 1e-4,
+       because the default tolerance moved K by several percent in scratch runs on an uncommitted version of
+       the cell (doc/runtime.rst). No recorded run gives how far the widths moved.
      - ``python3 -m bloom_ladder.stepcap`` (``make step-cap``) runs kgain with and without a 1 ns cap. Run
        outside CI on commit 9538865: the widths lie up to 5.44 ns apart, so the 1 ns hold is not met, while K
-       moves by 0.07% (doc/runtime.rst). This miss is kept open.
+       moves by 0.07% (doc/runtime.rst). This miss is kept open. It has no row in signoff/pending yet, and
+       issue 6 adds one or meets the hold.
    * - R3
      - A ramp reset to VREF leaves CMP_ZERO on its own trip point, so its delay cancels in one half only.
      - Blocking
      - The ramp starts at VREF - VPRE in a positive half and VREF + VPRE in a negative half, from two
-       xhigh_po resistors fed by bias copies (VPRE about 33 mV at tt). The 0.9 mV offset sigma of each
-       comparator is not met yet (see the second review, case 1, and signoff/pending).
+       xhigh_po resistors fed by bias copies (res_high_po from R14 on). The plan puts VPRE at 30 to 50 mV,
+       and no recorded run has printed it. The 0.9 mV offset sigma of each comparator is not met yet (R13,
+       and zero_offset_mc in signoff/pending).
      - pwm prints the CMP_ZERO and CMP_MAIN edge times of every half it converts, over the 30 mismatch
        samples too. ``python3 -m bloom_ladder.inject`` (``make inject``) converts VREF +- 1 mV in both halves
        with +3.6 mV and -3.6 mV in series with the CMP_ZERO reference input of a test copy of the netlist, and
@@ -82,7 +90,8 @@ First review
      - Serious, on a stretch row
      - RATE shorts eight of the ten bias resistor segments, and four of the five segments of each ramp start
        resistor, so every current rises about five times and VPRE stays put.
-     - kgain50, which prints FS and every width, on the stretch row k_error_50k.
+     - kgain50, which prints FS and every width, on the stretch row k_error_50k. The slow reset at 50 kHz
+       is R14.
    * - R9
      - Swing scaling changes the filter gain.
      - Minor
@@ -111,9 +120,10 @@ These cases were raised by reading the plan. Each was checked with the shortest 
    sink's, and every copy is cascoded at the drain voltage of the device it copies, which brings the
    systematic ratio within 0.1% at all three corners. The random part remains: the project row
    sign_balance_mc (kgain.sign_balance_pct within +-2% over 30 mismatch samples) fails, from -100% to +40.6%
-   in the CI run of commit b05942f, and it is listed in signoff/pending with its figure. Closing it needs the source and sink devices and their mirrors in strong
-   inversion with far larger gates, which the turn-on charge budget of R1 does not allow at this current,
-   or a trimmed or chopped current; that is work for the sizing step.
+   in the CI run of commit 64b6e93, and it is listed in signoff/pending with its figure. Closing it by matching
+   needs the source and sink devices and their mirrors in strong inversion with far larger gates, which the
+   turn-on charge budget of R1 does not allow at this current. R12 replaces matching with a copy of the source
+   current into the sink.
 2. **The cut-off of the worked example falls near 594 Hz.** The case holds for the plan as written: a
    backward-difference map of an uncorrected prototype moves the -3 dB point. Synthesis is not built yet.
    The rule (solve the prototype's frequency scale so that the mapped filter meets the requested cut-off,
@@ -123,9 +133,134 @@ These cases were raised by reading the plan. Each was checked with the shortest 
    benches, which drive V_C from a source. The cell resets the ramp and the steering node before CONV
    moves, and CONV moves in the middle of the boundary interval. The idle bench leaves V_C undriven over
    three samples with a conversion in each, and the project row idle_drift holds the drift per sample to 1% FS
-   at every corner (0.099% FS at most in the CI run of commit b05942f). The mismatch samples run outside CI to
+   at every corner (0.099% FS at most in the CI run of commit 64b6e93). The mismatch samples run outside CI to
    save CI time: ``signoff sim signoff/palmo_cell.toml idle --corner tt --samples 10`` on commit 64b6e93 gave
-   0.129% FS at most.
+   0.129% FS at most. The bench starts V_C at VREF, so it misses a loss that grows with V_C - VREF, which R15
+   and R17 take up.
 4. **Bilinear feed-in branches need a second, matched current source.** The case holds for bilinear
    filters. palmo_cell has one input structure, which is all that backward-difference synthesis needs.
    A feed-in structure, its ports and its kgain case are listed in signoff/pending under bloom:synthesis.
+
+Findings from the first cell's measurements
+-------------------------------------------
+
+These findings came from tracing the misses of the first cell after extraction. The figures from our own runs
+name the run. The others were measured in the review's own runs and are given in the shared document under the
+same finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R12
+     - The sign balance reads the ratio of the sink current to the source current, and the random mismatch
+       of the 2/1 um devices and their mirrors is far larger than the row allows. It ran from -100% to +40.6%
+       over 30 mismatch samples in the CI run of commit 64b6e93 (second review, case 1). Matching by area alone needs gates too large to turn on within
+       the R1 budget at 1.62 V.
+     - Blocking
+     - The sink copies the source current once per sample through a memory capacitor and a line buffer, and
+       both gate lines are buffered so that turn-on stays fast.
+     - Not built. Issue 8 (part 3) builds it. It will be covered by sign_balance_mc on every sample, the
+       copy ratio that kgain prints at every corner and over its 30 samples (R19), and the turn-on rows at
+       every corner.
+   * - R13
+     - The zero offset ran from -7.9% to +5.8% FS over 30 samples in the CI run of commit 64b6e93, against
+       1% FS. A comparator's offset sigma is about ten times the 0.9 mV budget, because the p-pair half sits
+       close to latching and its loads weigh as much as its input pair. Meeting the budget by area puts about
+       C_R of gate on the ramp.
+     - Blocking
+     - Positive feedback below the latching margin, and offset nulling in the boundary interval at the level
+       where each comparator trips.
+     - Not built. Issue 9 (part 4) builds it. It will be covered by zero_offset_mc on every sample, and the
+       offset and hysteresis after nulling at VREF and VREF +- 0.5 V, which pwm prints over its 30 samples
+       (R19).
+   * - R14
+     - In the CI run of commit 64b6e93, kgain sample 4 (k_neg 0.628, no mix output) and pwm samples 20 and
+       29 (no full-scale pulse) read as circuit failures. The review traced them to the res_xhigh_po chains
+       that set VH and VL, which jump to hundreds of volts in one step where the model's voltage coefficient
+       makes the resistance negative. Separately, at ss_hot with RATE high the ramp is far from its start level
+       when RUN rises, and kgain50 case n25 gave two output pulses in the same CI run.
+     - Serious
+     - res_high_po start chains with VPRE in 30 to 50 mV at every corner. The post script of every bench
+       voids a run in which V_C, the ramp, VH or VL leaves -0.3 V to VDD + 0.3 V, or whose data lacks one of
+       them. Stronger reset and RATE switches bring the ramp to 90% of VPRE or more before RUN, and OUT starts
+       only on a CMP_ZERO edge after RUN.
+     - Issue 6 (part 1) builds it. Covered by the validity check in every bench's post script (tests in
+       tests/test_measure.py), the reset_settle rows on kgain and kgain50 at every corner, and the
+       res_high_po start chains.
+   * - R15
+     - Nulling CMP_MAIN at its own level moves one of its input gates between V_C and a fixed level in every
+       sample, and each move takes charge from C_INT in proportion to V_C - VREF. No row sees it, because the
+       idle bench starts V_C at VREF.
+     - Serious
+     - Every switch or gate that touches V_C may move it by 0.02% FS per sample at most, and the idle bench
+       measures the loss at VREF and VREF +- 0.4 V.
+     - Not built. Issue 9 (part 4) builds it, with the nulling. It will be covered by the idle bench's loss
+       at the three levels and every corner, as a project row.
+
+Review of the revision
+----------------------
+
+These findings came from the review of the revised plan, before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R16
+     - The mirror_half_width fault halves the mirror that feeds the source's gate line. With the sink copy of
+       R12 the sink follows the halved source within one sample, so k_pos, k_neg and the sign balance stay put
+       and only FS doubles. The same holds for every mirror of the revised cell.
+     - Blocking for the fault, not for the design
+     - No current ratio is put back into K to catch the fault. The fault stays as the specification writes it
+       and must fail k_error where the doubled FS no longer fits the conversion window, at the corners where
+       FS is longest. The patch says so. If a run shows the row still passing, the fault's miss goes into
+       signoff/pending with this analysis.
+     - Not built. Issue 8 (part 3) builds it, with the sink copy. It will be covered by the fault entry, run
+       in CI. On the present cell the fault fails k_error as written (the faults group of the CI run of
+       commit 64b6e93 caught 4 of 4 items).
+   * - R17
+     - The common node of the source and sink is reset with the ramp and then joined to V_C, so V_C moves
+       toward the reset level at every phase change. The loss grows with V_C - VREF and lowers the DC gain of
+       a ladder. kgain does not see it, because it integrates from VREF.
+     - Serious
+     - A follower whose input stays on V_C precharges the node before the steering closes, the copy slot
+       comes before a convert phase, and the steering switch stays inside the R15 budget.
+     - Not built. Issue 7 (part 2) builds it. It will be covered by the idle bench at VREF and VREF +- 0.4 V
+       at every corner, as a project row.
+   * - R18
+     - A conversion at VREF + 0.5 V starts VPRE behind VREF, so it needs FS (1 + VPRE / 0.5 V) of ramp plus
+       the comparator delay. With FS allowed up to 20 us, the ramp alone fills the 20 us window at ss_hot,
+       RUN cuts the full-scale pulse, and INL has no figure.
+     - Serious
+     - t_on + FS (1 + VPRE / 0.5 V) + t_d <= 0.9 (0.8 T/4) at the slowest corner and crossing, used as the
+       sizing constraint.
+     - Not built. Issue 7 (part 2) builds it. It will be covered by pwm at ss_hot and at the crossings,
+       whose full-scale level must convert.
+   * - R19
+     - A copy bench and a comparator bench over 30 samples each add more runs than the CI budget has room
+       for. The CI run of commit 64b6e93 took 55.5 minutes on two cores against 60 (doc/runtime.rst).
+     - Serious
+     - kgain prints the copy ratio and pwm prints the offsets after nulling, so the existing 30-sample runs
+       carry them. Issue 6 cuts the bench cost first.
+     - Not built. Issues 8 and 9 (parts 3 and 4) build it, with the copy and the nulling. It will be covered
+       by the two-core CI time in doc/runtime.rst.
+   * - R20
+     - After power-up the memory capacitor of the sink copy starts at 0 V, and the source takes longer than
+       one interval to charge it to the sink's V_GS at ss_hot, at 10 kHz and at 50 kHz. The first removals
+       are nearly lost, and the startup bench does not see it because it converts without a removal.
+     - Minor
+     - The memory capacitor is precharged from a replica sink diode until the bias start-up has finished, and
+       the startup bench removes in its first two samples and prints the sign balance.
+     - Not built. Issue 8 (part 3) builds it. It will be covered by the startup bench at ss and ff, -40 C,
+       outside CI (doc/crossings.rst).

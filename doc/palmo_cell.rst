@@ -15,11 +15,11 @@ Blocks
 Bias
    A V_GS over R reference: the gate of an nfet_01v8 (REF) sits across a chain of ten res_xhigh_po_0p35
    segments (25 um each), a follower keeps the drain at the gate, and a low-threshold pfet mirror (BY)
-   returns the current. A 0.8 pF MOS capacitor on the follower gate (BX) keeps the loop stable, because
-   without it the loop oscillated near 3 MHz and the source current followed it. RATE shorts eight of the
-   ten segments for 50 kHz sampling. The start-up branch pulls a sense node up through two long pfets
-   while the bias gate is low, and a kick device then lifts the follower gate. The reference current was
-   274 nA at tt in the startup run of doc/crossings.rst.
+   returns the current. A 0.8 pF MOS capacitor on the follower gate (BX) compensates the loop. The sizing
+   file notes an oscillation near 3 MHz without it, but no run of the loop without BX is recorded. RATE
+   shorts eight of the ten segments for 50 kHz sampling. The start-up branch pulls a sense node up through
+   two long pfets while the bias gate is low, and a kick device then lifts the follower gate. The reference
+   current was 274 nA at tt in the startup run of doc/crossings.rst (commit 9538865, schematic netlist).
 
 Source and sink
    The sink's gate line LN is a cascoded diode fed from the bias mirror, and the source's gate line LP is a
@@ -100,9 +100,9 @@ so the extracted K stays on the drawn ratio. The floorplan is bloom_ladder/layou
 Benches
 -------
 
-The benches are generated for the cell by ``bloom-ladder cell palmo_cell`` as xschem testbenches and
-netlisted into plain ngspice decks under build/palmo_cell/benches. The figures are computed by
-bloom_ladder/measure.py from the waveforms each deck writes.
+The benches are generated for the cell by ``make cell`` as xschem testbenches and netlisted into plain
+ngspice decks under build/palmo_cell/benches. The figures are computed by bloom_ladder/measure.py from the
+waveforms each deck writes.
 
 .. list-table::
    :header-rows: 1
@@ -127,10 +127,12 @@ bloom_ladder/measure.py from the waveforms each deck writes.
 Measured figures
 ----------------
 
-Every figure below comes from one run: ``.ci/run`` on a fresh clone of commit 64b6e93, which ran
+Every figure in the table comes from one run: ``.ci/run`` on a fresh clone of commit 64b6e93, which ran
 ``signoff run signoff/palmo_cell.toml`` on the extracted netlist of the generated layout and ended SIGNOFF OPEN.
 The figures were read from build/signoff/palmo_cell/spec/values.csv and the post logs of that run, record by
-record.
+record. An earlier version of this table credited the same kgain, charge and idle figures to the CI run of
+commit b05942f. That run's pwm figures differ, because commit 4826952 changed the pwm bench, and they are not
+used here.
 
 .. list-table::
    :header-rows: 1
@@ -256,10 +258,17 @@ that is missed is listed in signoff/pending with its figure and reason, and the 
 Open problems
 -------------
 
-- The comparator offset is far from its budget. Across 30 mismatch samples the zero offset spreads over several
-  percent of FS, which is an offset sigma near 15 mV against 0.9 mV. Meeting it with device area alone would put
-  several picofarads of gate on the ramp node, so offset cancellation is the likely way.
+Every item below comes from the same run unless it names another.
+
+- The comparator offset is far from its budget. Across the 30 mismatch samples the zero offset spreads over
+  several percent of FS, so the offset sigma of a comparator is many times its 0.9 mV budget. Offset nulling is
+  the fix (R13 in doc/design_review.rst).
 - Mismatch sample 4 gives a low k_neg and no mix output in kgain, and samples 20 and 29 give no full-scale pulse
-  in pwm. Their ramp or a comparator fails near the ends of VREF +- 0.5 V, and this has not been traced.
-- The turn-on loss of a dump is about three times larger on the extracted netlist than on the schematic.
-- At 50 kHz, case n25 at ss_hot gives two output pulses, and K error is over 2% at tt and ff_cold.
+  in pwm. The design review traced these to the res_xhigh_po start chains, which the simulator takes to hundreds
+  of volts in one step, so they are solver faults and not circuit failures (R14).
+- The turn-on loss of a 5% FS dump misses its row at tt and ss_hot, and the extra charge of the extracted source
+  gate is not traced. signoff/pending quotes 0.17% FS on the schematic without naming a run. The only recorded
+  schematic figure at tt is 0.174% FS, from the charge bench on commit 9983af7
+  (``python3 -m bloom_ladder.crossings charge tt ss_hot ff_cold``, doc/crossings.rst of commit c113f52). That
+  cell had regular-Vt comparator loads and no trim capacitor, so the two figures do not come from one cell.
+- At 50 kHz, case n25 at ss_hot gives two output pulses, and K error is over 2% at tt and ff_cold (R14).

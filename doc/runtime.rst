@@ -1,32 +1,37 @@
 Run times
 =========
 
-CI must end within 60 minutes on a two-core machine. Every bench runs on the extracted netlist at three corners,
-kgain and pwm also over 30 mismatch samples at tt, and the faults rebuild the layout and run kgain again, so the
+CI must end within 60 minutes on a two-core machine. Every bench runs on the extracted netlist. kgain, kgain50,
+pwm and idle run at the three corners, and charge at tt and ss_hot, the corners of its two turn-on rows. kgain
+and pwm also run over 30 mismatch samples at tt, and the faults rebuild the layout and run kgain again, so the
 bench run time sets the CI time. This note gives the measured times and the choices that keep CI inside its
 budget.
 
 Simulator settings
 ------------------
 
-The benches have no step cap. Breakpoints come from the clock edges of the PWL sources, and widths from
-interpolated VDD/2 crossings. The options in signoff/palmo_cell.toml are ``method=gear reltol=1e-4 bypass=1``:
+The decks give ``tran`` no largest step, so ngspice limits its step to the print step, or to a fiftieth of the
+run where that is shorter. The print step is a hundredth of the sample period, so no step is longer than 1 us at
+10 kHz or 0.2 us in kgain50. There is no finer cap. Breakpoints come from the clock edges of the PWL sources,
+and widths from interpolated VDD/2 crossings. The options in signoff/palmo_cell.toml are
+``method=gear reltol=1e-4 bypass=1``:
 
 - In scratch runs on an earlier, uncommitted version of the cell, trapezoidal integration and Gear at the default
   reltol (1e-3) both gave K several percent away from Gear at reltol 1e-4, and a run at reltol 2e-4 of the
-  injection deck (``python3 -m bloom_ladder.inject`` on commit 9538865, with the option changed in a copy of the deck) reached a
-  state with a node at 2.9 V on a 1.8 V supply. Gear at reltol 1e-4 showed neither.
+  injection deck (``python3 -m bloom_ladder.inject`` on commit 9538865, with the option changed in a copy of the
+  deck) reached a state with a node at 2.9 V on a 1.8 V supply. Gear at reltol 1e-4 showed neither.
 - Device bypass cut the analysis time of one kgain run on the schematic from 39.6 s to 31.0 s. The printed widths
-  moved by 2.4 ns at most (n25 and mix outputs), and the pwm figures by 0.006% FS at most (two copies of the signoff run folder of
-  ``signoff sim signoff/palmo_cell.toml kgain --corner tt --samples 0 --schematic`` on commit 9538865, run
-  again with and without ``bypass=1``, and the same for pwm).
+  moved by 2.4 ns at most (n25 and mix outputs), and the pwm figures by 0.006% FS at most (two copies of the
+  signoff run folder of ``signoff sim signoff/palmo_cell.toml kgain --corner tt --samples 0 --schematic`` on
+  commit 9538865, run again with and without ``bypass=1``, and the same for pwm).
 
 Step-cap check (R2)
 -------------------
 
-``python3 -m bloom_ladder.stepcap --bench kgain --corner tt`` runs kgain on the schematic netlist twice, with and
-without a 1 ns step cap, and holds every width within 1 ns. It was run on commit 9538865 with
-``method=gear reltol=1e-4`` (before device bypass was added). The free run took 53 s and the capped run 27 minutes.
+``python3 -m bloom_ladder.stepcap --bench kgain --corner tt`` runs kgain on the schematic netlist twice, once as
+the benches run (the free run, with only the limit that the print step sets) and once with a 1 ns step cap, and
+holds every width within 1 ns. It was run on commit 9538865 with ``method=gear reltol=1e-4``, before device bypass
+was added. The free run took 53 s and the capped run 27 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +67,8 @@ without a 1 ns step cap, and holds every width within 1 ns. It was run on commit
 
 The check fails: the worst width is 5.44 ns from the capped run, against 1 ns. The input widths differ too (up to
 4.7 ns), because each run sets them from its own FS measurement. K moves by 0.07% between the runs, which is far
-inside the K rows, but the 1 ns hold is not met and stays open in signoff/pending.
+inside the K rows, but the 1 ns hold is not met. It has no row in signoff/pending yet, and issue 6 adds one or
+meets the hold.
 
 CI steps
 --------
@@ -129,8 +135,8 @@ One run of each bench in that sign-off, from the run folder's deck to its post s
      - 40 s
      - 48 s
 
-A kgain or pwm run takes 70 to 110 s of one core, against the plan's 20 s. About 7 to 10 s of every run is spent
-loading the kit's models and the cell before the first analysis. The rest goes to device evaluation at clock
-edges, comparator trips and ramp resets, where Gear integration at reltol 1e-4 needs steps of a few nanoseconds.
-The margin under 60 minutes is small, so the next cell should cut device count or bench length before it adds
-corners or samples.
+In that sign-off a kgain or pwm run took 69 to 108 s of one core, against the plan's 20 s. About 7 to 10 s of
+every run is spent loading the kit's models and the cell before the first analysis. The rest goes to device
+evaluation at clock edges, comparator trips and ramp resets, where Gear integration at reltol 1e-4 needs steps of a
+few nanoseconds. The margin under 60 minutes is small, so the next cell should cut device count or bench length
+before it adds corners or samples.
