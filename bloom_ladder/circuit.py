@@ -15,13 +15,24 @@ MODELS = {
     "pfet_01v8": "mos",
     "nfet_01v8_lvt": "mos",
     "pfet_01v8_lvt": "mos",
+    "res_high_po_0p35": "res",
+    "res_high_po_0p69": "res",
+    "res_high_po_1p41": "res",
     "res_xhigh_po_0p35": "res",
     "res_xhigh_po_0p69": "res",
     "res_xhigh_po_1p41": "res",
     "cap_mim_m3_1": "cap",
 }
 
-RESISTOR_WIDTH = {"res_xhigh_po_0p35": 0.35, "res_xhigh_po_0p69": 0.69, "res_xhigh_po_1p41": 1.41}
+# um; the kit draws each of these models at one fixed width
+RESISTOR_WIDTH = {
+    "res_high_po_0p35": 0.35,
+    "res_high_po_0p69": 0.69,
+    "res_high_po_1p41": 1.41,
+    "res_xhigh_po_0p35": 0.35,
+    "res_xhigh_po_0p69": 0.69,
+    "res_xhigh_po_1p41": 1.41,
+}
 
 
 @dataclasses.dataclass

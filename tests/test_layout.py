@@ -5,9 +5,9 @@ import shutil
 import pytest
 
 from bloom_ladder import guard
-from bloom_ladder.circuit import MODELS, Circuit, Port
+from bloom_ladder.circuit import MODELS, RESISTOR_WIDTH, Circuit, Port
 from bloom_ladder.layout import build, mim, tcl
-from bloom_ladder.layout.build import LayoutError, check_circuit, device_units, expand, interleave
+from bloom_ladder.layout.build import LayoutError, array_unit, check_circuit, device_units, expand, interleave
 from bloom_ladder.layout.floorplan import Floorplan, FloorplanError, MimArray, floorplan_path
 from bloom_ladder.layout.geometry import Box, merge_components
 from bloom_ladder.layout.magic import DONE, FIXED_DATE, MagicError, fix_dates, run_magic
@@ -49,6 +49,7 @@ def small_cell():
 def test_palmo_floorplan_places_every_device():
     circuit = build_circuit(load_sizing())
     plan = Floorplan.load(floorplan_path("palmo_cell"))
+    check_circuit(circuit, plan)
     placed = expand(circuit, plan)
     fingers = sum(device.nf * device.mult for device in circuit.devices if device.family == "mos")
     assert sum(unit.kind in "np" for units in placed.values() for unit in units) >= fingers
@@ -69,13 +70,11 @@ def test_floorplan_limits(key, good, bad):
 
 
 @pytest.mark.parametrize("key, good, bad", [
-    ("unit", [30.0, 10.0], [30.01, 10.0]),
-    ("unit", [10.0, 2.0], [10.0, 1.99]),
     ("columns", 32, 33),
     ("columns", 1, 0),
 ])
 def test_mim_limits(key, good, bad):
-    array = {"nets": ["VC"], "unit": [10.0, 10.0], "columns": 4}
+    array = {"nets": ["VC"], "columns": 4}
     Floorplan.from_table(small_plan(mim=[{**array, key: good}]))
     with pytest.raises(FloorplanError, match=key):
         Floorplan.from_table(small_plan(mim=[{**array, key: bad}]))
@@ -89,10 +88,13 @@ def test_mim_limits(key, good, bad):
     (small_plan(rows=[[]]), "non-empty"),
     (small_plan(pairs=["absent"]), "not in any row"),
     (small_plan(digital_side="up"), "digital_side"),
-    (small_plan(mim=[{"nets": ["VC"], "unit": [10.0, 10.0]}]), "needs columns"),
-    (small_plan(mim=[{"nets": ["VC"], "unit": [10.0, 10.0], "columns": 2, "dummies": "some"}]), "dummies"),
-    (small_plan(mim=[{"nets": ["VC"], "unit": [10.0, 10.0], "columns": 2},
-                     {"nets": ["VC"], "unit": [10.0, 10.0], "columns": 2}]), "more than one array"),
+    (small_plan(mim=[{"nets": ["VC"]}]), "needs columns"),
+    (small_plan(mim=[{"nets": ["VC"], "columns": 2, "dummies": "some"}]), "dummies"),
+    (small_plan(mim=[{"nets": ["VC"], "columns": 2}, {"nets": ["VC"], "columns": 2}]), "more than one array"),
+    (small_plan(mim=[{"nets": ["VC"], "columns": 2, "unit": [10.0, 10.0]}]), "unit is not taken"),
+    (small_plan(probes="T"), "probes"),
+    (small_plan(probes=["T", 1]), "probes"),
+    (small_plan(probes=["T", "T"]), "names \\['T'\\] more than once"),
 ])
 def test_floorplan_garbled(table, phrase):
     with pytest.raises(FloorplanError, match=phrase):
@@ -162,6 +164,48 @@ def test_pair_interleaves_and_refuses_unequal_devices():
             interleave("pair", [first, second], units_of)
 
 
+@pytest.mark.parametrize("model, width, passes", [
+    ("res_high_po_0p35", 0.35, True),
+    ("res_high_po_0p35", 0.3500011, False),
+    ("res_high_po_0p35", 0.3499995, True),
+    ("res_high_po_0p69", 0.69, True),
+    ("res_high_po_0p69", 0.35, False),
+    ("res_xhigh_po_0p35", 0.69, False),
+    ("res_high_po_1p41", 1.41, True),
+])
+def test_resistor_width_is_the_drawn_one(model, width, passes):
+    cell = small_cell()
+    cell.add("R1", model, ["T", "D1", "VSS"], w=width, l=10.0, group="misc")
+    plan = Floorplan.from_table(small_plan())
+    if passes:
+        check_circuit(cell, plan)
+    else:
+        with pytest.raises(LayoutError, match=f"R1: w={width:g} um, the kit draws {model}"):
+            check_circuit(cell, plan)
+
+
+def test_resistor_without_a_drawn_width_fails(monkeypatch):
+    monkeypatch.setitem(MODELS, "res_high_po_2p85", "res")
+    cell = small_cell()
+    cell.add("R1", "res_high_po_2p85", ["T", "D1", "VSS"], w=2.85, l=10.0, group="misc")
+    with pytest.raises(LayoutError, match="no drawn width is known for res_high_po_2p85"):
+        check_circuit(cell, Floorplan.from_table(small_plan()))
+
+
+def test_every_resistor_model_has_a_drawn_width():
+    assert {model for model, family in MODELS.items() if family == "res"} == set(RESISTOR_WIDTH)
+
+
+@pytest.mark.parametrize("probe, phrase", [
+    ("INP", "probe INP is a port"),
+    ("ABSENT", "probe ABSENT is no net of guard_cell"),
+])
+def test_probe_must_be_an_internal_net(probe, phrase):
+    check_circuit(small_cell(), Floorplan.from_table(small_plan(probes=["T", "D1"])))
+    with pytest.raises(LayoutError, match=phrase):
+        check_circuit(small_cell(), Floorplan.from_table(small_plan(probes=["T", probe])))
+
+
 def fake_router(monkeypatch, routes_from):
     def plan_once(circuit, plan, workdir):
         if plan.channel_tracks < routes_from:
@@ -203,7 +247,7 @@ def array_cell(first, second):
 
 @pytest.mark.parametrize("first, second", [(11, 9), (9, 11)])
 def test_array_keeps_counts_and_centroid(first, second):
-    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "none")
+    spec = MimArray(["VC", "RAMP"], 4, "none")
     built = mim.build_array(spec, array_cell(first, second), GEOMETRY, (0, 5000), "VSS")
     assert built.counts == {"VC": first, "RAMP": second}
     assert len(built.units) == first + second
@@ -215,15 +259,66 @@ def test_array_keeps_counts_and_centroid(first, second):
 
 
 def test_array_dummies():
-    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "sides")
+    spec = MimArray(["VC", "RAMP"], 4, "sides")
     built = mim.build_array(spec, array_cell(11, 9), GEOMETRY, (0, 5000), "VSS")
     assert sum(net is None for net, *_ in built.units) == 10
     assert built.counts == {"VC": 11, "RAMP": 9}
 
 
+def unit_members(sizes):
+    cell = Circuit("caps", [Port("VSS", "inout", "supply")])
+    return [cell.add(f"C{index}", "cap_mim_m3_1", [net, "VSS"], w=w, l=l, mult=mult)
+            for index, (net, w, l, mult) in enumerate(sizes)]
+
+
+def test_array_unit_is_the_size_every_net_has():
+    members = unit_members([("VC", 5.3, 5.3, 1), ("VC", 10.0, 10.0, 11), ("RAMP", 10.0, 10.0, 9)])
+    assert array_unit(MimArray(["VC", "RAMP"], 4), members) == (10.0, 10.0)
+
+
+@pytest.mark.parametrize("first, second", [(3, 2), (2, 3)])
+def test_array_unit_takes_the_most_used_size(first, second):
+    members = unit_members([("VC", 10.0, 10.0, first), ("VC", 5.0, 5.0, second)])
+    assert array_unit(MimArray(["VC"], 4), members) == ((10.0, 10.0) if first > second else (5.0, 5.0))
+
+
+def test_array_unit_refuses_a_tie_or_no_common_size():
+    with pytest.raises(LayoutError, match="equally often"):
+        array_unit(MimArray(["VC"], 4), unit_members([("VC", 10.0, 10.0, 2), ("VC", 5.0, 5.0, 2)]))
+    with pytest.raises(LayoutError, match="no capacitor size in common"):
+        array_unit(MimArray(["VC", "RAMP"], 4), unit_members([("VC", 10.0, 10.0, 2), ("RAMP", 5.0, 5.0, 2)]))
+    with pytest.raises(LayoutError, match="no capacitor size in common"):
+        array_unit(MimArray(["VC", "RAMP"], 4), unit_members([("VC", 10.0, 10.0, 2)]))
+
+
+@pytest.mark.parametrize("w, l, passes", [
+    (2.0, 10.0, True),
+    (1.99, 10.0, False),
+    (10.0, 30.0, True),
+    (10.0, 30.01, False),
+])
+def test_array_unit_limits(w, l, passes):
+    members = unit_members([("VC", w, l, 4)])
+    if passes:
+        assert array_unit(MimArray(["VC"], 4), members) == (w, l)
+    else:
+        with pytest.raises(LayoutError, match="outside 2 to 30 um"):
+            array_unit(MimArray(["VC"], 4), members)
+
+
+@pytest.mark.parametrize("side", [10.0, 8.0])
+def test_palmo_array_unit_comes_from_the_sizing_file(side):
+    sizing = load_sizing()
+    sizing["capacitors"].update(unit_w=side, unit_l=side)
+    circuit = build_circuit(sizing)
+    array = Floorplan.load(floorplan_path("palmo_cell")).mim[0]
+    members = [device for device in circuit.devices if device.family == "cap" and device.nets["c0"] in array.nets]
+    assert array_unit(array, members) == (side, side)
+
+
 def test_int_units_come_from_one_function(monkeypatch):
     monkeypatch.setattr(mim, "units_drawn", lambda device: device.mult - (device.name == "INT"))
-    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "none")
+    spec = MimArray(["VC", "RAMP"], 4, "none")
     built = mim.build_array(spec, array_cell(11, 9), GEOMETRY, (0, 5000), "VSS")
     assert built.counts == {"VC": 10, "RAMP": 9}
 
@@ -264,7 +359,7 @@ def spacing_faults(boxes, space):
 
 @pytest.mark.parametrize("net, other", [("VC", "RAMP"), ("RAMP", "VC")])
 def test_trim_is_drawn_and_joined_to_its_net(net, other):
-    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "none")
+    spec = MimArray(["VC", "RAMP"], 4, "none")
     capacitors, trims = trim_cell(net)
     built = mim.build_array(spec, capacitors, GEOMETRY, (0, 5000), "VSS", trims)
     assert built.counts == {"VC": 11, "RAMP": 9}
@@ -292,7 +387,7 @@ def test_trim_is_drawn_and_joined_to_its_net(net, other):
 
 def test_trim_leaves_the_int_unit_count_to_one_function(monkeypatch):
     monkeypatch.setattr(mim, "units_drawn", lambda device: device.mult - (device.name == "INT"))
-    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "none")
+    spec = MimArray(["VC", "RAMP"], 4, "none")
     capacitors, trims = trim_cell()
     built = mim.build_array(spec, capacitors, GEOMETRY, (0, 5000), "VSS", trims)
     assert built.counts == {"VC": 10, "RAMP": 9}
@@ -300,7 +395,7 @@ def test_trim_leaves_the_int_unit_count_to_one_function(monkeypatch):
 
 
 def test_trims_must_fit_above_the_array():
-    spec = MimArray(["VC", "RAMP"], (10.0, 10.0), 4, "none")
+    spec = MimArray(["VC", "RAMP"], 4, "none")
     capacitors, trims = trim_cell(mult=6)
     built = mim.build_array(spec, capacitors, GEOMETRY, (0, 5000), "VSS", trims)
     assert len(built.trims) == 6
@@ -322,13 +417,13 @@ def cap_cell(trim_size=(5.3, 5.3), trim_model="cap_mim_m3_1", unit_sized=True):
 
 
 def cap_plan():
-    return small_plan(mim=[{"nets": ["VC", "RAMP"], "unit": [4.0, 4.0], "columns": 2, "dummies": "none"}])
+    return small_plan(mim=[{"nets": ["VC", "RAMP"], "columns": 2, "dummies": "none"}])
 
 
 def test_trim_needs_unit_sized_company_and_one_model(monkeypatch):
     monkeypatch.setitem(MODELS, "cap_mim_m3_2", "cap")
     plan = Floorplan.from_table(cap_plan())
-    with pytest.raises(LayoutError, match="VC has no capacitor of the array unit"):
+    with pytest.raises(LayoutError, match="no capacitor size in common"):
         build.plan_once(cap_cell(unit_sized=False), plan, None)
     with pytest.raises(LayoutError, match="draws one model"):
         build.plan_once(cap_cell(trim_model="cap_mim_m3_2"), plan, None)
@@ -503,3 +598,40 @@ def test_small_cell_draws_the_trim_on_its_nets(tmp_path):
         ("XC0_1_1", "VSS", "RAMP", "l=4 w=4"),
         ("XC0_TRIM_0", "VSS", "VC", "l=5.3 w=5.3"),
     ]
+
+
+def extract_flat(folder, cell):
+    script = folder / "extract.tcl"
+    spice = folder / f"{cell}_flat.spice"
+    script.write_text("\n".join([f"gds read {cell}.gds", f"load {cell}", f"flatten {cell}_flat", f"load {cell}_flat",
+                                 "extract all", "ext2spice lvs", f"ext2spice -o {spice.name}", f'puts "{DONE}"',
+                                 "quit -noprompt"]) + "\n")
+    run_magic(script, expect=[spice])
+    return spice.read_text()
+
+
+@needs_magic
+def test_small_cell_draws_high_po_resistors_and_probe_labels(tmp_path):
+    from bloom_ladder.layout import build_gds
+
+    cell = small_cell()
+    cell.add("RH", "res_high_po_0p35", ["INP", "INN", "VSS"], w=0.35, l=30.0, group="misc")
+    gds = tmp_path / "guard_cell.gds"
+    layout = build_gds(cell, small_plan(probes=["T", "D1"]), tmp_path / "guard_cell.tcl", gds, workdir=tmp_path)
+    assert [text for text, _, _ in layout.probes] == ["T", "D1"]
+    netlist = extract_flat(tmp_path, "guard_cell")
+
+    ports = re.search(r"^\.subckt \S+ (.*)$", netlist, flags=re.M).group(1).split()
+    assert sorted(ports) == sorted(port.name for port in cell.ports)
+
+    # the 30 um resistor is drawn as two 15 um pieces in series
+    pieces = re.findall(r"^X\S+ (\S+) (\S+) (\S+) sky130_fd_pr__res_high_po_0p35 l=15$", netlist, flags=re.M)
+    assert len(pieces) == 2 and all(body == "VSS" for *_, body in pieces)
+    ends = [net for piece in pieces for net in piece[:2]]
+    middle = [net for net in ends if net not in ("INP", "INN")]
+    assert sorted(set(ends) - set(middle)) == ["INN", "INP"] and len(middle) == 2 and len(set(middle)) == 1
+    assert "res_xhigh_po" not in netlist
+
+    transistors = [line.split() for line in netlist.splitlines() if re.search(r" sky130_fd_pr__[np]fet", line)]
+    gates = {net: {fields[2] for fields in transistors if net in (fields[1], fields[3])} for net in ("T", "D1")}
+    assert gates == {"T": {"INP", "INN", "A"}, "D1": {"INP", "D1"}}

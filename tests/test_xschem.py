@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from bloom_ladder import xschem
-from bloom_ladder.circuit import Circuit, Port
+from bloom_ladder.circuit import MODELS, RESISTOR_WIDTH, Circuit, Port
 
 
 @pytest.fixture(autouse=True)
@@ -52,6 +52,19 @@ def test_round_trip_matches_circuit(tmp_path):
     assert re.search(r"^\.subckt mixed_cell VDD VSS IN OUT VC$", text, re.MULTILINE)
     ports, devices = xschem.read_netlist(text, "mixed_cell")
     assert len(devices) == len(cell.devices)
+
+
+@pytest.mark.parametrize("model", sorted(model for model, family in MODELS.items() if family == "res"))
+def test_every_resistor_model_round_trips(tmp_path, model):
+    cell = Circuit("resistor_cell", [Port("VDD", "inout", "supply"), Port("VSS", "inout", "supply")])
+    cell.add("r1", model, ["VDD", "mid", "VSS"], w=RESISTOR_WIDTH[model], l=20.5, group="chain")
+    cell.add("r2", model, ["mid", "VSS", "VSS"], l=12, mult=2, group="chain")
+    out = xschem.build_cell(cell, tmp_path)
+    assert f"C {{sky130_fd_pr/{model}.sym}}" in (tmp_path / "resistor_cell.sch").read_text()
+    assert re.search(rf"^XRr1 (\S+ ){{3}}sky130_fd_pr__{model} L=20.5 mult=1 m=1$", out.read_text(), re.MULTILINE)
+    cell.device("r2").model = "res_xhigh_po_0p35" if model.startswith("res_high") else "res_high_po_0p35"
+    with pytest.raises(xschem.NetlistMismatch, match=f"model {model}"):
+        xschem.compare(cell, out)
 
 
 @pytest.mark.parametrize("rotation,flip", list(itertools.product(range(4), range(2))))

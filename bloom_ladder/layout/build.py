@@ -1,6 +1,7 @@
 import dataclasses
 import math
 
+from ..circuit import RESISTOR_WIDTH
 from .floorplan import Floorplan
 from .geometry import Box, bounding, units
 from .mim import Trim, build_array, unit_geometry
@@ -22,6 +23,8 @@ ROW_CLEAR = 100  # between the drawn edges of stacked rows
 MARGIN_COLUMNS = 5  # free columns between the pin column and the rows
 WMIN = 0.42
 WIDEN_STEPS = 3  # extra channel tracks tried, one at a time, when routing fails
+MIM_UNIT_MIN = 2.0  # um, plate sides the kit's MIM generator draws
+MIM_UNIT_MAX = 30.0
 
 
 class LayoutError(ValueError):
@@ -59,7 +62,8 @@ class Layout:
     shapes: list  # (layer, box, net) painted in the top cell
     rings: list
     arrays: list
-    labels: list  # (text, layer, box)
+    labels: list  # (text, layer, box) of the ports
+    probes: list  # (text, layer, box) of internal nets, labelled without a port
     wiring: dict  # net -> [(layer, box)]
     grid: Grid
     mim_counts: dict
@@ -87,16 +91,51 @@ def check_circuit(circuit, plan):
             bulk = plan.ground if polarity(device.model) == "n" else plan.supply
             if nets["b"] != bulk:
                 problems.append(f"{device.name}: bulk on {nets['b']}, the row taps give {bulk}")
-        elif device.family == "res" and nets["b"] != plan.ground:
-            problems.append(f"{device.name}: resistor body on {nets['b']}, the substrate is {plan.ground}")
+        elif device.family == "res":
+            if nets["b"] != plan.ground:
+                problems.append(f"{device.name}: resistor body on {nets['b']}, the substrate is {plan.ground}")
+            drawn = RESISTOR_WIDTH.get(device.model)
+            if drawn is None:
+                problems.append(f"{device.name}: no drawn width is known for {device.model}")
+            elif abs(device.w - drawn) > 1e-6:
+                problems.append(f"{device.name}: w={device.w:g} um, the kit draws {device.model} {drawn:g} um wide")
         elif device.family == "cap" and nets["c1"] != plan.ground:
             problems.append(f"{device.name}: bottom plate on {nets['c1']}, the MIM arrays put it on {plan.ground}")
+    nets = circuit.nets()
+    ports = {port.name for port in circuit.ports}
+    for net in plan.probes:
+        if net in ports:
+            problems.append(f"probe {net} is a port, which carries its own label")
+        elif net not in nets:
+            problems.append(f"probe {net} is no net of {circuit.name}")
     if problems:
         raise LayoutError("; ".join(problems))
 
 
-def unit_sized(device, array):
-    return abs(device.w - array.unit[0]) < 1e-6 and abs(device.l - array.unit[1]) < 1e-6
+def unit_sized(device, unit):
+    return abs(device.w - unit[0]) < 1e-6 and abs(device.l - unit[1]) < 1e-6
+
+
+def array_unit(array, members):
+    """The capacitor size found on every net of the array, the most used one where there are several."""
+    sizes = {net: {} for net in array.nets}
+    for device in members:
+        size = (round(device.w, 6), round(device.l, 6))
+        found = sizes[device.nets["c0"]]
+        found[size] = found.get(size, 0) + device.mult
+    common = set.intersection(*(set(found) for found in sizes.values()))
+    if not common:
+        raise LayoutError(f"MIM array nets {array.nets} have no capacitor size in common, so the array has no unit")
+    drawn = {size: sum(found.get(size, 0) for found in sizes.values()) for size in common}
+    most = max(drawn.values())
+    leaders = sorted(size for size, count in drawn.items() if count == most)
+    if len(leaders) > 1:
+        raise LayoutError(f"MIM array nets {array.nets} hold sizes {leaders} equally often, so the unit is unclear")
+    unit = leaders[0]
+    if not all(MIM_UNIT_MIN <= value <= MIM_UNIT_MAX for value in unit):
+        raise LayoutError(f"MIM unit {unit[0]:g} x {unit[1]:g} um of {array.nets} is outside "
+                          f"{MIM_UNIT_MIN:g} to {MIM_UNIT_MAX:g} um")
+    return unit
 
 
 def group_entry(group, entries):
@@ -445,20 +484,20 @@ def plan_once(circuit, plan, workdir):
     array_nets = {net for array in plan.mim for net in array.nets}
     if stray := [device.name for device in capacitors if device.nets["c0"] not in array_nets]:
         raise LayoutError(f"capacitors {stray} have a top plate in no [[layout.mim]] array")
+    array_units = []
     array_variants = []
     trim_variants = []
     for array in plan.mim:
         members = [device for device in capacitors if device.nets["c0"] in array.nets]
-        for net in array.nets:
-            if not any(device.nets["c0"] == net and unit_sized(device, array) for device in members):
-                raise LayoutError(f"MIM array net {net} has no capacitor of the array unit {array.unit}")
         models = {device.model for device in members}
         if len(models) != 1:
             raise LayoutError(f"capacitors {sorted(models)} share the array of {array.nets}, which draws one model")
         model = models.pop()
-        array_variants.append(mim_variant(model, *array.unit))
+        unit = array_unit(array, members)
+        array_units.append(unit)
+        array_variants.append(mim_variant(model, *unit))
         trim_variants.append({device.name: mim_variant(model, device.w, device.l)
-                              for device in members if not unit_sized(device, array)})
+                              for device in members if not unit_sized(device, unit)})
 
     variants = {unit.variant for units_list in placed.values() for unit in units_list} | set(array_variants)
     variants |= {variant for trims in trim_variants for variant in trims.values()}
@@ -504,8 +543,9 @@ def plan_once(circuit, plan, workdir):
     mim_counts = {}
     rows_bottom = min(subrow.bottom for subrow in subrows)
     origin_x = x0
-    for index, (array, variant, trim_of) in enumerate(zip(plan.mim, array_variants, trim_variants)):
-        members = [device for device in capacitors if device.nets["c0"] in array.nets and unit_sized(device, array)]
+    arrays_planned = zip(plan.mim, array_units, array_variants, trim_variants)
+    for index, (array, unit, variant, trim_of) in enumerate(arrays_planned):
+        members = [device for device in capacitors if device.nets["c0"] in array.nets and unit_sized(device, unit)]
         trims = [Trim(circuit.device(name), unit_geometry(shapes_of[trim_variant]), trim_variant)
                  for name, trim_variant in sorted(trim_of.items())]
         geometry = unit_geometry(shapes_of[variant])
@@ -648,7 +688,17 @@ def plan_once(circuit, plan, workdir):
         error.partial = (router, shapes, units_list, builder)
         raise error
     wiring = {net: router.shapes(net) for net in nets}
-    return Layout(circuit.name, units_list, shapes, rings, arrays, labels, wiring, grid, mim_counts,
+
+    # PROBES
+    probes = []
+    for net in plan.probes:
+        carriers = [(layer, box) for layer, box in wiring.get(net, []) if layer in LAYERS]
+        carriers += [(layer, box) for layer, box, owner in shapes if owner == net and layer in LAYERS]
+        if not carriers:
+            raise LayoutError(f"probe {net} has no met1 or met2 in the top cell to carry its label")
+        layer, box = max(carriers, key=lambda item: (item[1].width * item[1].height, item[1], item[0]))
+        probes.append((net, layer, box))
+    return Layout(circuit.name, units_list, shapes, rings, arrays, labels, probes, wiring, grid, mim_counts,
                   plan.channel_tracks)
 
 

@@ -14,7 +14,6 @@ class FloorplanError(ValueError):
 @dataclasses.dataclass
 class MimArray:
     nets: list  # top-plate nets, at most two; the first is wired from the west, the second from the east
-    unit: tuple  # plate w and l in um
     columns: int  # active units in a row
     dummies: str = "ring"  # ring: a dummy row and column on every edge; sides: a dummy column at each end; none
     offset: tuple = (0.0, 0.0)  # um from the south-west corner of the device rows
@@ -29,6 +28,7 @@ class Floorplan:
     channel_tracks: int = 5  # free routing tracks between facing rows
     resistor_piece: float = 20.0  # um, longest straight piece a resistor is cut into
     quiet_nets: list = dataclasses.field(default_factory=list)  # kept apart from digital nets, with the MIM nets
+    probes: list = dataclasses.field(default_factory=list)  # internal nets labelled in the top cell for the benches
     digital_nets: list = dataclasses.field(default_factory=list)  # treated as digital besides the digital ports
     ground: str = "VSS"
     supply: str = "VDD"
@@ -78,10 +78,12 @@ class Floorplan:
             raise FloorplanError("layout.channel_tracks must be a whole number from 3 to 40")
         if not isinstance(self.resistor_piece, (int, float)) or not 2.0 <= self.resistor_piece <= 100.0:
             raise FloorplanError("layout.resistor_piece must be from 2 to 100 um")
-        for name in ("quiet_nets", "digital_nets"):
+        for name in ("quiet_nets", "digital_nets", "probes"):
             value = getattr(self, name)
             if not isinstance(value, list) or not all(isinstance(net, str) for net in value):
                 raise FloorplanError(f"layout.{name} must be a list of net names")
+        if repeated := sorted({net for net in self.probes if self.probes.count(net) > 1}):
+            raise FloorplanError(f"layout.probes names {repeated} more than once")
         nets = [net for array in self.mim for net in array.nets]
         if repeated := sorted({net for net in nets if nets.count(net) > 1}):
             raise FloorplanError(f"MIM nets {repeated} are in more than one array")
@@ -95,19 +97,18 @@ def mim_array(entry, index):
     where = f"layout.mim[{index}]"
     if not isinstance(entry, dict):
         raise FloorplanError(f"{where} must be a table")
+    if "unit" in entry:
+        raise FloorplanError(f"{where}.unit is not taken: the unit is the size of the array's capacitors "
+                             f"in the sizing file")
     known = {field.name for field in dataclasses.fields(MimArray)}
     if unknown := sorted(set(entry) - known):
         raise FloorplanError(f"{where} has unknown keys {unknown}; allowed: {sorted(known)}")
-    for key in ("nets", "unit", "columns"):
+    for key in ("nets", "columns"):
         if key not in entry:
             raise FloorplanError(f"{where} needs {key}")
     nets = entry["nets"]
     if not isinstance(nets, list) or not 1 <= len(nets) <= 2 or not all(isinstance(net, str) for net in nets):
         raise FloorplanError(f"{where}.nets must name one or two top-plate nets")
-    unit = entry["unit"]
-    if (not isinstance(unit, list) or len(unit) != 2
-            or not all(isinstance(value, (int, float)) and 2.0 <= value <= 30.0 for value in unit)):
-        raise FloorplanError(f"{where}.unit must be [w, l] in um, each from 2 to 30")
     columns = entry["columns"]
     if not isinstance(columns, int) or not 1 <= columns <= 32:
         raise FloorplanError(f"{where}.columns must be a whole number from 1 to 32")
@@ -118,5 +119,4 @@ def mim_array(entry, index):
     if (not isinstance(offset, list) or len(offset) != 2
             or not all(isinstance(value, (int, float)) for value in offset)):
         raise FloorplanError(f"{where}.offset must be [x, y] in um")
-    return MimArray(list(nets), (float(unit[0]), float(unit[1])), columns, dummies,
-                    (float(offset[0]), float(offset[1])))
+    return MimArray(list(nets), columns, dummies, (float(offset[0]), float(offset[1])))

@@ -54,6 +54,9 @@ def script(layout, gds_path):
     lines += ["", "# PORTS"]
     for text, layer, box in layout.labels:
         lines += [f"box values {box_text(box)}", f"label {text} c {layer}", "port make"]
+    lines += ["", "# PROBED NETS"]
+    for text, layer, box in layout.probes:
+        lines += [f"box values {box_text(box)}", f"label {text} c {layer}"]
     lines += [
         "",
         "# OUTPUT",
