@@ -32,10 +32,10 @@ schematic: venv
 test: venv
 	$(VENV_PYTHON) -m pytest -q
 
-# four comparator input pairs, five groups of low-threshold pfet mirrors and the two comparators' low-threshold
-# nfet loads, each in its own ring
+# four comparator input pairs, five groups of low-threshold pfet mirrors, the two comparators' low-threshold
+# nfet loads and the ramp's low-threshold reset and RATE switches, each in its own ring
 check-guard: venv
-	$(VENV_PYTHON) -m bloom_ladder.guard build/gds/$(CELL).gds --cell $(CELL) --rings 11
+	$(VENV_PYTHON) -m bloom_ladder.guard build/gds/$(CELL).gds --cell $(CELL) --rings 12
 
 signoff: venv
 	signoff run signoff/$(CELL).toml
