@@ -15,8 +15,10 @@ Blocks
 Bias
    A V_GS over R reference: the gate of an nfet_01v8 (REF) sits across a chain of ten res_xhigh_po_0p35
    segments (25 um each), a follower keeps the drain at the gate, and a low-threshold pfet mirror (BY)
-   returns the current. A 0.8 pF MOS capacitor on the follower gate (BX) compensates the loop. The sizing
-   file notes an oscillation near 3 MHz without it, but no run of the loop without BX is recorded. RATE
+   returns the current. A 0.8 pF MOS capacitor on the follower gate (BX) compensates the loop. Without it the
+   loop oscillates with a period of 0.435 us (2.3 MHz), BX swinging from 0.005 V to 1.69 V, and the post
+   script voided the run because VL left the supply (kgain at tt on the schematic, commit 659a472 with BXC left
+   out of a scratch copy of bloom_ladder/palmo.py). RATE
    shorts eight of the ten segments for 50 kHz sampling. The start-up branch pulls a sense node up through
    two long pfets while the bias gate is low, and a kick device then lifts the follower gate. The reference
    current was 274 nA at tt in the startup run of doc/crossings.rst (commit 9538865, schematic netlist).
@@ -34,9 +36,13 @@ Steering
    common node have been reset to the ramp start level.
 
 Ramp start
-   Two resistor chains from VREF, fed by bias copies, give VH and VL at VREF +- VPRE. Reset transmission
-   gates hold the ramp at VL through the boundary interval of a positive half and at VH in a negative half.
-   RATE shorts four of the five segments of each chain, so VPRE does not follow the fivefold current.
+   Two res_high_po_0p35 chains from VREF (six segments of 8.5 um each), fed by bias copies at 2.5 times the
+   reference current, give VH and VL at VREF +- VPRE. They replace the res_xhigh_po chains of the first
+   layout, whose model turns negative near 100 V. RATE shorts five of the six segments through a
+   low-threshold nfet, because the switch sits near VREF, where a regular device barely conducts at 1.62 V.
+   Reset transmission gates with low-threshold n sides hold the ramp at VL through the boundary interval of
+   a positive half and at VH in a negative half, and bring it within a few percent of VPRE in the 0.4 us
+   boundary interval at 50 kHz.
 
 Comparators
    CMP_MAIN compares the ramp with V_C and CMP_ZERO compares it with VREF. Both are the same clamped
@@ -45,10 +51,15 @@ Comparators
    its own closed tap guard ring. The output is high while the ramp is above the reference.
 
 Output logic
-   OUT is high from the CMP_ZERO edge to the CMP_MAIN edge in a positive half, and the same with both
-   comparators inverted in a negative half. Once both comparators have tripped, the source or sink stops,
-   so the ramp ends near the larger of V_C and VREF and the next reset moves it little. The logic is drawn at
-   transistor level.
+   OUT is high from the CMP_ZERO edge to the CMP_MAIN edge in a positive half, and the same with both comparators
+   inverted in a negative half. OUT is also gated by ARM, a dynamic node that charges while RUN is high and
+   CMP_ZERO still reads the start side of VREF, and is cleared when RUN falls. OUT can therefore start only on a
+   CMP_ZERO edge after RUN, and a ramp still settling at RUN gives no pulse rather than two. ARM is not a latch
+   because a latch here rested on its balance point in the simulator: with device bypass, ARM fell from 1.8 V to
+   9 mV in one time step in kgain at tt on the schematic, and without bypass it sat at 0.86 V for 1.7 us and lost
+   the mix output (a latch version, not committed, on top of commit caf9688). Once both comparators have tripped,
+   the source or sink stops, so the ramp ends near the larger of V_C and VREF. The logic is drawn at transistor
+   level.
 
 Ports
 -----
