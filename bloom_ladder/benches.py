@@ -13,7 +13,6 @@ FS_GUESS = 0.13  # share of the period, FS before the bench has measured it
 PRINT_STEPS = 100  # print steps of a period; with no tmax, ngspice also caps its step here
 FULL_SCALE = 0.5  # volts, V_C - VREF
 PWM_LEVELS = tuple(level / 10 for level in range(-5, 6)) + (-1e-3, 1e-3)
-CHARGE_FRACTIONS = {"f05": 0.05, "f25": 0.25, "f75": 0.75}
 IDLE_SAMPLES = 3
 STARTUP_RAMP = 10e-6
 STARTUP_LEVEL = 0.25  # volts above VREF converted after start-up
@@ -36,6 +35,10 @@ class Timing:
     @property
     def boundary(self):
         return BOUNDARY * self.half
+
+    @property
+    def window_length(self):
+        return self.half - self.boundary
 
     @property
     def step(self):
@@ -117,24 +120,27 @@ class Wave:
 class Clocks:
     """S, RUN and CONV over a number of halves, S high in the even ones.
 
-    converting lists the halves with CONV high, every half when None.
+    converting lists the halves with CONV high, every half when None. RUN pulses only in those halves and in the
+    halves listed in running, since the cell reads RUN only together with CONV and every edge costs the simulator
+    a burst of short steps.
     """
 
-    def __init__(self, timing, halves, converting=None):
+    def __init__(self, timing, halves, converting=None, running=()):
         self.timing, self.halves = timing, halves
         t = timing
         self.end = t.start + halves * t.half
         self.s, self.run, self.conv = Wave("s"), Wave("run"), Wave("conv")
+        on = set(range(halves) if converting is None else converting)
+        if stray := sorted(index for index in on if not 0 <= index < halves):
+            raise ValueError(f"conv: halves {stray} lie outside the {halves} halves of the run")
         for index in range(halves):
             start = t.half_start(*t.nth(index))
             if index % 2 == 0:
                 self.s.pulse(start, start + t.half - EDGE)
-            self.run.pulse(start + t.boundary, start + t.half - EDGE)
+            if index in on or index in running:
+                self.run.pulse(start + t.boundary, start + t.half - EDGE)
 
         # CONV moves in the middle of the boundary interval, after the ramp and the steering node have been reset
-        on = set(range(halves) if converting is None else converting)
-        if stray := sorted(index for index in on if not 0 <= index < halves):
-            raise ValueError(f"conv: halves {stray} lie outside the {halves} halves of the run")
         for first in sorted(index for index in on if index - 1 not in on):
             last = first
             while last + 1 in on:
@@ -153,33 +159,102 @@ def phase_a(samples):
     return [4 * sample + offset for sample in samples for offset in (0, 1)]
 
 
-def param_pwl(wave, end):
-    """A pwl whose pulse ends may be expressions, for widths that the deck computes.
+class MeasuredPulses:
+    """Input pulses on one logic signal, each as wide as a fraction of the FS that the same run measures.
 
-    A pulse that starts at 0 is high from t = 0.
+    The source starts with widths from a guess of FS. The run pauses after the FS conversion, and the control lines
+    rewrite the pulse ends from the measured FS before it resumes, so every edge keeps its breakpoints. A
+    behavioural source that ends each pulse from a bench timer has no breakpoint there, and ngspice stepped over
+    one such end in a single step of 94 ns. Any XSPICE model in the deck, such as a one-shot, added about 45% to the Newton
+    iterations of the whole run.
     """
-    pulses = sorted(wave.pulses, key=lambda pulse: pulse[0])
-    for (earlier, _), (later, _) in zip(pulses, pulses[1:]):
-        if later <= earlier + EDGE:
-            raise ValueError(f"{wave.name}: pulses start at {time_text(earlier)} and {time_text(later)} s")
-    if pulses and end <= pulses[-1][0] + EDGE:
-        raise ValueError(f"{wave.name}: the run ends at {time_text(end)} s, before the last pulse")
 
-    points = [] if pulses and pulses[0][0] == 0 else ["0 0"]
-    for start, stop in pulses:
-        if start < 0:
-            raise ValueError(f"{wave.name}: pulse starts before t = 0")
-        if start == 0:
-            points.append("0 {vdd}")
-        else:
-            points += [f"{time_text(start)} 0", f"{time_text(start + EDGE)} {{vdd}}"]
-        points += [f"{{{stop}}} {{vdd}}", f"{{{stop}+{EDGE:g}}} 0"]
-    points.append(f"{time_text(end)} 0")
-    return "pwl(" + " ".join(points) + ")"
+    def __init__(self, name):
+        self.name = name
+        self.pulses = []
+
+    @property
+    def source_name(self):
+        return f"V{self.name.upper()}"
+
+    def pulse(self, start, fraction):
+        if not 0 < fraction < 1:
+            raise ValueError(f"{self.name}: fraction {fraction} of FS lies outside (0, 1)")
+        if start <= 0:
+            raise ValueError(f"{self.name}: pulse starts at {time_text(start)} s, not after t = 0")
+        self.pulses.append((start, fraction))
+
+    def check(self, timing, end):
+        """Every FS up to the conversion window must keep the pulses apart and inside the run."""
+        pulses = sorted(self.pulses)
+        longest = timing.window_length
+        for (earlier, fraction), (later, _) in zip(pulses, pulses[1:]):
+            if later < earlier + fraction * longest + 2 * EDGE:
+                raise ValueError(f"{self.name}: pulses at {time_text(earlier)} and {time_text(later)} s may overlap")
+        if pulses and end < pulses[-1][0] + pulses[-1][1] * longest + 2 * EDGE:
+            raise ValueError(f"{self.name}: the run ends at {time_text(end)} s, before the last pulse may end")
+
+    def points(self, fs, end, high="{vdd}"):
+        """(time, level) corners for a given FS, levels as text."""
+        pulses = sorted(self.pulses)
+        points = [(0.0, "0")]
+        for start, fraction in pulses:
+            stop = start + fraction * fs
+            points += [(start, "0"), (start + EDGE, high), (stop, high), (stop + EDGE, "0")]
+        points.append((end, "0"))
+        for (earlier, _), (later, _) in zip(points, points[1:]):
+            if later <= earlier:
+                raise ValueError(f"{self.name}: corners at {time_text(earlier)} and {time_text(later)} s are out of "
+                                 f"order for FS = {time_text(fs)} s")
+        return points
+
+    def source(self, timing, end):
+        self.check(timing, end)
+        return (self.source_name, self.name.upper(), "0", pwl_text(self.points(fs_guess_for(timing), end)))
+
+    def rewrite(self, end):
+        """Control lines that set the pulse ends from the vector fs_first and the level from vdd_level.
+
+        The corners go to alter as a vector, because a $& substitution keeps only six digits, 1 ns at 260 us.
+        """
+        lines, corners = [], ["0 0"]
+        for index, (start, fraction) in enumerate(sorted(self.pulses)):
+            stop, fall = f"{self.name}_stop{index}", f"{self.name}_fall{index}"
+            lines += [f"let {stop} = {time_text(start)}+{fraction:g}*fs_first", f"let {fall} = {stop}+{EDGE:g}"]
+            corners += [f"{time_text(start)} 0", f"{time_text(start + EDGE)} vdd_level", f"{stop} vdd_level",
+                        f"{fall} 0"]
+        corners.append(f"{time_text(end)} 0")
+        vector = f"{self.name}_corners"
+        return lines + [f"compose {vector} values {' '.join(corners)}",
+                        f"alter @{self.source_name.lower()}[pwl] = {vector}"]
 
 
 def fs_guess_for(timing):
     return FS_GUESS * timing.period
+
+
+def measured_fs_lines(fs_window, pause, tran, inputs, end):
+    """Runs tran up to pause, measures FS in fs_window and sets the inputs from it, then resumes.
+
+    A missing FS pulse leaves the guessed widths, as the post script then has no FS and fails the figures that
+    need it.
+    """
+    fs_start, _ = fs_window
+    rewrites = [line for wave in inputs for line in wave.rewrite(end)]
+    return [
+        f"stop when time > {time_text(pause)}",
+        tran,
+        "let half = v(vdd)[0]/2",
+        "let vdd_level = v(vdd)[0]",
+        "let fs_first = 0",
+        f"meas tran fs_first trig v(out) val=$&half rise=1 td={time_text(fs_start)} "
+        f"targ v(out) val=$&half fall=1 td={time_text(fs_start)}",
+        "if fs_first > 0",
+        *rewrites,
+        "end",
+        "delete all",
+        "resume",
+    ]
 
 
 def preset_level(fs_stop, end):
@@ -193,10 +268,18 @@ def preset_switch(level):
     return [f"SPRE VC {level} PRE 0 presw", ".model presw sw vt={vdd/2} vh=0.1 ron=100 roff=1e12"]
 
 
+def written(vectors):
+    """The bench's own vectors and every bounded node."""
+    return list(vectors) + [vector for vector in BOUNDED if vector not in vectors]
+
+
+def save_line(vectors, currents=()):
+    """Keeps only what the deck writes or measures. Keeping every node at every time step cost up to 3% of a run."""
+    return "save " + " ".join(written(vectors) + list(currents))
+
+
 def data_lines(name, vectors):
-    """wrdata of the bench's own vectors and of every bounded node."""
-    written = list(vectors) + [vector for vector in BOUNDED if vector not in vectors]
-    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat " + " ".join(written)]
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat " + " ".join(written(vectors))]
 
 
 def reset_entry(timing, index, name):
@@ -212,19 +295,6 @@ def reset_plan(timing, halves):
             "halves": [reset_entry(timing, index, name) for index, name in halves]}
 
 
-def measured_fs_lines(fs_window, first_end, step):
-    """A first run up to the FS conversion; the input widths of the second run are fractions of it."""
-    fs_start, _ = fs_window
-    return [
-        f"tran {time_text(step)} {time_text(first_end)}",
-        "let half = v(vdd)[0]/2",
-        f"meas tran fs_first trig v(out) val=$&half rise=1 td={time_text(fs_start)} "
-        f"targ v(out) val=$&half fall=1 td={time_text(fs_start)}",
-        "alterparam fs_guess=$&fs_first",
-        "reset",
-    ]
-
-
 # KGAIN AND KGAIN50
 
 # (case, sign of the state, integrating halves with input and fraction of FS, converting half), halves counted from
@@ -233,17 +303,17 @@ def measured_fs_lines(fs_window, first_end, step):
 # negative cases start in an S-high half. Mix dumps in an S-high half, removes in the S-low half after it and
 # converts in the next S-high half.
 KGAIN_PLAN = (
-    ("p25", True, [(1, "xip", "f25")], 2),
-    ("p75", True, [(3, "xip", "f75")], 4),
-    ("n25", False, [(6, "xin", "f25")], 7),
-    ("n75", False, [(8, "xin", "f75")], 9),
-    ("mix", True, [(10, "xip", "f75"), (11, "xin", "f50")], 12),
+    ("p25", True, [(1, "xip", 0.25)], 2),
+    ("p75", True, [(3, "xip", 0.75)], 4),
+    ("n25", False, [(6, "xin", 0.25)], 7),
+    ("n75", False, [(8, "xin", 0.75)], 9),
+    ("mix", True, [(10, "xip", 0.75), (11, "xin", 0.5)], 12),
 )
 KGAIN_SUPPLY_HALVES = (1, 5)  # p25 and p75: two integrations and two conversions
 
 
-def kgain_schedule(timing, fs_guess, k, name="kgain"):
-    """Sources and windows of the gain bench. Input widths are fractions of fs_guess, a parameter the deck sets from its first run."""
+def kgain_schedule(timing, k, name="kgain"):
+    """Sources and windows of the gain bench. Input widths are fractions of the FS that half 0 converts."""
     t = timing
 
     def start_of(index):
@@ -254,10 +324,11 @@ def kgain_schedule(timing, fs_guess, k, name="kgain"):
 
     converting = [0] + [out for *_, out in KGAIN_PLAN]
     last = max(converting)
-    # one idle half past the last conversion, so that the sources outlast the run
-    clocks = Clocks(t, last + 2, converting=converting)
+    # one idle half past the last conversion, so that the sources outlast the run. RUN runs in every half of the
+    # supply average, as it does in a filter, where its edges draw a little from VDD.
+    clocks = Clocks(t, last + 2, converting=converting, running=range(*KGAIN_SUPPLY_HALVES))
     preset = Wave("preset")
-    xip, xin = Wave("xip"), Wave("xin")
+    xip, xin = MeasuredPulses("xip"), MeasuredPulses("xin")
     waves = {"xip": xip, "xin": xin}
 
     # full scale: V_C preset to VREF + 0.5 V from t = 0, converted in half 0
@@ -271,14 +342,15 @@ def kgain_schedule(timing, fs_guess, k, name="kgain"):
         if inputs[-1][0] + 1 != out:
             raise ValueError(f"case {case} does not convert in the half after its last input")
 
-        # V_C back to VREF in the boundary interval before the first integrating half
+        # V_C back to VREF in the boundary interval before the first integrating half. The switch closes on the S
+        # edge, so that the simulator takes both disturbances in one run of short steps.
         reset = start_of(inputs[0][0])
-        preset.pulse(reset + t.boundary / 4, reset + t.boundary * 3 / 4)
+        preset.pulse(reset, reset + t.boundary * 3 / 4)
         entry = {"name": case, "inputs": [], "out": window_of(out)}
         for index, signal, fraction in inputs:
             window = window_of(index)
             pulse_start = window[0] + INPUT_DELAY * t.half
-            waves[signal].pulses.append((pulse_start, f"{time_text(pulse_start)}+{fraction}*fs_guess"))
+            waves[signal].pulse(pulse_start, fraction)
             entry["inputs"].append({"signal": f"v({signal})", "window": window})
         cases.append(entry)
 
@@ -292,8 +364,8 @@ def kgain_schedule(timing, fs_guess, k, name="kgain"):
 def integrating_sources(clocks, xip, xin, preset, fs_stop, rate):
     """Sources of a bench that integrates inputs on an undriven V_C, preset through the bench switch."""
     return clocks.sources() + [
-        ("VXIP", "XIP", "0", param_pwl(xip, clocks.end)),
-        ("VXIN", "XIN", "0", param_pwl(xin, clocks.end)),
+        xip.source(clocks.timing, clocks.end),
+        xin.source(clocks.timing, clocks.end),
         ("VPRE", "PRE", "0", preset.pwl(clocks.end)),
         ("VDD", "VDD", "0", "{vdd}"),
         ("VREF", "VREF", "0", "{vdd/2}"),
@@ -302,23 +374,28 @@ def integrating_sources(clocks, xip, xin, preset, fs_stop, rate):
     ]
 
 
-def kgain_deck(cell, k, timing=Timing(), name="kgain", rate=False, fs_guess=None):
-    fs_guess = fs_guess_for(timing) if fs_guess is None else fs_guess
-    clocks, preset, xip, xin, end, schedule = kgain_schedule(timing, fs_guess, k, name)
-    fs_stop = schedule["fs"]["out"][1]
+def integrating_run(timing, fs_window, end, clocks, xip, xin):
+    """The one transient run of an integrating bench, paused after the FS conversion to set the inputs."""
+    return measured_fs_lines(fs_window, fs_window[1] + timing.boundary / 2,
+                             f"tran {time_text(timing.step)} {time_text(end)}", (xip, xin), clocks.end)
+
+
+def kgain_deck(cell, k, timing=Timing(), name="kgain", rate=False):
+    clocks, preset, xip, xin, end, schedule = kgain_schedule(timing, k, name)
+    fs_window = schedule["fs"]["out"]
     supply_from, supply_to = (timing.half_start(*timing.nth(index)) for index in KGAIN_SUPPLY_HALVES)
-    sources = integrating_sources(clocks, xip, xin, preset, fs_stop, rate)
+    sources = integrating_sources(clocks, xip, xin, preset, fs_window[1], rate)
+    vectors = ["v(out)", "v(xip)", "v(xin)", "v(vdd)", "v(vc)", "v(vref)"]
     lines = [
-        f".param fs_guess={fs_guess:g} f25=0.25 f75=0.75 f50=0.5",
         *preset_switch("VSET"),
         ".control",
-        *measured_fs_lines(schedule["fs"]["out"], fs_stop + timing.boundary / 2, timing.step),
-        f"tran {time_text(timing.step)} {time_text(end)}",
+        save_line(vectors, ["i(vdd)"]),
+        *integrating_run(timing, fs_window, end, clocks, xip, xin),
         # four halves holding two integrations and two conversions, a sample's worth of activity at 10 kHz
         f"meas tran idd_avg avg i(vdd) from={time_text(supply_from)} to={time_text(supply_to)}",
         "let idd_ua = -idd_avg*1e6",
         "print idd_ua",
-        *data_lines(name, ["v(out)", "v(xip)", "v(xin)", "v(vdd)", "v(vc)", "v(vref)"]),
+        *data_lines(name, vectors),
         ".endc",
     ]
     return sources, lines, schedule
@@ -351,7 +428,8 @@ def pwm_schedule(timing, levels=PWM_LEVELS, name="pwm", two_halves=None):
     """Levels of V_C, each converted in the half of its own sign or, for those in two_halves, in both halves.
 
     Positive levels take S-high halves and negative ones S-low halves, in order of size; the levels in two_halves
-    follow, each in an S-high half and the S-low half after it. V_C moves early in the boundary interval.
+    follow, each in an S-high half and the S-low half after it. V_C moves in the first quarter of the boundary
+    interval.
     """
     if list(levels).count(FULL_SCALE) != 1:
         raise ValueError(f"the levels need one full-scale level of {FULL_SCALE} V")
@@ -389,8 +467,9 @@ def pwm_schedule(timing, levels=PWM_LEVELS, name="pwm", two_halves=None):
         if not points:
             points.append((0.0, value))
         elif value != points[-1][1]:
-            points.append((start + t.boundary / 8, points[-1][1]))
-            points.append((start + t.boundary * 3 / 8, value))
+            # from the S edge on, which the simulator resolves anyway
+            points.append((start, points[-1][1]))
+            points.append((start + t.boundary / 4, value))
         if held:
             half = "pos" if index % 2 == 0 else "neg"
             case = cases.setdefault(level, {"name": level_name(level), "dv": level, "halves": [],
@@ -414,10 +493,12 @@ def pwm_deck(cell, k, timing=Timing(), name="pwm", rate=False, levels=PWM_LEVELS
         ("VRATE", "RATE", "0", "{vdd}" if rate else "0"),
         ("VVC", "VC", "0", vc),
     ]
+    vectors = ["v(out)", "v(vdd)", "v(xdut.zero)", "v(xdut.main)", "v(vc)"]
     lines = [
         ".control",
+        save_line(vectors),
         f"tran {time_text(timing.step)} {time_text(end)}",
-        *data_lines(name, ["v(out)", "v(vdd)", "v(xdut.zero)", "v(xdut.main)", "v(vc)"]),
+        *data_lines(name, vectors),
         ".endc",
     ]
     return sources, lines, schedule
@@ -432,26 +513,26 @@ def charge_schedule(timing, name="charge"):
     """
     t = timing
     halves = t.halves(2)
-    clocks = Clocks(t, 8, converting=[])
     # CONV high for the FS half alone, so that every later half integrates
-    clocks.conv.pulse(t.half_start(*halves[0]) + t.boundary / 2, t.half_start(*halves[1]) + t.boundary / 2)
+    clocks = Clocks(t, 8, converting=[0])
     preset = Wave("preset")
-    xip, xin = Wave("xip"), Wave("xin")
+    xip, xin = MeasuredPulses("xip"), MeasuredPulses("xin")
     fs_window = list(t.window(*halves[0]))
     preset.pulse(0.0, t.half_start(*halves[0]) + t.boundary / 4)
 
-    plan = [("n05", "f05"), ("p05", "f05"), ("n25", "f25"), ("p25", "f25"), ("n75", "f75"), ("p75", "f75")]
+    plan = [("n05", 0.05), ("p05", 0.05), ("n25", 0.25), ("p25", 0.25), ("n75", 0.75), ("p75", 0.75)]
     cases = []
     for (case, fraction), half in zip(plan, halves[1:]):
         sample, phase, positive = half
         if positive != (case[0] == "p"):
             raise ValueError(f"case {case} falls in a half of the other sign")
         start = t.half_start(*half)
-        preset.pulse(start + t.boundary / 4, start + t.boundary * 3 / 4)
+        # closed on the S edge, as in kgain
+        preset.pulse(start, start + t.boundary * 3 / 4)
         window_start, window_end = t.window(*half)
         pulse_start = window_start + INPUT_DELAY * t.half
         wave = xip if positive else xin
-        wave.pulses.append((pulse_start, f"{time_text(pulse_start)}+{fraction}*fs_guess"))
+        wave.pulse(pulse_start, fraction)
         cases.append({"name": case, "inputs": [{"signal": f"v({wave.name})", "window": [window_start, window_end]}],
                       "state_at": [window_start + INPUT_DELAY * t.half / 2, window_end - t.boundary / 2]})
     end = t.half_start(*halves[len(plan) + 1]) + t.boundary / 8
@@ -460,19 +541,17 @@ def charge_schedule(timing, name="charge"):
     return clocks, preset, xip, xin, end, schedule
 
 
-def charge_deck(cell, k, timing=Timing(), name="charge", rate=False, fs_guess=None):
-    fs_guess = fs_guess_for(timing) if fs_guess is None else fs_guess
+def charge_deck(cell, k, timing=Timing(), name="charge", rate=False):
     clocks, preset, xip, xin, end, schedule = charge_schedule(timing, name)
-    fs_stop = schedule["fs"]["out"][1]
-    sources = integrating_sources(clocks, xip, xin, preset, fs_stop, rate)
-    parameters = " ".join(f"{key}={value:g}" for key, value in CHARGE_FRACTIONS.items())
+    fs_window = schedule["fs"]["out"]
+    sources = integrating_sources(clocks, xip, xin, preset, fs_window[1], rate)
+    vectors = ["v(out)", "v(xip)", "v(xin)", "v(vdd)", "v(vc)"]
     lines = [
-        f".param fs_guess={fs_guess:g} {parameters}",
         *preset_switch("VSET"),
         ".control",
-        *measured_fs_lines(schedule["fs"]["out"], fs_stop + timing.boundary / 2, timing.step),
-        f"tran {time_text(timing.step)} {time_text(end)}",
-        *data_lines(name, ["v(out)", "v(xip)", "v(xin)", "v(vdd)", "v(vc)"]),
+        save_line(vectors),
+        *integrating_run(timing, fs_window, end, clocks, xip, xin),
+        *data_lines(name, vectors),
         ".endc",
     ]
     return sources, lines, schedule
@@ -504,11 +583,13 @@ def idle_deck(cell, k, timing=Timing(), name="idle", rate=False, samples=IDLE_SA
         ("VREF", "VREF", "0", "{vdd/2}"),
         ("VRATE", "RATE", "0", "{vdd}" if rate else "0"),
     ]
+    vectors = ["v(vc)", "v(vdd)"]
     lines = [
         *preset_switch("VREF"),
         ".control",
+        save_line(vectors),
         f"tran {time_text(timing.step)} {time_text(end)}",
-        *data_lines(name, ["v(vc)", "v(vdd)"]),
+        *data_lines(name, vectors),
         ".endc",
     ]
     return sources, lines, schedule

@@ -31,15 +31,13 @@ DECKS = {
 
 # DECK READING
 
-def parameters(lines, fs=None):
+def parameters(lines):
     names = {"vdd": VDD}
     for line in lines:
         if line.startswith(".param"):
             for pair in line.split()[1:]:
                 key, value = pair.split("=")
                 names[key] = float(value)
-    if fs is not None:
-        names["fs_guess"] = fs
     return names
 
 
@@ -57,9 +55,25 @@ def pwl(value, names):
     return [(number(t, names), number(v, names)) for t, v in zip(tokens[::2], tokens[1::2])]
 
 
+def rewritten_inputs(lines, fs):
+    """The input sources as the deck's control lines rewrite them once the run has measured FS = fs."""
+    names = {"fs_first": fs, "vdd_level": VDD}
+    vectors, found = {}, {}
+    for line in lines:
+        if match := re.fullmatch(r"let (\w+_(?:stop|fall)\d+) = (.+)", line):
+            names[match[1]] = float(eval(match[2], {"__builtins__": {}}, names))
+        elif match := re.fullmatch(r"compose (\w+) values (.*)", line):
+            vectors[match[1]] = [names[token] if token in names else float(token) for token in match[2].split()]
+        elif match := re.fullmatch(r"alter @v(\w+)\[pwl\] = (\w+)", line):
+            values = vectors[match[2]]
+            found[match[1].upper()] = list(zip(values[::2], values[1::2]))
+    return found
+
+
 def waves(deck, fs=None):
+    """Every source as (time, level) points; with fs, the inputs as the run sets them from that FS."""
     sources, lines, schedule = deck
-    names = parameters(lines, fs)
+    names = parameters(lines)
     found = {}
     for name, plus, minus, value in sources:
         if value.startswith("pwl("):
@@ -67,6 +81,8 @@ def waves(deck, fs=None):
         else:
             level = number(value, names)
             found[plus] = [(0.0, level), (1.0, level)]
+    if fs is not None:
+        found.update(rewritten_inputs(lines, fs))
     return found
 
 
@@ -131,28 +147,53 @@ def test_overlapping_pulses_fail():
         wave.pwl(5e-6)
 
 
-def test_computed_pulse_from_zero_is_high_at_start_once():
-    wave = Wave("xip")
-    wave.pulses.append((0.0, "0.25*fs_guess"))
-    points = pwl(benches.param_pwl(wave, 10e-6), {"vdd": VDD, "fs_guess": 4e-6})
-    times = [moment for moment, _ in points]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    assert points[0] == (0.0, VDD)
-    assert level(points, 1.01e-6) == 0
+def test_measured_pulses_start_from_the_guess():
+    pulses = benches.MeasuredPulses("xip")
+    pulses.pulse(3e-6, 0.25)
+    pulses.pulse(30e-6, 0.75)
+    t = Timing(period=40e-6)
+    name, plus, minus, value = pulses.source(t, 60e-6)
+    assert (name, plus, minus) == ("VXIP", "XIP", "0")
+    points = pwl(value, {"vdd": VDD})
+    guess = benches.FS_GUESS * t.period
+    assert [moment for moment, high in points if high == VDD] == pytest.approx(
+        [3e-6 + EDGE, 3e-6 + 0.25 * guess, 30e-6 + EDGE, 30e-6 + 0.75 * guess], rel=0, abs=1e-15)
 
 
-def test_computed_pulses_with_one_start_fail():
-    wave = Wave("xip")
-    wave.pulses += [(1e-6, "2e-6"), (1e-6, "3e-6")]
-    with pytest.raises(ValueError, match="start at"):
-        benches.param_pwl(wave, 10e-6)
+def test_measured_pulses_rewrite_from_the_measured_fs():
+    pulses = benches.MeasuredPulses("xin")
+    pulses.pulse(30e-6, 0.5)
+    pulses.pulse(3e-6, 0.25)
+    lines = pulses.rewrite(60e-6)
+    points = rewritten_inputs(lines, 8e-6)["XIN"]
+    expected = [(0.0, 0), (3e-6, 0), (3e-6 + EDGE, VDD), (5e-6, VDD), (5e-6 + EDGE, 0),
+                (30e-6, 0), (30e-6 + EDGE, VDD), (34e-6, VDD), (34e-6 + EDGE, 0), (60e-6, 0)]
+    assert np.allclose(points, expected, rtol=0, atol=1e-15)
 
 
-def test_computed_pulse_after_the_end_fails():
-    wave = Wave("xip")
-    wave.pulses.append((5e-6, "6e-6"))
-    with pytest.raises(ValueError, match="before the last pulse"):
-        benches.param_pwl(wave, 5e-6)
+@pytest.mark.parametrize("start, fraction, words", [(3e-6, 1.0, "outside"), (3e-6, 0.0, "outside"),
+                                                     (0.0, 0.25, "not after")])
+def test_measured_pulse_out_of_range_fails(start, fraction, words):
+    with pytest.raises(ValueError, match=words):
+        benches.MeasuredPulses("xip").pulse(start, fraction)
+
+
+def test_measured_pulses_out_of_order_fail():
+    pulses = benches.MeasuredPulses("xip")
+    pulses.pulse(3e-6, 0.75)
+    pulses.pulse(10e-6, 0.25)
+    with pytest.raises(ValueError, match="out of order"):
+        pulses.points(10e-6, 60e-6)
+
+
+@pytest.mark.parametrize("pulses, words", [([(3e-6, 0.75), (20e-6, 0.25)], "may overlap"),
+                                           ([(3e-6, 0.25), (40e-6, 0.75)], "before the last pulse")])
+def test_measured_pulses_that_a_long_fs_would_spoil_fail(pulses, words):
+    wave = benches.MeasuredPulses("xip")
+    for start, fraction in pulses:
+        wave.pulse(start, fraction)
+    with pytest.raises(ValueError, match=words):
+        wave.check(Timing(), 50e-6)
 
 
 @pytest.mark.parametrize("bench", DECKS)
@@ -171,6 +212,20 @@ def test_decks_leave_models_and_options_to_signoff(bench):
     for word in (".lib", ".temp", ".option", ".subckt", ".include"):
         assert word not in text
     assert all(" tmax" not in line and len(line.split()) == 3 for line in lines if line.startswith("tran "))
+
+
+@pytest.mark.parametrize("bench", ["kgain", "kgain50", "pwm", "charge", "idle"])
+def test_decks_keep_what_they_write_and_measure(bench):
+    sources, lines, schedule = DECKS[bench]()
+    (save,) = [line for line in lines if line.startswith("save ")]
+    kept = set(save.split()[1:])
+    (data,) = [line for line in lines if line.startswith("wrdata ")]
+    read = set(data.split()[2:])
+    for line in lines:
+        if line.startswith(("meas ", "let ")):
+            read |= set(re.findall(r"[vi]\([\w.]+\)", line))
+    assert read <= kept, sorted(read - kept)
+    assert lines.index(save) < min(index for index, line in enumerate(lines) if line.startswith(("tran ", "stop ")))
 
 
 # KGAIN AND KGAIN50
@@ -193,7 +248,10 @@ def test_kgain50_is_kgain_five_times_faster():
     slow_sources, slow_lines, slow = DECKS["kgain"]()
     fast_sources, fast_lines, fast = DECKS["kgain50"]()
     assert np.allclose(kgain_times(fast) * 5, kgain_times(slow), rtol=0, atol=1e-12)
-    assert parameters(fast_lines)["fs_guess"] * 5 == pytest.approx(parameters(slow_lines)["fs_guess"])
+    for node in ("XIP", "XIN"):
+        fast_points = np.array(rewritten_inputs(fast_lines, 2e-6)[node])
+        slow_points = np.array(rewritten_inputs(slow_lines, 10e-6)[node])
+        assert np.allclose(fast_points[:, 0] * 5, slow_points[:, 0], rtol=0, atol=5 * EDGE), node
     assert tran_end(fast_lines) * 5 == pytest.approx(tran_end(slow_lines))
     steps = [float(line.split()[1]) for line in fast_lines if line.startswith("tran ")]
     assert all(step == pytest.approx(20e-6 / benches.PRINT_STEPS) for step in steps)
@@ -244,9 +302,11 @@ def test_kgain_converts_in_the_half_after_its_integration(bench):
     dump, remove = (halves.index(each["window"]) for each in mix["inputs"])
     assert dump % 2 == 0 and remove % 2 == 1 and halves.index(mix["out"]) % 2 == 0
     assert converting == {0, 2, 4, 7, 9, 12}
+    running = converting | set(range(*benches.KGAIN_SUPPLY_HALVES))
+    assert running == {0, 1, 2, 3, 4, 7, 9, 12}
     for index, span in enumerate(halves[:13]):
         assert (high_over if index in converting else low_over)(source["CONV"], *span), index
-        assert high_over(source["RUN"], *span), index
+        assert (high_over if index in running else low_over)(source["RUN"], *span), index
     # CONV moves only in the middle of a boundary interval
     for moment, _ in source["CONV"][1:-1]:
         offset = (moment - t.start) % t.half
@@ -262,6 +322,34 @@ def test_kgain_runs_are_short():
     assert max(case["out"][1] for case in schedule["cases"]) <= ends[1]
     (meas,) = [line for line in lines if line.startswith("meas tran idd_avg")]
     assert f"from={benches.time_text(t.half)} to={benches.time_text(5 * t.half)}" in meas
+
+
+@pytest.mark.parametrize("bench", ["kgain", "kgain50", "charge"])
+def test_one_run_pauses_between_the_fs_conversion_and_the_first_input(bench):
+    sources, lines, schedule = DECKS[bench]()
+    control = lines[lines.index(".control") + 1:]
+    stop = next(index for index, line in enumerate(control) if line.startswith("stop when"))
+    assert [line for line in control if line.startswith("tran ")] == [control[stop + 1]]
+    pause = float(re.fullmatch(r"stop when time > (\S+)", control[stop])[1])
+    t = Timing(period=20e-6 if bench == "kgain50" else 100e-6)
+    first = min(each["window"][0] for case in schedule["cases"] for each in case["inputs"]) + benches.INPUT_DELAY * t.half
+    assert schedule["fs"]["out"][1] < pause < first
+    # the rewrite happens only with a measured FS, and the pause is cleared before the run resumes
+    measured = control.index("let fs_first = 0")
+    test, end = control.index("if fs_first > 0"), control.index("end")
+    assert measured < test < end and control[test + 1:end]
+    assert all(line.startswith(("let ", "compose ", "alter ")) for line in control[test + 1:end])
+    assert control[end + 1:end + 3] == ["delete all", "resume"]
+    assert sorted(re.findall(r"alter @(\w+)\[pwl\]", "\n".join(control))) == ["vxin", "vxip"]
+
+
+def test_clocks_run_only_in_converting_halves():
+    t = Timing()
+    clocks = benches.Clocks(t, 8, converting=[1, 2, 5])
+    starts = [start for start, _ in clocks.run.pulses]
+    assert starts == pytest.approx([t.half_start(*t.nth(index)) + t.boundary for index in (1, 2, 5)], rel=0, abs=1e-12)
+    assert len(benches.Clocks(t, 8, converting=[5], running=[0, 1, 5]).run.pulses) == 3
+    assert len(benches.Clocks(t, 8).run.pulses) == 8
 
 
 def test_clocks_merge_neighbouring_conversions():
@@ -449,6 +537,36 @@ def test_probe_guard_stops_ngspice_when_the_probe_is_missing(tmp_path, probe, st
     assert run.returncode == status, log
     assert ("error: no probe of the resistor current" in log) == bool(status), log
     assert ("finished" in log) != bool(status), log
+
+
+@pytest.mark.parametrize("out_width, expected", [(6e-6, 6e-6), (None, benches.FS_GUESS * 40e-6)])
+def test_paused_run_sets_inputs_from_the_measured_fs(tmp_path, out_width, expected):
+    """ngspice on ideal sources: OUT pulses in the FS window, the inputs follow; no pulse leaves the guess."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (tmp_path / ".spiceinit").write_text((CASES / "spiceinit").read_text())
+    t = Timing(period=40e-6)
+    fs_window = list(t.window(*t.nth(0)))
+    out = [(0.0, 0), (fs_window[1], 0)]
+    if out_width:
+        out = [(0.0, 0), (2e-6, 0), (2e-6 + EDGE, VDD), (2e-6 + out_width, VDD), (2e-6 + out_width + EDGE, 0)]
+    xip, xin = benches.MeasuredPulses("xip"), benches.MeasuredPulses("xin")
+    xip.pulse(t.half + 2e-6, 0.25)
+    xin.pulse(2 * t.half + 2e-6, 0.75)
+    end = 4 * t.half
+    lines = ["paused run", f"vdd vdd 0 {VDD}", "vout out 0 " + benches.pwl_text(out + [(end, 0)]),
+             *(" ".join(source) for source in (xip.source(t, end), xin.source(t, end))),
+             "rxip xip 0 1k", "rxin xin 0 1k", ".control",
+             *benches.measured_fs_lines(fs_window, fs_window[1] + t.boundary / 2, f"tran 1e-7 {end}", (xip, xin), end),
+             "set wr_singlescale", "set wr_vecnames", "wrdata paused.dat v(xip) v(xin) v(vdd)", ".endc", ".end"]
+    (tmp_path / "paused.sp").write_text("\n".join(lines).replace("{vdd}", str(VDD)) + "\n")
+    run = subprocess.run(["ngspice", "-b", "paused.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    data = measure.Waveforms(str(tmp_path / "paused.dat"))
+    assert data.time[-1] == pytest.approx(end)
+    for signal, span, fraction in (("v(xip)", (t.half, 2 * t.half), 0.25), ("v(xin)", (2 * t.half, 3 * t.half), 0.75)):
+        width = measure.pulse_width(data, signal, "v(vdd)", span, signal)
+        assert width == pytest.approx(fraction * expected, rel=0, abs=1e-12), signal
 
 
 def test_startup_inside_the_ramp_fails():
