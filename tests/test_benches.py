@@ -315,17 +315,18 @@ def test_kgain_converts_in_the_half_after_its_integration(bench):
 
 @pytest.mark.parametrize("name, period", [("kgain", 100e-6), ("kgain50", 20e-6)])
 def test_kgain_runs_are_short(name, period):
-    # the two passes now take 3.51 periods, and one more half (0.25 periods) would pass 3.55
+    # the run takes 3.2525 periods, and one more half (0.25 periods) would pass 3.3
     _, lines, schedule = DECKS[name]()
     ends = [float(line.split()[2]) for line in lines if line.startswith("tran ")]
-    assert len(ends) == 2
-    assert ends[0] <= 0.3 * period
-    assert sum(ends) <= 3.55 * period
+    (pause,) = [float(line.split()[-1]) for line in lines if line.startswith("stop when time >")]
+    assert len(ends) == 1
+    assert pause <= 0.3 * period
+    assert ends[0] <= 3.3 * period
 
-    # the second pass must still hold every window that a figure reads
-    assert schedule["fs"]["out"][1] <= ends[0]
-    assert max(case["out"][1] for case in schedule["cases"]) <= ends[1]
-    assert max(half["settled"] for half in schedule["reset"]["halves"]) <= ends[1]
+    # the run must still hold every window that a figure reads, and the FS conversion must end before the pause
+    assert schedule["fs"]["out"][1] <= pause
+    assert max(case["out"][1] for case in schedule["cases"]) <= ends[0]
+    assert max(half["settled"] for half in schedule["reset"]["halves"]) <= ends[0]
     t = Timing(period=period)
     (meas,) = [line for line in lines if line.startswith("meas tran idd_avg")]
     assert f"from={benches.time_text(t.half)} to={benches.time_text(5 * t.half)}" in meas
