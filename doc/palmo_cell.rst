@@ -138,12 +138,10 @@ waveforms each deck writes.
 Measured figures
 ----------------
 
-Every figure in the table comes from one run: ``.ci/run`` on a fresh clone of commit 64b6e93, which ran
-``signoff run signoff/palmo_cell.toml`` on the extracted netlist of the generated layout and ended SIGNOFF OPEN.
-The figures were read from build/signoff/palmo_cell/spec/values.csv and the post logs of that run, record by
-record. An earlier version of this table credited the same kgain, charge and idle figures to the CI run of
-commit b05942f. That run's pwm figures differ, because commit 4826952 changed the pwm bench, and they are not
-used here.
+Every figure in the table comes from one run: ``signoff run signoff/palmo_cell.toml`` on commit e1301fd, on
+the extracted netlist of the generated layout, which ended SIGNOFF OPEN with every fault caught. It ran on this
+machine with all eight cores and is not the CI run. The figures were read from
+build/signoff/palmo_cell/spec/values.csv and the post logs of that run.
 
 .. list-table::
    :header-rows: 1
@@ -156,130 +154,165 @@ used here.
      - Status
    * - K error (%)
      - 2 at most
-     - 1.42
-     - 1.60
-     - 1.66
+     - 0.60
+     - 0.29
+     - 0.82
      - met
    * - k_pos, k_neg
      - (against 9/11 = 0.818)
-     - 0.818, 0.814
-     - 0.817, 0.811
-     - 0.820, 0.817
+     - 0.823, 0.820
+     - 0.821, 0.817
+     - 0.825, 0.823
      -
    * - Sign balance (%)
      - (part of K error)
-     - 1.42
-     - 1.60
-     - 1.66
+     - 0.52
+     - 0.10
+     - 0.81
      -
    * - K sigma/mean, positive inputs
      - 0.01 at most
-     - 0.0035
+     - 0.0025
      -
      -
      - met
    * - K sigma/mean, negative inputs
      - 0.01 at most
-     - 0.042
+     - 0.0027
      -
      -
-     - missed
+     - met
    * - INL (% FS)
      - 0.5 at most
-     - 0.38
-     - 0.56
+     - 0.37
+     - 0.60
      - 0.37
      - missed at ss_hot
    * - Zero offset (% FS)
      - 1 at most
-     - 0.12
+     - 0.13
      - 0.16
-     - 0.11
+     - 0.12
      - met
    * - Zero offset, 30 mismatch samples (% FS)
      - 1 at most
-     - -7.9 to +5.8, 2 samples without a figure
+     - 0.02 to 7.8, 25 outside
      -
      -
      - missed
    * - Supply current (uA)
      - 20 at most
-     - 3.12
-     - 2.37
-     - 4.22
+     - 3.68
+     - 2.82
+     - 4.95
      - met
    * - Area (um2)
      - 15000 at most, 8000 stretch
-     - 5836
+     - 7867
      -
      -
      - met
    * - Sign balance, 30 mismatch samples (%)
      - +-2 (project row)
-     - -100 to +40.6, 29 outside
+     - -57.7 to +35.4, all outside
      -
      -
      - missed
    * - Dead zone (% FS)
      - +-0.3 (project row)
-     - 0.20
-     - 0.60
-     - 0.19
+     - -0.07
+     - 0.32
+     - -0.12
      - missed at ss_hot
    * - Turn-on loss, 5% FS dump (% FS)
      - +-0.3 (project row)
-     - 0.45
-     - 0.70
-     -
+     - 0.49
+     - 0.67
+     - 0.56
      - missed
    * - Turn-on loss, 5% FS removal (% FS)
      - +-0.3 (project row)
-     - 0.15
-     - 0.09
-     -
+     - 0.13
+     - 0.11
+     - 0.11
      - met
    * - Idle drift per sample (% FS)
      - 1 at most (project row)
-     - 0.099
-     - 0.086
-     - 0.091
+     - 0.113
+     - 0.065
+     - 0.159
+     - met
+   * - Ramp reset at RUN, share of VPRE, 10 kHz
+     - 0.9 at least (project row)
+     - 0.997
+     - 0.999
+     - 0.997
+     - met
+   * - Ramp reset at RUN, share of VPRE, 50 kHz
+     - 0.9 at least (project row)
+     - 0.996
+     - 0.999
+     - 0.996
+     - met
+   * - VPRE, 10 kHz (mV)
+     - 30 to 50 (project rows)
+     - 37.5 to 40.7
+     - 33.4 to 36.1
+     - 41.7 to 45.8
+     - met
+   * - VPRE, 50 kHz (mV)
+     - 30 to 50 (project rows)
+     - 35.6 to 39.3
+     - 33.8 to 38.2
+     - 38.1 to 42.0
      - met
    * - K error at 50 kHz (%)
      - 2 at most (stretch)
-     - 2.84
-     - no figure
-     - 2.42
-     - missed
+     - 1.42
+     - 1.85
+     - 1.50
+     - met
    * - FS (us)
      -
-     - 9.34
-     - 13.55
-     - 6.28
+     - 9.43
+     - 13.66
+     - 6.34
      -
    * - FS at 50 kHz (us)
      -
-     - 1.72
-     - no figure
-     - 1.20
+     - 1.74
+     - 2.41
+     - 1.21
      -
 
-The three faults of the specification were all caught in the same run's faults group (4 of 4 items). Every row
-that is missed is listed in signoff/pending with its figure and reason, and the crossings are in doc/crossings.rst.
+Every row that is missed is listed in signoff/pending with its figure and reason.
+
+Checks of the new figures
+-------------------------
+
+- The reset share was read a second time by ngspice itself: the kgain50 deck of the ss_hot run folder was run
+  again with ``meas tran ... find v(xdut.ramp) at=...`` at each RUN rise and ``find v(xdut.vl)`` or
+  ``v(xdut.vh)`` at each settled reading. The six shares agree with the post script to five digits (1.0043,
+  1.0023, 1.0008, 1.0004, 1.0002 and 1.0008), and so do the start levels (33.85 and 38.24 mV).
+- VPRE by hand: each chain is six segments of 590 ohm plus 1112 ohm/um times 8.5 um, 60.3 kOhm in all, fed
+  with 2.5 times the reference current. With the 274 nA reference of the startup run in doc/crossings.rst
+  (commit 9538865) that gives 41.3 mV, against 40.7 mV (VH) and 37.5 mV (VL) at tt in the table. The VL feed
+  copies the reference at a lower drain voltage than the diode it copies, which accounts for part of the lower
+  figure.
 
 Open problems
 -------------
 
-Every item below comes from the same run unless it names another.
-
 - The comparator offset is far from its budget. Across the 30 mismatch samples the zero offset spreads over
   several percent of FS, so the offset sigma of a comparator is many times its 0.9 mV budget. Offset nulling is
   the fix (R13 in doc/design_review.rst).
-- Mismatch sample 4 gives a low k_neg and no mix output in kgain, and samples 20 and 29 give no full-scale pulse
-  in pwm. The design review traced these to the res_xhigh_po start chains, which the simulator takes to hundreds
-  of volts in one step, so they are solver faults and not circuit failures (R14).
-- The turn-on loss of a 5% FS dump misses its row at tt and ss_hot, and the extra charge of the extracted source
-  gate is not traced. signoff/pending quotes 0.17% FS on the schematic without naming a run. The only recorded
-  schematic figure at tt is 0.174% FS, from the charge bench on commit 9983af7
-  (``python3 -m bloom_ladder.crossings charge tt ss_hot ff_cold``, doc/crossings.rst of commit c113f52). That
-  cell had regular-Vt comparator loads and no trim capacitor, so the two figures do not come from one cell.
-- At 50 kHz, case n25 at ss_hot gives two output pulses, and K error is over 2% at tt and ff_cold (R14).
+- INL misses at ss_hot. The ramp slope holds within 0.3% up to VREF + 0.5 V there, and the step from +0.4 V to
+  +0.5 V converts 84 ns longer than the step below it, so CMP_MAIN trips about 2.8 mV late near the top of its
+  input range (read from the pwm waveforms of the signoff run on commit 148b95e). This is comparator work (R13).
+- The turn-on loss of a 5% FS dump misses its row at every corner, and the dead zone misses at ss_hot. The
+  source's gate line is an unbuffered cascoded diode, and the buffered gate lines of R12 are to fix it.
+- The sign balance under mismatch needs the sink copy of R12.
+- In the run on commit 148b95e the dead zone of the negative cases was -0.30% FS at tt and -0.40% FS at
+  ff_cold. The extracted netlist had 1.1 fF from CONVB to V_C, which moved V_C by about -0.7 mV at every CONV
+  rise whatever the sign of the state. Routing CONVB and the other steering and reset lines as digital nets
+  took that coupling to 0.24 fF and brought the figures to -0.07% and -0.12% FS.
