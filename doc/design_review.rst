@@ -28,11 +28,11 @@ First review
      - Blocking
      - One gate-switched pfet_01v8 source and one nfet_01v8 sink serve both integration and ramp, so K is
        C_R / C_INT. The devices stay small (2/1 um) and their turn-on charge is budgeted at 0.3% FS.
-     - Project rows dead_zone (kgain.dead_zone_pct_fs at every corner) and turn_on_loss_p, turn_on_loss_n
-       (the charge bench at 5% FS, tt and ss_hot). The charge bench also prints the loss at 25% and 75% FS.
-       In the CI run of commit 64b6e93 (the run of doc/palmo_cell.rst) the removal loss met its row (0.15% FS
-       at most), while the dump loss (0.45% and 0.70% FS) and the dead zone at ss_hot (0.60% FS) did not. Both
-       are open in signoff/pending.
+     - Project rows dead_zone (kgain.dead_zone_pct_fs) and turn_on_loss_p, turn_on_loss_n (the charge bench
+       at 5% FS), all at every corner. The charge bench also prints the loss at 25% and 75% FS. In the signoff
+       run on commit e1301fd (the run of doc/palmo_cell.rst) the removal loss met its row (0.13% FS at most),
+       while the dump loss (0.49%, 0.67% and 0.56% FS at tt, ss_hot and ff_cold) and the dead zone at ss_hot
+       (0.32% FS) did not. Both are open in signoff/pending, for the buffered gate lines of R12.
    * - R2
      - A global 5 ns step cap makes every bench too slow for CI.
      - Blocking
@@ -43,15 +43,16 @@ First review
        the cell (doc/runtime.rst). No recorded run gives how far the widths moved.
      - ``python3 -m bloom_ladder.stepcap`` (``make step-cap``) runs kgain with and without a 1 ns cap. Run
        outside CI on commit 9538865: the widths lie up to 5.44 ns apart, so the 1 ns hold is not met, while K
-       moves by 0.07% (doc/runtime.rst). This miss is kept open. It has no row in signoff/pending yet, and
-       issue 6 adds one or meets the hold.
+       moves by 0.07% (doc/runtime.rst). This miss is kept open in signoff/pending as
+       palmo_cell-benches:step_cap. It has not been run again on revision B.
    * - R3
      - A ramp reset to VREF leaves CMP_ZERO on its own trip point, so its delay cancels in one half only.
      - Blocking
      - The ramp starts at VREF - VPRE in a positive half and VREF + VPRE in a negative half, from two
-       xhigh_po resistors fed by bias copies (res_high_po from R14 on). The plan puts VPRE at 30 to 50 mV,
-       and no recorded run has printed it. The 0.9 mV offset sigma of each comparator is not met yet (R13,
-       and zero_offset_mc in signoff/pending).
+       resistor chains fed by bias copies (res_high_po from R14 on). kgain and kgain50 print VPRE, and
+       project rows hold it to 30 to 50 mV: 33.4 to 45.8 mV at 10 kHz and 33.8 to 42.0 mV at 50 kHz over the
+       three corners in the signoff run on commit e1301fd. The 0.9 mV offset sigma of each comparator is not
+       met yet (R13, and zero_offset_mc in signoff/pending).
      - pwm prints the CMP_ZERO and CMP_MAIN edge times of every half it converts, over the 30 mismatch
        samples too. ``python3 -m bloom_ladder.inject`` (``make inject``) converts VREF +- 1 mV in both halves
        with +3.6 mV and -3.6 mV in series with the CMP_ZERO reference input of a test copy of the netlist, and
@@ -120,7 +121,8 @@ These cases were raised by reading the plan. Each was checked with the shortest 
    sink's, and every copy is cascoded at the drain voltage of the device it copies, which brings the
    systematic ratio within 0.1% at all three corners. The random part remains: the project row
    sign_balance_mc (kgain.sign_balance_pct within +-2% over 30 mismatch samples) fails, from -100% to +40.6%
-   in the CI run of commit 64b6e93, and it is listed in signoff/pending with its figure. Closing it by matching
+   in the CI run of commit 64b6e93 and from -57.7% to +35.4% in the signoff run on commit e1301fd, and it is
+   listed in signoff/pending with its figure. Closing it by matching
    needs the source and sink devices and their mirrors in strong inversion with far larger gates, which the
    turn-on charge budget of R1 does not allow at this current. R12 replaces matching with a copy of the source
    current into the sink.
@@ -133,7 +135,8 @@ These cases were raised by reading the plan. Each was checked with the shortest 
    benches, which drive V_C from a source. The cell resets the ramp and the steering node before CONV
    moves, and CONV moves in the middle of the boundary interval. The idle bench leaves V_C undriven over
    three samples with a conversion in each, and the project row idle_drift holds the drift per sample to 1% FS
-   at every corner (0.099% FS at most in the CI run of commit 64b6e93). The mismatch samples run outside CI to
+   at every corner (0.099% FS at most in the CI run of commit 64b6e93, 0.159% FS at most in the signoff run on
+   commit e1301fd). The mismatch samples run outside CI to
    save CI time: ``signoff sim signoff/palmo_cell.toml idle --corner tt --samples 10`` on commit 64b6e93 gave
    0.129% FS at most. The bench starts V_C at VREF, so it misses a loss that grows with V_C - VREF, which R15
    and R17 take up.
@@ -190,9 +193,14 @@ same finding.
        voids a run in which V_C, the ramp, VH or VL leaves -0.3 V to VDD + 0.3 V, or whose data lacks one of
        them. Stronger reset and RATE switches bring the ramp to 90% of VPRE or more before RUN, and OUT starts
        only on a CMP_ZERO edge after RUN.
-     - Issue 6 (part 1) builds it. Covered by the validity check in every bench's post script (tests in
-       tests/test_measure.py), the reset_settle rows on kgain and kgain50 at every corner, and the
-       res_high_po start chains.
+     - Built in issue 6 (part 1). The validity check runs in every bench's post script, with its tests in
+       tests/test_measure.py. The project rows reset_settle (kgain50) and reset_settle_10k (kgain) hold the
+       share at 0.9 or more, and vpre, vpre_top, vpre_50k and vpre_top_50k hold VPRE to 30 to 50 mV, all at
+       every corner. In the signoff run on commit e1301fd the least share was 0.996 at 50 kHz and 0.997 at
+       10 kHz. The three samples of the first cell now run normally: kgain sample 4 gives k_neg 0.824 and a
+       mix output of 2.24 us (its sign balance of +35.4% is mismatch, R12), and pwm samples 20 and 29 convert
+       full scale (FS 9.08 us and 10.56 us, zero offset 1.26% and 2.96% FS, R13). kgain50 at ss_hot gives
+       one pulse in every half and K error 1.85%.
    * - R15
      - Nulling CMP_MAIN at its own level moves one of its input gates between V_C and a fixed level in every
        sample, and each move takes charge from C_INT in proportion to V_C - VREF. No row sees it, because the
