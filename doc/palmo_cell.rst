@@ -294,11 +294,11 @@ Checks of the new figures
   again with ``meas tran ... find v(xdut.ramp) at=...`` at each RUN rise and ``find v(xdut.vl)`` or
   ``v(xdut.vh)`` at each settled reading. The six shares agree with the post script to five digits (1.0043,
   1.0023, 1.0008, 1.0004, 1.0002 and 1.0008), and so do the start levels (33.85 and 38.24 mV).
-- VPRE by hand: each chain is six segments of 590 ohm plus 1112 ohm/um times 8.5 um, 60.3 kOhm in all, fed
-  with 2.5 times the reference current. With the 274 nA reference of the startup run in doc/crossings.rst
-  (commit 9538865) that gives 41.3 mV, against 40.7 mV (VH) and 37.5 mV (VL) at tt in the table. The VL feed
-  copies the reference at a lower drain voltage than the diode it copies, which accounts for part of the lower
-  figure.
+- VPRE calculated from the chain: each chain is six segments of 590 ohm plus 1112 ohm/um times 8.5 um, 60.3 kOhm
+  in all, fed with 2.5 times the reference current. With the 274 nA reference of the startup run in
+  doc/crossings.rst (commit 9538865) that gives 41.3 mV, against 40.7 mV (VH) and 37.5 mV (VL) at tt in the
+  table. The VL feed copies the reference at a lower drain voltage than the diode it copies, which accounts for
+  part of the lower figure.
 
 Open problems
 -------------

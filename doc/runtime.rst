@@ -1,10 +1,9 @@
 Run times
 =========
 
-CI must end within 60 minutes on a two-core machine. Every bench runs on the extracted netlist. kgain, kgain50,
-pwm and idle run at the three corners, and charge at tt and ss_hot, the corners of its two turn-on rows. kgain
-and pwm also run over 30 mismatch samples at tt, and the faults rebuild the layout and run kgain again, so the
-bench run time sets the CI time. This note gives the measured times and the choices that keep CI inside its
+CI must end within 60 minutes on a two-core machine. Every bench runs on the extracted netlist at the three
+corners, kgain and pwm also over 30 mismatch samples at tt, and the faults rebuild the layout and run kgain
+again, so the bench run time sets the CI time. This note gives the measured times and the choices that keep CI inside its
 budget.
 
 Simulator settings
@@ -14,7 +13,7 @@ The decks give ``tran`` no largest step, so ngspice limits its step to the print
 run where that is shorter. The print step is a hundredth of the sample period, so no step is longer than 1 us at
 10 kHz or 0.2 us in kgain50. There is no finer cap. Breakpoints come from the clock edges of the PWL sources,
 and widths from interpolated VDD/2 crossings. The options in signoff/palmo_cell.toml are
-``method=gear reltol=1e-4 bypass=1``:
+``method=gear reltol=1e-4 bypass=1 klu``:
 
 - In scratch runs on an earlier, uncommitted version of the cell, trapezoidal integration and Gear at the default
   reltol (1e-3) both gave K several percent away from Gear at reltol 1e-4, and a run at reltol 2e-4 of the
@@ -24,6 +23,39 @@ and widths from interpolated VDD/2 crossings. The options in signoff/palmo_cell.
   moved by 2.4 ns at most (n25 and mix outputs), and the pwm figures by 0.006% FS at most (two copies of the
   signoff run folder of ``signoff sim signoff/palmo_cell.toml kgain --corner tt --samples 0 --schematic`` on
   commit 9538865, run again with and without ``bypass=1``, and the same for pwm).
+- Long steps and bistable logic do not mix. A static latch in the output logic (a version on top of commit
+  caf9688, not committed) fell from one state to the other in a single 0.6 us step with bypass, and came to rest
+  on its balance point for 1.7 us without bypass, because Gear damps an unstable point at steps far longer than
+  the latch's own time constant. The cell therefore holds ARM on a dynamic node (doc/palmo_cell.rst), and new
+  logic must not rely on a latch resolving in the simulator.
+- KLU factors the matrix of the extracted netlist in less time. On the cell of commit caf9688, with the decks of
+  commit ff1e5f5, KLU alone moved K by 0.040% at most, INL by 0.019% FS (pwm at ss_hot) and the zero offset by
+  0.005% FS at most, and saved about 6% of a run. On revision B (commit e1301fd) the INL of pwm at ss_hot is
+  less steady: with one unconnected PWL source added, which changes nothing but the time steps (one edge at
+  12.345 us or at 37.89 us), it read 0.594%, 0.629% and 0.598% FS without KLU and 0.598%, 0.594% and 0.592%
+  FS with it. KLU against no KLU moved it by +0.003% FS with the present decks and by -0.045% FS with the decks
+  of commit b1ca8fc. The move is inside the bench's own scatter of 0.035% FS there, but that scatter is itself
+  over the 0.02% FS that a setting may move INL, so INL at ss_hot cannot tell settings apart that finely. Runs
+  by copying the pwm run folder of the signoff run on commit e1301fd and running ngspice on it with the
+  changes, one core each.
+
+Bench decks
+-----------
+
+The decks were changed to simulate less without changing what any figure means (commit ff1e5f5):
+
+- kgain, kgain50 and charge run one transient analysis. It stops after the FS conversion, measures FS, sets the
+  ends of the input pulses from it with ``alter`` and goes on, in place of a first run, ``alterparam``, ``reset``
+  and a second run. The inputs are now exact fractions of the FS of the same run.
+- RUN pulses only in halves that convert, and in kgain also in the four halves of the supply average.
+- The V_C preset switch closes on the S edge, and pwm moves V_C from the S edge.
+- Each deck saves only the vectors it writes or measures.
+
+On the cell of commit caf9688 these moved K by 0.06% at most, except k_neg of kgain at ss_hot by -0.11%. An
+unconnected PWL source, which changes only the time steps, moved that same figure by -0.067%, so the bench
+scatters by about as much. INL and the zero offset moved by 0.008% FS at most, the turn-on losses by 0.003% FS,
+the idle drift by 0.001% FS and the supply current by -0.05% to -0.51%. kgain50 at ss_hot could not be
+compared there, because the first cell gave two pulses in one half (R14).
 
 Step-cap check (R2)
 -------------------
@@ -67,8 +99,8 @@ was added. The free run took 53 s and the capped run 27 minutes.
 
 The check fails: the worst width is 5.44 ns from the capped run, against 1 ns. The input widths differ too (up to
 4.7 ns), because each run sets them from its own FS measurement. K moves by 0.07% between the runs, which is far
-inside the K rows, but the 1 ns hold is not met. It has no row in signoff/pending yet, and issue 6 adds one or
-meets the hold.
+inside the K rows, but the 1 ns hold is not met. It stays open in signoff/pending as
+palmo_cell-benches:step_cap, and it has not been run on revision B.
 
 CI steps
 --------
