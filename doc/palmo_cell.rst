@@ -297,8 +297,8 @@ Checks of the new figures
 - VPRE calculated from the chain: each chain is six segments of 590 ohm plus 1112 ohm/um times 8.5 um, 60.3 kOhm
   in all, fed with 2.5 times the reference current. With the 274 nA reference of the startup run in
   doc/crossings.rst (commit 9538865) that gives 41.3 mV, against 40.7 mV (VH) and 37.5 mV (VL) at tt in the
-  table. The VL feed copies the reference at a lower drain voltage than the diode it copies, which accounts for
-  part of the lower figure.
+  table. VH lies 1.6% and VL 9% below the calculation. The VL difference has not been traced, and it leaves VPRE
+  inside its rows at every corner.
 
 Open problems
 -------------
