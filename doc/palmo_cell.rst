@@ -297,8 +297,11 @@ Checks of the new figures
 - VPRE calculated from the chain: each chain is six segments of 590 ohm plus 1112 ohm/um times 8.5 um, 60.3 kOhm
   in all, fed with 2.5 times the reference current. With the 274 nA reference of the startup run in
   doc/crossings.rst (commit 9538865) that gives 41.3 mV, against 40.7 mV (VH) and 37.5 mV (VL) at tt in the
-  table. VH lies 1.6% and VL 9% below the calculation. The VL difference has not been traced, and it leaves VPRE
-  inside its rows at every corner.
+  table. An operating point of the schematic at tt (commit d9c3c8c, ngspice on the cell netlist with the tt
+  models) gives the bias diode 274 nA and the feeds 718 nA into VH and 663 nA out of VL, 2.62 and 2.38 times
+  in place of 2.5, because the p feed sits at a larger source-drain voltage than the diode it copies and the n
+  feed at a smaller drain voltage than REF. Each chain then reads 56.5 kOhm, 6% under the calculation, which
+  is not traced.
 
 Open problems
 -------------
