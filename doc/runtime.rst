@@ -99,8 +99,13 @@ was added. The free run took 53 s and the capped run 27 minutes.
 
 The check fails: the worst width is 5.44 ns from the capped run, against 1 ns. The input widths differ too (up to
 4.7 ns), because each run sets them from its own FS measurement. K moves by 0.07% between the runs, which is far
-inside the K rows, but the 1 ns hold is not met. It stays open in signoff/pending as
-palmo_cell-benches:step_cap, and it has not been run on revision B.
+inside the K rows, but the 1 ns hold is not met.
+
+It was run again on revision B (``make step-cap`` on commit ab68b58, whose cell and decks are those of
+e1301fd, with ``method=gear reltol=1e-4 bypass=1 klu``). The widths now lie further apart: FS by 15.0 ns, the
+outputs by up to 14.3 ns (n75) and the inputs, which each run sets from its own FS, by up to 11.3 ns. k_pos
+moves by -0.06% and k_neg by +0.16% between the runs. The hold stays open in signoff/pending as
+palmo_cell-benches:step_cap.
 
 CI steps
 --------
