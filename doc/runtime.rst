@@ -110,70 +110,126 @@ palmo_cell-benches:step_cap.
 CI steps
 --------
 
-.ci/run was timed on a fresh clone of commit 64b6e93, with an empty HOME and pinned to two cores of this machine
-(``taskset -c 2,3``), while the other cores were mostly idle. It ended SIGNOFF OPEN after 55.5 minutes
-(``time`` gave 55 min 30 s of wall time and 106 min of user time).
+.ci/run was timed on a fresh clone of commit e1301fd, with an empty HOME, ``CI=true`` and a copy of the shared
+folder beside it, pinned to two cores of this machine (``taskset -c 0,1``). Other work ran on the remaining
+cores for part of the time. It ended SIGNOFF OPEN with every fault caught, after 57.2 minutes (``time`` gave
+57 min 12 s of wall time and 110 min of user time). That is inside the 60 minutes, but over the 40-minute
+target of revision B, which stays open in signoff/pending as palmo_cell-benches:cost.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time
-   * - Python packages
-     - 2 s
-   * - Unit tests (400, including the size probe at five corners)
-     - 106 s
+   * - Install (``make venv``: the environment and its pinned packages)
+     - 13 s
+   * - Unit tests (514)
+     - 93 s
    * - Netlists, bench decks and layout (``make cell``)
-     - 57 s
+     - 68 s
    * - Guard-ring check
      - 1 s
    * - signoff: DRC, LVS and extraction
-     - 27 s
-   * - signoff: every spec row (84 bench runs)
-     - 2862 s
+     - 32 s
+   * - signoff: every spec row (75 bench runs)
+     - 2882 s
    * - signoff: the four faults, each with its own build
-     - 300 s
+     - 373 s
    * - Whole run
-     - 3329 s
+     - 3432 s
 
-One run of each bench in that sign-off, from the run folder's deck to its post script, on the extracted netlist:
+Bench cost
+----------
+
+One run of each bench in that sign-off, from the run folder's deck to its post script, on the extracted netlist.
+signoff ran two benches at a time on the two cores, so each is close to one core's time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated
+     - Budget at tt
      - tt
      - ss_hot
      - ff_cold
+     - Met
    * - kgain
-     - 26 + 325 us
-     - 89 s
-     - 69 s
-     - 84 s
+     - 40 s
+     - 63 s
+     - 55 s
+     - 76 s
+     - no
    * - pwm
-     - 350 us
-     - 90 s
-     - 91 s
-     - 108 s
+     - 40 s
+     - 71 s
+     - 77 s
+     - 94 s
+     - no
    * - kgain50
-     - 5.2 + 65 us
-     - 61 s
-     - 50 s
-     - 66 s
-   * - charge
-     - 27 + 175 us
-     - 38 s
      - 30 s
-     -
+     - 69 s
+     - 53 s
+     - 70 s
+     - no
+   * - charge
+     - 30 s
+     - 32 s
+     - 31 s
+     - 24 s
+     - no
    * - idle
-     - 301 us
-     - 40 s
-     - 40 s
-     - 48 s
+     - 30 s
+     - 44 s
+     - 46 s
+     - 39 s
+     - no
 
-In that sign-off a kgain or pwm run took 69 to 108 s of one core, against the plan's 20 s. About 7 to 10 s of
-every run is spent loading the kit's models and the cell before the first analysis. The rest goes to device
-evaluation at clock edges, comparator trips and ramp resets, where Gear integration at reltol 1e-4 needs steps of a
-few nanoseconds. The margin under 60 minutes is small, so the next cell should cut device count or bench length
-before it adds corners or samples.
+The 30 mismatch samples took 51 to 98 s each for kgain (median 69 s) and 69 to 103 s for pwm (median 90 s).
+
+These times move with the load on the machine, which is a virtual one: the same kgain50 deck took 70 s in one
+batch and 41 s in another a few minutes later. The device loads of a run do not move with it, so the cut made by the
+deck changes was measured that way too. Each bench of revision B (commit e1301fd) ran at tt once with the decks
+of commit b1ca8fc and once with those of e1301fd, with ``rusage all`` added, and the cost is the transient
+analysis time divided by the load time of one Newton iteration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Iterations before / after
+     - Device loads before / after
+     - Ratio
+   * - kgain
+     - 32448 / 28705
+     - 46464 / 39683
+     - 0.85
+   * - pwm
+     - 38721 / 33590
+     - 54859 / 46151
+     - 0.84
+   * - kgain50
+     - 27285 / 24594
+     - 39480 / 34267
+     - 0.87
+   * - charge
+     - 14246 / 12303
+     - 20951 / 17120
+     - 0.82
+   * - idle
+     - 18349 / 17760
+     - 26343 / 24176
+     - 0.92
+
+The decks before ran their first, short transient analysis before a ``reset``, which clears the counts, so the
+counts before leave out about a tenth of kgain, kgain50 and charge. On the first cell (commit caf9688) the same
+changes gave ratios of 0.74 (kgain), 0.82 (pwm), 0.75 (kgain50), 0.65 (charge) and 0.94 (idle).
+
+Most of a run is the cell's own events. A half that converts or integrates costs 400 to 480 accepted time
+points, at the S edge with the ramp reset, at RUN, at each comparator trip and at each input edge, and between
+them the step reaches the 1 us cap. A quarter of the attempted points are rejected by the truncation error test,
+and an attempted point takes 4.4 to 4.7 Newton iterations. Device evaluation is two thirds of the analysis. pwm
+needs its 14 converting halves, kgain its 13 halves and idle its 12, so no half can be dropped. Looser tolerances
+(``chgtol``, ``abstol``) changed INL by far more than the 0.02% FS allowed, and a larger print step saved little.
+Two ways of forming the inputs inside one run were tried and dropped: XSPICE one-shots, because any XSPICE model in
+the deck added about 45% to the iterations, and a behavioural source, because its pulse end has no breakpoint and
+one dump was stepped over by 33 ns. The ladder bench plans XSPICE gates, so it should be timed with that in mind.
