@@ -186,11 +186,11 @@ signoff ran two benches at a time on the two cores, so each is close to one core
 
 The 30 mismatch samples took 51 to 98 s each for kgain (median 69 s) and 69 to 103 s for pwm (median 90 s).
 
-These times move with the load on the machine, which is a virtual one: the same kgain50 deck took 70 s in one
-batch and 41 s in another a few minutes later. The device loads of a run do not move with it, so the cut made by the
-deck changes was measured that way too. Each bench of revision B (commit e1301fd) ran at tt once with the decks
-of commit b1ca8fc and once with those of e1301fd, with ``rusage all`` added, and the cost is the transient
-analysis time divided by the load time of one Newton iteration:
+These times move with the load on the machine, which is a virtual one: the same kgain50 deck took 70 s in one batch
+and 41 s in another a few minutes later. The device loads of a run do not move with it, so the cut made by the deck
+changes was measured that way too. Each bench of revision B (commit e1301fd) ran at tt once with the decks of
+commit b1ca8fc and once with those of e1301fd, with ``rusage all`` added, and the cost is the transient analysis
+time divided by the load time of one Newton iteration:
 
 .. list-table::
    :header-rows: 1
