@@ -163,8 +163,8 @@ same finding.
    * - R12
      - The sign balance reads the ratio of the sink current to the source current, and the random mismatch
        of the 2/1 um devices and their mirrors is far larger than the row allows. It ran from -100% to +40.6%
-       over 30 mismatch samples in the CI run of commit 64b6e93 (second review, case 1). Matching by area alone needs gates too large to turn on within
-       the R1 budget at 1.62 V.
+       over 30 mismatch samples in the CI run of commit 64b6e93 (second review, case 1). Matching by area
+       alone needs gates too large to turn on within the R1 budget at 1.62 V.
      - Blocking
      - The sink copies the source current once per sample through a memory capacitor and a line buffer, and
        both gate lines are buffered so that turn-on stays fast.

@@ -3,8 +3,8 @@ Run times
 
 CI must end within 60 minutes on a two-core machine. Every bench runs on the extracted netlist at the three
 corners, kgain and pwm also over 30 mismatch samples at tt, and the faults rebuild the layout and run kgain
-again, so the bench run time sets the CI time. This note gives the measured times and the choices that keep CI inside its
-budget.
+again, so the bench run time sets the CI time. This note gives the measured times and the choices that keep CI
+inside its budget.
 
 Simulator settings
 ------------------
