@@ -165,8 +165,8 @@ class MeasuredPulses:
     The source starts with widths from a guess of FS. The run pauses after the FS conversion, and the control lines
     rewrite the pulse ends from the measured FS before it resumes, so every edge keeps its breakpoints. A
     behavioural source that ends each pulse from a bench timer has no breakpoint there, and ngspice stepped over
-    one such end in a single step of 94 ns. Any XSPICE model in the deck, such as a one-shot, added about 45% to the Newton
-    iterations of the whole run.
+    one such end in a single step of 94 ns. Any XSPICE model in the deck, such as a one-shot, added about 45% to the
+    Newton iterations of the whole run.
     """
 
     def __init__(self, name):
@@ -625,8 +625,8 @@ def startup_schedule(timing, current, name="startup", level=STARTUP_LEVEL, ramp=
     preset.pulse(0.0, t.half_start(0, "A", True) + t.boundary / 4)
     end = t.window(0, "A", False)[1] + t.boundary / 8
     schedule = {"bench": "startup_bias", "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)",
-                "bounded": list(BOUNDED), "bias": "v(xdut.bg)", "current": current, "settled_at": t.start, "level": level,
-                "out": {"pos": list(t.window(0, "A", True)), "neg": list(t.window(0, "A", False))}}
+                "bounded": list(BOUNDED), "bias": "v(xdut.bg)", "current": current, "settled_at": t.start,
+                "level": level, "out": {"pos": list(t.window(0, "A", True)), "neg": list(t.window(0, "A", False))}}
     return clocks, preset, end, schedule
 
 

@@ -340,7 +340,8 @@ def test_one_run_pauses_between_the_fs_conversion_and_the_first_input(bench):
     assert [line for line in control if line.startswith("tran ")] == [control[stop + 1]]
     pause = float(re.fullmatch(r"stop when time > (\S+)", control[stop])[1])
     t = Timing(period=20e-6 if bench == "kgain50" else 100e-6)
-    first = min(each["window"][0] for case in schedule["cases"] for each in case["inputs"]) + benches.INPUT_DELAY * t.half
+    first = min(each["window"][0] for case in schedule["cases"] for each in case["inputs"])
+    first += benches.INPUT_DELAY * t.half
     assert schedule["fs"]["out"][1] < pause < first
     # the rewrite happens only with a measured FS, and the pause is cleared before the run resumes
     measured = control.index("let fs_first = 0")
