@@ -220,8 +220,39 @@ def _source(build):
     build.nor("NNO", ["NON", "NPASS"], "NRAIL", "logic.nsw")
 
     # STEERING
-    build.tgate("STI", "COM", "VC", "CONVB", "CONV", "steer", "ramp", "steer_n", "steer_p")
+    # While CONV is low, COM joins V_C only while RUN is high. In between, the follower holds COM at V_C, so
+    # neither a reset ramp level nor the last conversion is shared into C_INT. The two enables interlock, so
+    # the follower and V_C are never joined.
+    build.tgate("STI", "COM", "VC", "INTN", "INTP", "steer", "ramp", "steer_n", "steer_p")
     build.tgate("STR", "COM", "RAMP", "CONV", "CONVB", "steer", "ramp", "steer_n", "steer_p")
+    build.tgate("STF", "COM", "FOL", "PCHN", "PCHP", "steer", "ramp", "steer_n", "steer_p")
+    build.inv("IRN", "RUN", "RUNB", "logic.steer")
+    build.nor("NIN", ["CONV", "RUNB", "PCHN"], "INTN", "logic.steer")
+    build.inv("IIN", "INTN", "INTP", "logic.steer")
+    build.nor("NPC", ["CONV", "RUN", "INTN"], "PCHN", "logic.steer")
+    build.inv("IPC", "PCHN", "PCHP", "logic.steer")
+    _follower(build)
+
+
+def _follower(build):
+    """Unity-gain follower from V_C to FOL: an n-input and a p-input five-transistor amplifier share the output,
+    so that one of them works wherever V_C lies in VREF +- 0.5 V."""
+    group = "follower"
+    size = lambda key: build.size("follower", key)
+
+    # N INPUT
+    build.mos("FN1", "nfet_01v8_lvt", "FO_DN", "VC", "FO_TN", size("pair_n"), group)
+    build.mos("FN2", "nfet_01v8_lvt", "FOL", "FOL", "FO_TN", size("pair_n"), group)
+    build.mos("FLP1", "pfet_01v8_lvt", "FO_DN", "FO_DN", "VDD", size("load_p"), group)
+    build.mos("FLP2", "pfet_01v8_lvt", "FOL", "FO_DN", "VDD", size("load_p"), group)
+    build.n("FTN", "FO_TN", "BG", "VSS", size("tail_n"), group)
+
+    # P INPUT
+    build.p("FP1", "FO_DP", "VC", "FO_TP", size("pair_p"), group)
+    build.p("FP2", "FOL", "FOL", "FO_TP", size("pair_p"), group)
+    build.mos("FLN1", "nfet_01v8_lvt", "FO_DP", "FO_DP", "VSS", size("load_n"), group)
+    build.mos("FLN2", "nfet_01v8_lvt", "FOL", "FO_DP", "VSS", size("load_n"), group)
+    build.p_mirror("FTP", "FO_TP", "VDD", size("tail_p"), group)
 
 
 def _ramp(build, sizing):
