@@ -6,14 +6,15 @@ from pathlib import Path
 
 from .palmo import build_circuit, load_sizing
 
-BOUNDARY = 0.08  # share of a half taken by the boundary interval
+BOUNDARY = 0.2  # share of a half taken by the boundary interval
 EDGE = 5e-9  # rise and fall of every bench logic signal
 INPUT_DELAY = 0.04  # share of a half; an input pulse starts this long after RUN rises, as a neighbour's pulse would
 FS_GUESS = 0.13  # share of the period, FS before the bench has measured it
 PRINT_STEPS = 100  # print steps of a period; with no tmax, ngspice also caps its step here
 FULL_SCALE = 0.5  # volts, V_C - VREF
 PWM_LEVELS = tuple(level / 10 for level in range(-5, 6)) + (-1e-3, 1e-3)
-IDLE_SAMPLES = 3
+IDLE_LEVELS = (0.4, -0.4, 0.0)  # volts from VREF, held in turn
+IDLE_SAMPLES = 2  # samples at each idle level
 STARTUP_RAMP = 10e-6
 STARTUP_LEVEL = 0.25  # volts above VREF converted after start-up
 STARTUP_DELAY = 40e-6  # from t = 0 to the converting sample
@@ -120,12 +121,12 @@ class Wave:
 class Clocks:
     """S, RUN and CONV over a number of halves, S high in the even ones.
 
-    converting lists the halves with CONV high, every half when None. RUN pulses only in those halves and in the
-    halves listed in running, since the cell reads RUN only together with CONV and every edge costs the simulator
-    a burst of short steps.
+    converting lists the halves with CONV high, every half when None. RUN pulses in every half, as a filter drives
+    it, because the cell reads RUN in the integrate phase too: its steering joins the common node to V_C only once
+    RUN has risen.
     """
 
-    def __init__(self, timing, halves, converting=None, running=()):
+    def __init__(self, timing, halves, converting=None):
         self.timing, self.halves = timing, halves
         t = timing
         self.end = t.start + halves * t.half
@@ -137,8 +138,7 @@ class Clocks:
             start = t.half_start(*t.nth(index))
             if index % 2 == 0:
                 self.s.pulse(start, start + t.half - EDGE)
-            if index in on or index in running:
-                self.run.pulse(start + t.boundary, start + t.half - EDGE)
+            self.run.pulse(start + t.boundary, start + t.half - EDGE)
 
         # CONV moves in the middle of the boundary interval, after the ramp and the steering node have been reset
         for first in sorted(index for index in on if index - 1 not in on):
@@ -324,9 +324,8 @@ def kgain_schedule(timing, k, name="kgain"):
 
     converting = [0] + [out for *_, out in KGAIN_PLAN]
     last = max(converting)
-    # one idle half past the last conversion, so that the sources outlast the run. RUN runs in every half of the
-    # supply average, as it does in a filter, where its edges draw a little from VDD.
-    clocks = Clocks(t, last + 2, converting=converting, running=range(*KGAIN_SUPPLY_HALVES))
+    # one idle half past the last conversion, so that the sources outlast the run
+    clocks = Clocks(t, last + 2, converting=converting)
     preset = Wave("preset")
     xip, xin = MeasuredPulses("xip"), MeasuredPulses("xin")
     waves = {"xip": xip, "xin": xin}
@@ -478,8 +477,13 @@ def pwm_schedule(timing, levels=PWM_LEVELS, name="pwm", two_halves=None):
             case[half] = list(t.window(*t.nth(index)))
     end = t.half_start(*t.nth(len(slots))) + t.boundary / 8
     points.append((clocks.end, points[-1][1]))
+
+    # the terms of the window budget (R18) are read in the half that converts full scale
+    window = cases[FULL_SCALE]["pos"]
+    full_scale = {"half": [window[0] - t.boundary, window[1]], "window": window, "run": "v(run)",
+                  "ramp": "v(xdut.ramp)", "state": "v(vc)", "reference": "v(vref)", "main": "v(xdut.main)"}
     schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)",
-                "bounded": list(BOUNDED), "cases": [cases[level] for level in levels]}
+                "bounded": list(BOUNDED), "cases": [cases[level] for level in levels], "full_scale": full_scale}
     return clocks, pwl_text(points), end, schedule
 
 
@@ -493,7 +497,7 @@ def pwm_deck(cell, k, timing=Timing(), name="pwm", rate=False, levels=PWM_LEVELS
         ("VRATE", "RATE", "0", "{vdd}" if rate else "0"),
         ("VVC", "VC", "0", vc),
     ]
-    vectors = ["v(out)", "v(vdd)", "v(xdut.zero)", "v(xdut.main)", "v(vc)"]
+    vectors = ["v(out)", "v(vdd)", "v(xdut.zero)", "v(xdut.main)", "v(vc)", "v(vref)", "v(run)"]
     lines = [
         ".control",
         save_line(vectors),
@@ -559,22 +563,49 @@ def charge_deck(cell, k, timing=Timing(), name="charge", rate=False):
 
 # IDLE
 
-def idle_schedule(timing, samples=IDLE_SAMPLES, name="idle"):
-    """V_C held at VREF until early in the first boundary interval, then read at the same point of every sample."""
+def idle_tag(level):
+    return "vref" if level == 0 else level_name(level).removeprefix("dv_")
+
+
+def idle_schedule(timing, levels=IDLE_LEVELS, samples=IDLE_SAMPLES, name="idle"):
+    """V_C preset to each level in turn and left undriven over a number of samples, each converting in phase A.
+
+    V_C is read early in the first boundary interval of every sample, before CONV rises, so that each interval
+    between readings holds exactly one sample's events. The bench switch closes after the last reading of the level
+    before, from 3/16 to 5/16 of the boundary interval, and the level's first reading follows the release.
+    """
     t = timing
-    clocks = Clocks(t, 4 * (samples + 1), converting=phase_a(range(samples + 1)))
-    release = t.start + t.boundary / 4
-    readings = [t.half_start(sample, "A", True) + t.boundary * 3 / 8 for sample in range(samples + 1)]
-    end = readings[-1] + t.boundary / 8
+    tags = [idle_tag(level) for level in levels]
+    if len(set(tags)) != len(tags):
+        raise ValueError("two idle levels share a name")
+    if samples < 2:
+        raise ValueError("an idle level needs two or more samples")
+    count = len(levels) * samples
+    clocks = Clocks(t, 4 * count + 1, converting=phase_a(range(count)))
     preset = Wave("preset")
-    preset.pulse(0.0, release)
+    held = [(0.0, f"{{vdd/2{levels[0]:+.10g}}}")]
+    entries = []
+    for rank, (level, tag) in enumerate(zip(levels, tags)):
+        first = rank * samples
+        close = t.half_start(first, "A", True) + t.boundary * 3 / 16
+        release = t.half_start(first, "A", True) + t.boundary * 5 / 16
+        if rank:
+            # the preset level moves with the switch's own edge, so that it adds no breakpoints
+            held += [(close, held[-1][1]), (close + EDGE, f"{{vdd/2{level:+.10g}}}")]
+        # the first level holds V_C from t = 0, so that the operating point has a defined state
+        preset.pulse(close if rank else 0.0, release)
+        later = range(first + 1, first + samples + 1)
+        readings = [release + t.boundary / 32] + [t.half_start(sample, "A", True) + t.boundary / 8 for sample in later]
+        entries.append({"name": tag, "dv": level, "readings": readings})
+    end = entries[-1]["readings"][-1] + t.boundary / 8
+    held.append((clocks.end, held[-1][1]))
     schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "bounded": list(BOUNDED), "state": "v(vc)",
-                "samples": readings}
-    return clocks, preset, end, schedule
+                "reference": "v(vref)", "levels": entries}
+    return clocks, preset, pwl_text(held), end, schedule
 
 
-def idle_deck(cell, k, timing=Timing(), name="idle", rate=False, samples=IDLE_SAMPLES):
-    clocks, preset, end, schedule = idle_schedule(timing, samples, name)
+def idle_deck(cell, k, timing=Timing(), name="idle", rate=False, levels=IDLE_LEVELS, samples=IDLE_SAMPLES):
+    clocks, preset, held, end, schedule = idle_schedule(timing, levels, samples, name)
     sources = clocks.sources() + [
         ("VXIP", "XIP", "0", "0"),
         ("VXIN", "XIN", "0", "0"),
@@ -582,10 +613,11 @@ def idle_deck(cell, k, timing=Timing(), name="idle", rate=False, samples=IDLE_SA
         ("VDD", "VDD", "0", "{vdd}"),
         ("VREF", "VREF", "0", "{vdd/2}"),
         ("VRATE", "RATE", "0", "{vdd}" if rate else "0"),
+        ("VSET", "VSET", "0", held),
     ]
-    vectors = ["v(vc)", "v(vdd)"]
+    vectors = ["v(vc)", "v(vdd)", "v(vref)"]
     lines = [
-        *preset_switch("VREF"),
+        *preset_switch("VSET"),
         ".control",
         save_line(vectors),
         f"tran {time_text(timing.step)} {time_text(end)}",

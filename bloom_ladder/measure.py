@@ -22,6 +22,9 @@ RUN_FALL = 20e-9                        # s; RUN falls over the last 5 ns of a c
 HALVES = ("pos", "neg")
 BOUND_MARGIN = 0.3                      # volts a bounded node may pass either rail by
 LEAST_VPRE = 5e-3                       # volts; a smaller settled start level is a broken reset, not a figure
+RAMP_FIT = (0.2, 0.8)                   # shares of the ramp's travel from its start level to V_C fitted for t_on
+WINDOW_USE = 0.9                        # share of the conversion window that a full-scale conversion may take
+PRESET_TOLERANCE = 10e-3                # volts; an idle level read further from its preset is a failed preset
 
 
 class MeasureError(Exception):
@@ -106,9 +109,13 @@ class Waveforms:
 
 def crossings(waves, signal, supply, window, what):
     """Interpolated supply/2 crossings of signal in window, with the level at each end."""
+    return margin_crossings(waves, waves.column(signal) - waves.column(supply) / 2, window, what)
+
+
+def margin_crossings(waves, margin, window, what):
+    """Interpolated zero crossings of margin, a column's worth of values, in window, with the margin at each end."""
     start, end = window
     waves.check_span(start, end, what)
-    margin = waves.column(signal) - waves.column(supply) / 2
     inside = (waves.time > start) & (waves.time < end)
     times = np.concatenate(([start], waves.time[inside], [end]))
     levels = np.concatenate((
@@ -461,7 +468,68 @@ def measure_pwm(waves, schedule):
     figures += edges
     if any("probes" in case for case in cases.values()):
         figures += [("zero_edges_missing", missing["zero"]), ("main_edges_missing", missing["main"])]
-    return figures
+    return figures + window_terms(waves, schedule, fs)
+
+
+def first_crossing(waves, margin, window, what):
+    found, _, _ = margin_crossings(waves, margin, window, what)
+    return found[0] if found else None
+
+
+def ramp_start(waves, ramp, rise, target, level, end, what):
+    """t_on in us: from RUN rising to the ramp's straight part extrapolated back to its start level.
+
+    The line is fitted to the ramp between the RAMP_FIT shares of its travel from the start level to target,
+    with the band's ends interpolated, so that a coarse time step still leaves two points.
+    """
+    bottom, top = (level + share * (target - level) for share in RAMP_FIT)
+    values = waves.column(ramp)
+    low = first_crossing(waves, values - bottom, (rise, end), what)
+    high = None if low is None else first_crossing(waves, values - top, (low, end), what)
+    if high is None:
+        return None
+    inside = (waves.time > low) & (waves.time < high)
+    times = np.concatenate(([low], waves.time[inside], [high])) - rise
+    gradient, intercept = np.polyfit(times * 1e6, np.concatenate(([bottom], values[inside], [top])), 1)
+    return float((level - intercept) / gradient)
+
+
+def window_terms(waves, schedule, fs):
+    """The terms of t_on + FS (1 + VPRE / 0.5 V) + t_d <= 0.9 of the conversion window, in the full-scale half."""
+    plan = need(schedule, "full_scale", "schedule")
+    what = "full_scale"
+    supply = text(need(schedule, "supply", "schedule"), "supply")
+    half = window(need(plan, "half", what), f"{what} half")
+    span = window(need(plan, "window", what), f"{what} window")
+    if not half[0] <= span[0] < span[1] <= half[1]:
+        raise MeasureError(f"{what}: the window [{span[0]:.9g}, {span[1]:.9g}] s lies outside its half")
+    run, ramp, state, reference, main = (text(need(plan, key, what), f"{what} {key}")
+                                         for key in ("run", "ramp", "state", "reference", "main"))
+
+    edges = pulse_edges(waves, run, supply, half, f"{what} run")
+    if not edges:
+        raise MeasureError(f"{what}: {run} does not rise in [{half[0]:.9g}, {half[1]:.9g}] s")
+    rise = edges[0]
+    level = waves.value(ramp, rise, what)
+    target = waves.value(state, rise, what)
+    if target <= level:
+        raise MeasureError(f"{what}: the ramp starts at {level:.6g} V, not below V_C at {target:.6g} V")
+    vpre = abs(level - waves.value(reference, rise, what))
+
+    # the window ends where RUN falls, so a later crossing or edge counts as none
+    late = (rise, span[1])
+    crossing = first_crossing(waves, waves.column(ramp) - waves.column(state), late, f"{what} ramp")
+    edge = first_edge(waves, main, supply, late, f"{what} main")
+    edge = None if edge is None else rise + edge
+    t_on = ramp_start(waves, ramp, rise, target, level, span[1], f"{what} ramp")
+    t_d = None if crossing is None or edge is None else (edge - crossing) * 1e6
+    ramp_time = None if fs is None else fs * (1 + vpre / STATE_FULL_SCALE)
+    total = None if t_on is None or ramp_time is None or t_d is None else t_on + ramp_time + t_d
+    limit = WINDOW_USE * (span[1] - span[0]) * 1e6
+    return [
+        ("fs_t_on_us", t_on), ("fs_vpre_mv", vpre * 1e3), ("fs_t_d_us", t_d), ("fs_sum_us", total),
+        ("fs_total_us", None if edge is None else (edge - rise) * 1e6), ("fs_window_us", limit),
+        ("fs_window_share", None if total is None else total / limit)]
 
 
 # CHARGE
@@ -494,20 +562,53 @@ def measure_charge(waves, schedule):
 
 # IDLE
 
+def idle_level(waves, state, reference, entry, name):
+    """The preset of one level and V_C - VREF at each of its readings."""
+    what = f"idle level {name}"
+    level = number(need(entry, "dv", what), f"{what} dv")
+    listed = need(entry, "readings", what)
+    if not isinstance(listed, list) or len(listed) < 3:
+        raise MeasureError(f"{what}: 'readings' must list three or more times")
+    times = [number(each, f"{what} readings") for each in listed]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{what}: 'readings' must rise")
+
+    values = np.array([waves.value(state, moment, what) - waves.value(reference, moment, what) for moment in times])
+    if abs(values[0] - level) > PRESET_TOLERANCE:
+        raise MeasureError(f"{what}: V_C - VREF is {values[0] * 1e3:.4g} mV at the first reading, not within "
+                           f"{PRESET_TOLERANCE * 1e3:g} mV of its preset {level * 1e3:g} mV")
+    return level, values
+
+
 def measure_idle(waves, schedule):
     state = text(need(schedule, "state", "schedule"), "state")
-    samples = need(schedule, "samples", "schedule")
-    if not isinstance(samples, list) or len(samples) < 3:
-        raise MeasureError("schedule: 'samples' must list three or more times")
-    times = [number(each, "samples") for each in samples]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise MeasureError("schedule: 'samples' must rise")
+    reference = text(need(schedule, "reference", "schedule"), "reference")
+    levels = need(schedule, "levels", "schedule")
+    if not isinstance(levels, list) or not levels:
+        raise MeasureError(f"schedule: 'levels' must list one or more levels, got {levels!r}")
 
-    values = np.array([waves.value(state, moment, "samples") for moment in times])
-    drift = np.diff(values)
-    return [
-        ("idle_drift_pct_fs", 100 * float(np.max(np.abs(drift))) / STATE_FULL_SCALE),
-        ("idle_drift_mean_pct_fs", 100 * float(np.mean(drift)) / STATE_FULL_SCALE)]
+    figures, seen = [], set()
+    for entry in levels:
+        name = text(need(entry, "name", "idle level"), "idle level name")
+        if not CASE_NAME.fullmatch(name):
+            raise MeasureError(f"idle level {name}: a name may hold only letters, digits and underscores")
+        if name in seen:
+            raise MeasureError(f"idle level {name} appears twice")
+        seen.add(name)
+        level, values = idle_level(waves, state, reference, entry, name)
+        drift = np.diff(values)
+        worst = max(drift, key=abs)
+        figures += [(f"idle_drift_{name}_pct_fs", 100 * float(worst) / STATE_FULL_SCALE),
+                    (f"idle_drift_mean_{name}_pct_fs", 100 * float(np.mean(drift)) / STATE_FULL_SCALE)]
+        if level == 0:
+            continue
+
+        # the share of the state lost over each sample, positive as V_C moves towards VREF; a state that has
+        # reached or crossed VREF has no such share
+        start = values[:-1]
+        lost = None if np.any(start * level <= 0) else 100 * float(np.mean(-drift / start))
+        figures.append((f"idle_loss_{name}_pct", lost))
+    return figures
 
 
 # STARTUP

@@ -186,14 +186,24 @@ def test_measured_pulses_out_of_order_fail():
         pulses.points(10e-6, 60e-6)
 
 
-@pytest.mark.parametrize("pulses, words", [([(3e-6, 0.75), (20e-6, 0.25)], "may overlap"),
-                                           ([(3e-6, 0.25), (40e-6, 0.75)], "before the last pulse")])
+# the conversion window of 20 us is the longest FS: 0.75 of it ends at 18 us, and 0.25 of it at 45 us
+@pytest.mark.parametrize("pulses, words", [([(3e-6, 0.75), (18.005e-6, 0.25)], "may overlap"),
+                                           ([(3e-6, 0.25), (40e-6, 0.75)], "before the last pulse"),
+                                           ([(3e-6, 0.25), (45e-6, 0.25)], "before the last pulse")])
 def test_measured_pulses_that_a_long_fs_would_spoil_fail(pulses, words):
     wave = benches.MeasuredPulses("xip")
     for start, fraction in pulses:
         wave.pulse(start, fraction)
     with pytest.raises(ValueError, match=words):
         wave.check(Timing(), 50e-6)
+
+
+@pytest.mark.parametrize("pulses", [[(3e-6, 0.75), (18.015e-6, 0.25)], [(3e-6, 0.25), (44.985e-6, 0.25)]])
+def test_measured_pulses_just_clear_of_a_long_fs_pass(pulses):
+    wave = benches.MeasuredPulses("xip")
+    for start, fraction in pulses:
+        wave.pulse(start, fraction)
+    wave.check(Timing(), 50e-6)
 
 
 @pytest.mark.parametrize("bench", DECKS)
@@ -302,11 +312,11 @@ def test_kgain_converts_in_the_half_after_its_integration(bench):
     dump, remove = (halves.index(each["window"]) for each in mix["inputs"])
     assert dump % 2 == 0 and remove % 2 == 1 and halves.index(mix["out"]) % 2 == 0
     assert converting == {0, 2, 4, 7, 9, 12}
-    running = converting | set(range(*benches.KGAIN_SUPPLY_HALVES))
-    assert running == {0, 1, 2, 3, 4, 7, 9, 12}
     for index, span in enumerate(halves[:13]):
         assert (high_over if index in converting else low_over)(source["CONV"], *span), index
-        assert (high_over if index in running else low_over)(source["RUN"], *span), index
+        assert high_over(source["RUN"], *span), index
+        # RUN is low over the boundary interval before each window
+        assert low_over(source["RUN"], span[0] - t.boundary, span[0]), index
     # CONV moves only in the middle of a boundary interval
     for moment, _ in source["CONV"][1:-1]:
         offset = (moment - t.start) % t.half
@@ -315,7 +325,7 @@ def test_kgain_converts_in_the_half_after_its_integration(bench):
 
 @pytest.mark.parametrize("name, period", [("kgain", 100e-6), ("kgain50", 20e-6)])
 def test_kgain_runs_are_short(name, period):
-    # the run takes 3.2525 periods, and one more half (0.25 periods) would pass 3.3
+    # the run takes 3.25625 periods, and one more half (0.25 periods) would pass 3.3
     _, lines, schedule = DECKS[name]()
     ends = [float(line.split()[2]) for line in lines if line.startswith("tran ")]
     (pause,) = [float(line.split()[-1]) for line in lines if line.startswith("stop when time >")]
@@ -352,13 +362,15 @@ def test_one_run_pauses_between_the_fs_conversion_and_the_first_input(bench):
     assert sorted(re.findall(r"alter @(\w+)\[pwl\]", "\n".join(control))) == ["vxin", "vxip"]
 
 
-def test_clocks_run_only_in_converting_halves():
-    t = Timing()
-    clocks = benches.Clocks(t, 8, converting=[1, 2, 5])
-    starts = [start for start, _ in clocks.run.pulses]
-    assert starts == pytest.approx([t.half_start(*t.nth(index)) + t.boundary for index in (1, 2, 5)], rel=0, abs=1e-12)
-    assert len(benches.Clocks(t, 8, converting=[5], running=[0, 1, 5]).run.pulses) == 3
-    assert len(benches.Clocks(t, 8).run.pulses) == 8
+@pytest.mark.parametrize("period", [100e-6, 20e-6])
+def test_clocks_run_in_every_half_after_the_boundary_interval(period):
+    t = Timing(period=period)
+    assert t.boundary == pytest.approx(0.2 * period / 4) and t.window_length == pytest.approx(0.8 * period / 4)
+    for converting in ([1, 2, 5], None):
+        clocks = benches.Clocks(t, 8, converting=converting)
+        found = [moment for pulse in clocks.run.pulses for moment in pulse]
+        expected = [moment for index in range(8) for moment in (index * t.half + t.boundary, (index + 1) * t.half - EDGE)]
+        assert found == pytest.approx(expected, rel=0, abs=1e-15)
 
 
 def test_clocks_merge_neighbouring_conversions():
@@ -412,6 +424,26 @@ def test_pwm_windows_sit_in_their_halves_at_their_level():
     # every half of the run converts a level
     assert len(windows) == 14 and windows[-1][1] == pytest.approx(14 * Timing().half)
     assert windows[-1][1] <= tran_end(deck[1]) < windows[-1][1] + Timing().boundary
+
+
+@pytest.mark.parametrize("levels", [benches.PWM_LEVELS, (-0.2, 0.5, 1e-3)])
+def test_pwm_full_scale_half_carries_run_and_window(levels):
+    deck = benches.pwm_deck("palmo_cell", K, levels=levels)
+    source = waves(deck)
+    sources, lines, schedule = deck
+    t = Timing()
+    (full,) = [case for case in schedule["cases"] if case["dv"] == 0.5]
+    plan = schedule["full_scale"]
+    assert plan["window"] == full["pos"]
+    start, end = plan["half"]
+    assert plan["window"][0] - start == pytest.approx(t.boundary) and end == plan["window"][1]
+    assert end - start == pytest.approx(t.half)
+    assert low_over(source["RUN"], start, plan["window"][0]) and high_over(source["RUN"], *plan["window"])
+    assert level(source["RUN"], start) == 0 and level(source["RUN"], end) == 0
+    assert all(level(source["VC"], moment) == pytest.approx(VDD / 2 + 0.5) for moment in plan["window"])
+    (data,) = [line for line in lines if line.startswith("wrdata ")]
+    for key in ("run", "ramp", "state", "reference", "main"):
+        assert plan[key] in data.split()[2:], key
 
 
 def test_pwm_custom_levels_convert_in_both_halves():
@@ -489,19 +521,67 @@ def test_charge_inputs_integrate_between_their_readings(fs):
 
 # IDLE
 
-def test_idle_reads_once_a_sample_after_release():
+def test_idle_holds_three_levels_two_samples_each():
     deck = DECKS["idle"]()
     source = waves(deck)
     schedule = deck[2]
-    readings = schedule["samples"]
-    assert len(readings) == benches.IDLE_SAMPLES + 1
-    assert np.allclose(np.diff(readings), Timing().period, rtol=0, atol=1e-12)
-    assert level(source["PRE"], 0.0) == VDD
-    assert low_over(source["PRE"], readings[0], tran_end(deck[1]))
-    assert readings[-1] < tran_end(deck[1])
+    t = Timing()
+    levels = schedule["levels"]
+    assert [(entry["name"], entry["dv"]) for entry in levels] == [("p400mv", 0.4), ("m400mv", -0.4), ("vref", 0.0)]
+    for rank, entry in enumerate(levels):
+        first = t.half_start(2 * rank, "A", True)
+        assert entry["readings"] == pytest.approx(
+            [first + t.boundary * 11 / 32, first + t.period + t.boundary / 8, first + 2 * t.period + t.boundary / 8],
+            rel=0, abs=1e-12)
+        # the bench switch holds the level up to its release, and V_C is undriven at every reading
+        close = 0.0 if rank == 0 else first + t.boundary * 3 / 16
+        release = first + t.boundary * 5 / 16
+        assert min(levels_over(source["PRE"], close + EDGE, release)) == VDD, entry["name"]
+        assert level(source["VSET"], close + EDGE) == pytest.approx(VDD / 2 + entry["dv"]), entry["name"]
+        assert level(source["VSET"], release) == pytest.approx(VDD / 2 + entry["dv"]), entry["name"]
+        for moment in entry["readings"]:
+            assert low_over(source["PRE"], moment - t.boundary / 32 + EDGE, moment + EDGE), (entry["name"], moment)
+            assert level(source["S"], moment) == VDD and level(source["CONV"], moment) == 0, (entry["name"], moment)
+    # a level's last reading and the next level's preset share a boundary interval
+    for earlier, later in zip(levels, levels[1:]):
+        assert earlier["readings"][-1] < later["readings"][0] < earlier["readings"][-1] + t.boundary / 4
+    assert levels[-1]["readings"][-1] < tran_end(deck[1]) <= levels[-1]["readings"][-1] + t.boundary / 8 * 1.001
     assert source["XIP"][0][1] == 0 and source["XIN"][0][1] == 0
-    conv_rises = [moment for moment, value in source["CONV"] if value == VDD]
-    assert readings[0] < min(conv_rises)
+
+
+def test_idle_readings_hold_one_sample_of_events_each():
+    clocks, preset, held, end, schedule = benches.idle_schedule(Timing())
+    readings = [moment for entry in schedule["levels"] for moment in entry["readings"]]
+    intervals = [(earlier, later) for entry in schedule["levels"]
+                 for earlier, later in zip(entry["readings"], entry["readings"][1:])]
+    assert len(intervals) == 6
+
+    def inside(times, span):
+        return sum(span[0] < moment < span[1] for moment in times)
+
+    for span in intervals:
+        assert inside([start for start, _ in clocks.s.pulses], span) == 2, span
+        assert inside([stop for _, stop in clocks.s.pulses], span) == 2, span
+        assert inside([start for start, _ in clocks.conv.pulses], span) == 1, span
+        assert inside([stop for _, stop in clocks.conv.pulses], span) == 1, span
+        assert inside([start for start, _ in clocks.run.pulses], span) == 4, span
+        assert inside([moment for pulse in preset.pulses for moment in pulse], span) == 0, span
+    # the presets between levels fall between the readings of one boundary interval
+    assert sorted(readings) == readings and len(set(readings)) == 9
+
+
+def test_idle_deck_writes_vref_and_vc():
+    sources, lines, schedule = DECKS["idle"]()
+    (data,) = [line for line in lines if line.startswith("wrdata ")]
+    for key in ("state", "reference", "supply"):
+        assert schedule[key] in data.split()[2:], key
+    assert "SPRE VC VSET PRE 0 presw" in lines
+
+
+@pytest.mark.parametrize("levels, samples, words", [((0.4, 0.4), 2, "share a name"), ((0.4, -0.4), 1, "two or more")])
+def test_idle_wrong_levels_fail(levels, samples, words):
+    with pytest.raises(ValueError, match=words):
+        benches.idle_schedule(Timing(), levels, samples)
 
 
 # STARTUP

@@ -484,10 +484,42 @@ PWM_SCENARIOS = [
 ]
 
 
-def pwm_bench(folder, levels, probes=None, halves=None):
+FS_RUN = 0.5                            # us from the start of the full-scale half to RUN rising
+FS_TERMS = {                            # the window terms of fs_half(12.5): a 0.04 V/us ramp travels 0.54 V
+    "fs_t_on_us": 0.2, "fs_vpre_mv": 40, "fs_t_d_us": 0.15, "fs_sum_us": 13.85, "fs_total_us": 13.85,
+    "fs_window_us": 22.05, "fs_window_share": 13.85 / 22.05}
+
+
+def fs_half(width, t_on=0.2, vpre=0.04, t_d=0.15, top=0.6, knee=None):
+    """The ramp (us from the half start, volts from VREF) and CMP_MAIN edge of a full-scale half of FS = width.
+
+    The ramp is held at VREF - vpre until t_on after RUN and then rises at 0.5 V per FS to top. knee = (share of the
+    travel to V_C, "below" or "above") bends the ramp to half its slope below or above that share.
+    """
+    gradient = 0.5 / width
+    begin, travel = FS_RUN + t_on, 0.5 + vpre
+    ramp = [(0.01, -vpre), (begin, -vpre)]
+    if knee is None:
+        ramp.append((begin + (top + vpre) / gradient, top))
+        crossing = begin + travel / gradient
+    elif knee[1] == "below":
+        bend = begin + knee[0] * travel / (gradient / 2)
+        ramp += [(bend, -vpre + knee[0] * travel), (bend + (top + vpre - knee[0] * travel) / gradient, top)]
+        crossing = bend + (1 - knee[0]) * travel / gradient
+    else:
+        bend = begin + knee[0] * travel / gradient
+        ramp += [(bend, -vpre + knee[0] * travel), (bend + (top + vpre - knee[0] * travel) / (gradient / 2), top)]
+        crossing = bend + (1 - knee[0]) * travel / (gradient / 2)
+    ramp += [(24.95, top), (25.0, 0.0)]
+    return {"ramp": ramp, "main": crossing + t_d, "crossing": crossing}
+
+
+def pwm_bench(folder, levels, probes=None, halves=None, full_scale=None):
     """levels: case -> (dv, pos width, neg width); probes: case -> {probe: {half: crossings}}.
 
     halves: case -> the halves its schedule lists, both by default; an unlisted half keeps its pulse in the data.
+    full_scale: the ramp and CMP_MAIN edge of the first case at 0.5 V, fs_half of its width by default; a main edge
+    of None draws none.
     """
     out, cases = [], []
     edges = {"zero": [], "main": []}
@@ -505,18 +537,31 @@ def pwm_bench(folder, levels, probes=None, halves=None):
                 edges[probe] += [spans[half][0] + offset for half, offsets in times.items() for offset in offsets]
         cases.append(case)
     end = 50 * len(levels)
+
+    # the full-scale half, with V_C held at VREF + 0.5 V over the whole run
+    full = [(50 * slot, pos) for slot, (dv, pos, _) in enumerate(levels.values()) if dv == 0.5]
+    start, width = full[0] if full else (0, 12.5)
+    drawn = full_scale or fs_half(width)
+    ramp = dict([(0.0, VREF), (start, VREF)] + [(start + offset, VREF + volts) for offset, volts in drawn["ramp"]])
+    plan = {"half": seconds((start, start + 25)), "window": seconds((start + FS_RUN, start + 25)), "run": "v(run)",
+            "ramp": "v(xdut.ramp)", "state": "v(vc)", "reference": "v(vref)", "main": "v(xdut.main)"}
     write_waves(folder / "pwm.dat", end, {
         "v(out)": pulses(*out),
         "v(xdut.cmp_zero)": square(sorted(edges["zero"])),
-        "v(xdut.cmp_main)": square(sorted(edges["main"]), start_high=True)})
+        "v(xdut.cmp_main)": square(sorted(edges["main"]), start_high=True),
+        "v(run)": pulses((start + FS_RUN, start + 24.9)),
+        "v(xdut.ramp)": sorted(ramp.items()),
+        "v(vc)": [(0.0, VREF + 0.5)],
+        "v(vref)": [(0.0, VREF)],
+        "v(xdut.main)": square([] if drawn["main"] is None else [start + drawn["main"]])})
     return {"bench": "pwm", "data": "pwm.dat", "supply": "v(vdd)", "output": "v(out)", "bounded": BOUNDED,
-            "cases": cases}
+            "cases": cases, "full_scale": plan}
 
 
 @pytest.mark.parametrize("levels, expected", PWM_SCENARIOS)
 def test_pwm_line(tmp_path, monkeypatch, capsys, levels, expected):
     found = figures(tmp_path, pwm_bench(tmp_path, levels), monkeypatch, capsys)
-    assert found == pytest.approx(expected, abs=1e-5)
+    assert found == pytest.approx({**expected, **FS_TERMS}, abs=1e-5)
 
 
 ONE_HALF = {"m50": ["neg"], "m25": ["neg"], "p25": ["pos"], "p50": ["pos"]}
@@ -528,7 +573,7 @@ def test_pwm_one_half_cases_read_their_own_half_alone(tmp_path, monkeypatch, cap
     crowded = {name: (dv, pos or (3.0 if name in ONE_HALF else 0), neg or (3.0 if name in ONE_HALF else 0))
                for name, (dv, pos, neg) in levels.items()}
     found = figures(tmp_path, pwm_bench(tmp_path, crowded, halves=ONE_HALF), monkeypatch, capsys)
-    assert found == pytest.approx(expected, abs=1e-5)
+    assert found == pytest.approx({**expected, **FS_TERMS}, abs=1e-5)
 
 
 def test_pwm_probe_edges_of_converted_halves_only(tmp_path, monkeypatch, capsys):
@@ -546,7 +591,8 @@ def test_pwm_probe_edges_of_converted_halves_only(tmp_path, monkeypatch, capsys)
 
 
 @pytest.mark.parametrize("name, clip, failed", [
-    ("p50", 0.015, ["fs_us", "inl_pct_fs", "zero_offset_pct_fs", "zero_offset_signed_pct_fs"]),
+    ("p50", 0.015, ["fs_us", "inl_pct_fs", "zero_offset_pct_fs", "zero_offset_signed_pct_fs", "fs_sum_us",
+                    "fs_window_share"]),
     ("m25", 0.015, ["inl_pct_fs", "zero_offset_pct_fs", "zero_offset_signed_pct_fs"]),
     ("m25", 0.025, []),
 ])
@@ -635,6 +681,96 @@ def test_pwm_missing_probe_column_fails(tmp_path, monkeypatch, capsys):
     fails(tmp_path, schedule, monkeypatch, capsys, "no column 'v(xdut.nothere)'")
 
 
+# WINDOW TERMS
+
+def window_terms(found):
+    return {name: value for name, value in found.items() if name in FS_TERMS}
+
+
+def fs_bench(folder, **changes):
+    return pwm_bench(folder, PWM_SCENARIOS[0][0], full_scale=fs_half(12.5, **changes))
+
+
+def test_window_terms_add_up_to_the_direct_reading(tmp_path, monkeypatch, capsys):
+    found = figures(tmp_path, fs_bench(tmp_path, t_on=0.35, vpre=0.03, t_d=0.4), monkeypatch, capsys)
+    # 0.53 V at 0.04 V/us takes 13.25 us, and 12.5 us (1 + 0.03 / 0.5) is the same
+    assert window_terms(found) == pytest.approx({
+        "fs_t_on_us": 0.35, "fs_vpre_mv": 30, "fs_t_d_us": 0.4, "fs_sum_us": 14.0, "fs_total_us": 14.0,
+        "fs_window_us": 22.05, "fs_window_share": 14.0 / 22.05}, abs=1e-6)
+
+
+@pytest.mark.parametrize("knee, exact", [((0.199, "below"), True), ((0.201, "below"), False),
+                                         ((0.801, "above"), True), ((0.799, "above"), False)])
+def test_window_terms_fit_the_ramp_between_a_fifth_and_four_fifths(tmp_path, monkeypatch, capsys, knee, exact):
+    drawn = fs_half(12.5, knee=knee)
+    found = figures(tmp_path, pwm_bench(tmp_path, PWM_SCENARIOS[0][0], full_scale=drawn), monkeypatch, capsys)
+    # a bend below the band moves the straight part later by the time it would take at full slope
+    late = knee[0] * 0.54 / 0.04 if knee[1] == "below" else 0.0
+    if exact:
+        assert found["fs_t_on_us"] == pytest.approx(0.2 + late, abs=1e-6)
+    else:
+        assert abs(found["fs_t_on_us"] - 0.2 - late) > 1e-4
+    assert found["fs_t_d_us"] == pytest.approx(0.15, abs=1e-6)
+    assert found["fs_total_us"] == pytest.approx(drawn["main"] - FS_RUN, abs=1e-6)
+
+
+def test_window_terms_without_a_main_edge_fail(tmp_path, monkeypatch, capsys):
+    drawn = {**fs_half(12.5), "main": None}
+    found = figures(tmp_path, pwm_bench(tmp_path, PWM_SCENARIOS[0][0], full_scale=drawn), monkeypatch, capsys)
+    assert [name for name, value in window_terms(found).items() if value == "failed"] == [
+        "fs_t_d_us", "fs_sum_us", "fs_total_us", "fs_window_share"]
+    assert found["fs_t_on_us"] == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("top, failed", [
+    (0.45, ["fs_t_d_us", "fs_sum_us", "fs_window_share"]),
+    (0.3925, ["fs_t_d_us", "fs_sum_us", "fs_window_share"]),
+    (0.3915, ["fs_t_on_us", "fs_t_d_us", "fs_sum_us", "fs_window_share"]),
+])
+def test_window_terms_of_a_ramp_short_of_v_c_fail(tmp_path, monkeypatch, capsys, top, failed):
+    # four fifths of the travel from VREF - 40 mV to VREF + 0.5 V lie at VREF + 0.392 V
+    found = figures(tmp_path, fs_bench(tmp_path, top=top), monkeypatch, capsys)
+    assert [name for name, value in window_terms(found).items() if value == "failed"] == failed
+    assert found["fs_total_us"] == pytest.approx(13.85, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda schedule: schedule.pop("full_scale"), "missing field 'full_scale'"),
+    (lambda schedule: schedule["full_scale"].pop("half"), "missing field 'half'"),
+    (lambda schedule: schedule["full_scale"].pop("window"), "missing field 'window'"),
+    (lambda schedule: schedule["full_scale"].pop("run"), "missing field 'run'"),
+    (lambda schedule: schedule["full_scale"].pop("ramp"), "missing field 'ramp'"),
+    (lambda schedule: schedule["full_scale"].pop("state"), "missing field 'state'"),
+    (lambda schedule: schedule["full_scale"].pop("reference"), "missing field 'reference'"),
+    (lambda schedule: schedule["full_scale"].pop("main"), "missing field 'main'"),
+    (lambda schedule: schedule["full_scale"].update(run="v(run_late)"), "no column 'v(run_late)'"),
+    (lambda schedule: schedule["full_scale"].update(window=seconds((200.5, 225.001))), "lies outside its half"),
+    (lambda schedule: schedule["full_scale"].update(window=seconds((199.999, 225))), "lies outside its half"),
+    (lambda schedule: schedule["full_scale"].update(half=[2e-4]), "expected [start, end]"),
+    (lambda schedule: schedule["full_scale"].update(half=seconds((175, 200)), window=seconds((175.5, 200))),
+     "does not rise"),
+    (lambda schedule: schedule["full_scale"].update(half=seconds((201, 225)), window=seconds((201, 225))),
+     "high at the window start"),
+    (lambda schedule: schedule["full_scale"].update(state="v(xdut.vl)"), "not below V_C"),
+    (lambda schedule: schedule["full_scale"].update(state="v(vref)", ramp="v(vc)"), "not below V_C"),
+])
+def test_window_terms_garbled_schedule_fails(tmp_path, monkeypatch, capsys, change, words):
+    schedule = fs_bench(tmp_path)
+    change(schedule)
+    fails(tmp_path, schedule, monkeypatch, capsys, words)
+
+
+@pytest.mark.parametrize("column", ["v(run)", "v(xdut.main)", "v(vref)"])
+def test_window_terms_missing_column_fails(tmp_path, monkeypatch, capsys, column):
+    schedule = fs_bench(tmp_path)
+    path = tmp_path / "pwm.dat"
+    lines = path.read_text().splitlines()
+    position = lines[0].split().index(column)
+    path.write_text("\n".join(" ".join(value for index, value in enumerate(line.split()) if index != position)
+                              for line in lines) + "\n")
+    fails(tmp_path, schedule, monkeypatch, capsys, f"no column '{column}'")
+
+
 # CHARGE
 
 CHARGE_STEPS = {                        # case: input (us), state step (V)
@@ -688,31 +824,110 @@ def test_charge_state_time_beyond_the_data_fails(tmp_path, monkeypatch, capsys):
 
 # IDLE
 
-def idle_bench(folder, levels, samples, drawn=None, supply=None):
-    write_waves(folder / "idle.dat", 400, {"v(xdut.vc)": levels, **(drawn or {})}, supply=supply)
+IDLE_STATES = {                         # level: (V_C - VREF preset, V_C - VREF at each reading)
+    "p400mv": (0.4, [0.4, 0.397, 0.3940225]),
+    "m400mv": (-0.4, [-0.4, -0.397, -0.3940225]),
+    "vref": (0.0, [0.0, 0.0001, -0.0002])}
+
+
+def idle_bench(folder, states=None, drawn=None, reference=None):
+    """V_C - VREF steps to each listed value 5 us before its reading; levels take 130 us each from 10 us.
+
+    The state is drawn on v(xdut.vc), so that the bounded node v(vc) stays free for the bound tests.
+    """
+    states = {"vref": (0.0, [0.0, 0.001, 0.002])} if states is None else states
+    reference = reference or [(0.0, VREF)]
+    vref_times, vref_values = zip(*reference)
+    state, levels = [], []
+    for rank, (name, (dv, values)) in enumerate(states.items()):
+        readings = [10 + 130 * rank + 50 * step for step in range(len(values))]
+        for moment, value in zip(readings, values):
+            state += [(moment - 5, value + np.interp(moment - 5, vref_times, vref_values)),
+                      (moment + 5, value + np.interp(moment + 5, vref_times, vref_values))]
+        levels.append({"name": name, "dv": dv, "readings": [moment * 1e-6 for moment in readings]})
+    write_waves(folder / "idle.dat", 400, {"v(xdut.vc)": state, "v(vref)": reference, **(drawn or {})})
     return {"bench": "idle", "data": "idle.dat", "supply": "v(vdd)", "bounded": BOUNDED, "state": "v(xdut.vc)",
-            "samples": [time * 1e-6 for time in samples]}
+            "reference": "v(vref)", "levels": levels}
 
 
-@pytest.mark.parametrize("levels, worst, mean", [
-    ([(0, 0.9), (100, 0.9), (200, 0.901), (300, 0.898), (400, 0.9032)], 0.22, 0.04),
-    ([(0, 0.9), (100, 0.9), (200, 0.8976), (300, 0.9006), (400, 0.8982)], 0.24, -0.04),
+def test_idle_figures_at_three_levels(tmp_path, monkeypatch, capsys):
+    found = figures(tmp_path, idle_bench(tmp_path, IDLE_STATES), monkeypatch, capsys)
+    # drifts of -3 and -2.9775 mV at VREF + 0.4 V, each 0.75% of the state before it
+    assert found == pytest.approx({
+        "idle_drift_p400mv_pct_fs": -0.6, "idle_drift_mean_p400mv_pct_fs": -0.59775, "idle_loss_p400mv_pct": 0.75,
+        "idle_drift_m400mv_pct_fs": 0.6, "idle_drift_mean_m400mv_pct_fs": 0.59775, "idle_loss_m400mv_pct": 0.75,
+        "idle_drift_vref_pct_fs": -0.06, "idle_drift_mean_vref_pct_fs": -0.02}, abs=1e-6)
+
+
+@pytest.mark.parametrize("values, worst", [
+    ([0.0, 0.0003, 0.0002], 0.06), ([0.0, -0.0001, 0.0002], 0.06),
+    ([0.0, -0.0003, -0.0002], -0.06), ([0.0, 0.0001, -0.0002], -0.06)])
+def test_idle_worst_drift_keeps_its_sign_in_either_order(tmp_path, monkeypatch, capsys, values, worst):
+    found = figures(tmp_path, idle_bench(tmp_path, {"vref": (0.0, values)}), monkeypatch, capsys)
+    assert found["idle_drift_vref_pct_fs"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_idle_reads_the_state_from_vref(tmp_path, monkeypatch, capsys):
+    # VREF rises by 2 mV between the first two readings and V_C follows it
+    reference = [(0.0, VREF), (30, VREF), (40, VREF + 0.002), (400, VREF + 0.002)]
+    found = figures(tmp_path, idle_bench(tmp_path, {"vref": (0.0, [0.0, 0.0, 0.001])}, reference=reference),
+                    monkeypatch, capsys)
+    assert found == pytest.approx({"idle_drift_vref_pct_fs": 0.2, "idle_drift_mean_vref_pct_fs": 0.1}, abs=1e-6)
+
+
+def test_idle_state_moving_away_from_vref_is_a_negative_loss(tmp_path, monkeypatch, capsys):
+    found = figures(tmp_path, idle_bench(tmp_path, {"m400mv": (-0.4, [-0.4, -0.402, -0.40401])}), monkeypatch, capsys)
+    assert found["idle_loss_m400mv_pct"] == pytest.approx(-0.5, abs=1e-6)
+    assert found["idle_drift_m400mv_pct_fs"] == pytest.approx(-0.402, abs=1e-6)
+
+
+@pytest.mark.parametrize("values, failed", [([0.4, 0.001, 0.0005], False), ([0.4, 0.0, 0.0005], True),
+                                            ([0.4, -0.001, 0.0005], True)])
+def test_idle_loss_of_a_state_at_or_past_vref_is_a_failed_figure(tmp_path, monkeypatch, capsys, values, failed):
+    found = figures(tmp_path, idle_bench(tmp_path, {"p400mv": (0.4, values)}), monkeypatch, capsys)
+    assert (found["idle_loss_p400mv_pct"] == "failed") is failed
+    assert found["idle_drift_p400mv_pct_fs"] == pytest.approx(100 * (values[1] - 0.4) / 0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, passes", [(0.4099, True), (0.3901, True), (0.4101, False), (0.3899, False)])
+def test_idle_first_reading_just_inside_and_just_past_the_preset_tolerance(tmp_path, monkeypatch, capsys, first,
+                                                                            passes):
+    schedule = idle_bench(tmp_path, {"p400mv": (0.4, [first, 0.397, 0.394])})
+    if passes:
+        assert "idle_loss_p400mv_pct" in figures(tmp_path, schedule, monkeypatch, capsys)
+    else:
+        fails(tmp_path, schedule, monkeypatch, capsys, "not within 10 mV of its preset 400 mV")
+
+
+def test_idle_three_readings_are_enough(tmp_path, monkeypatch, capsys):
+    found = figures(tmp_path, idle_bench(tmp_path), monkeypatch, capsys)
+    assert found == pytest.approx({"idle_drift_vref_pct_fs": 0.2, "idle_drift_mean_vref_pct_fs": 0.2}, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda schedule: schedule["levels"][0]["readings"].pop(), "three or more times"),
+    (lambda schedule: schedule["levels"][0]["readings"].reverse(), "must rise"),
+    (lambda schedule: schedule["levels"][0].pop("dv"), "missing field 'dv'"),
+    (lambda schedule: schedule["levels"][0].pop("readings"), "missing field 'readings'"),
+    (lambda schedule: schedule["levels"][0].update(name="p-400"), "letters, digits and underscores"),
+    (lambda schedule: schedule["levels"][1].update(name="p400mv", dv=0.4), "appears twice"),
+    (lambda schedule: schedule["levels"][0]["readings"].append(400.001e-6), "outside the data"),
+    (lambda schedule: schedule["levels"][0].update(readings="10u"), "three or more times"),
+    (lambda schedule: schedule.update(levels=[]), "one or more levels"),
+    (lambda schedule: schedule.pop("levels"), "missing field 'levels'"),
+    (lambda schedule: schedule.pop("reference"), "missing field 'reference'"),
+    (lambda schedule: schedule.update(reference="v(vref_far)"), "no column 'v(vref_far)'"),
+    (lambda schedule: schedule.pop("state"), "missing field 'state'"),
 ])
-def test_idle_drift(tmp_path, monkeypatch, capsys, levels, worst, mean):
-    schedule = idle_bench(tmp_path, levels, [50, 150, 250, 350])
-    found = figures(tmp_path, schedule, monkeypatch, capsys)
-    assert found == pytest.approx({"idle_drift_pct_fs": worst, "idle_drift_mean_pct_fs": mean}, abs=1e-6)
+def test_idle_garbled_schedule_fails(tmp_path, monkeypatch, capsys, change, words):
+    schedule = idle_bench(tmp_path, IDLE_STATES)
+    change(schedule)
+    fails(tmp_path, schedule, monkeypatch, capsys, words)
 
 
-def test_idle_three_samples_are_enough(tmp_path, monkeypatch, capsys):
-    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200])
-    found = figures(tmp_path, schedule, monkeypatch, capsys)
-    assert found == pytest.approx({"idle_drift_pct_fs": 0.2, "idle_drift_mean_pct_fs": 0.2}, abs=1e-6)
-
-
-def test_idle_two_samples_fail(tmp_path, monkeypatch, capsys):
-    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100])
-    fails(tmp_path, schedule, monkeypatch, capsys, "three or more")
+def test_idle_missing_reference_column_fails(tmp_path, monkeypatch, capsys):
+    schedule = idle_bench(tmp_path, IDLE_STATES, drawn={"v(vref)": None})
+    fails(tmp_path, schedule, monkeypatch, capsys, "no column 'v(vref)'")
 
 
 # STARTUP
@@ -761,15 +976,15 @@ def spike(at, value, rest):
 @pytest.mark.parametrize("value", [-0.2999, VDD + 0.2999])
 def test_bounded_node_just_inside_passes(tmp_path, monkeypatch, capsys, node, value):
     drawn = {node: spike(200, value, RESTING[node][0][1])}
-    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200], drawn)
-    assert figures(tmp_path, schedule, monkeypatch, capsys)["idle_drift_pct_fs"] == pytest.approx(0.2, abs=1e-6)
+    schedule = idle_bench(tmp_path, drawn=drawn)
+    assert figures(tmp_path, schedule, monkeypatch, capsys)["idle_drift_vref_pct_fs"] == pytest.approx(0.2, abs=1e-6)
 
 
 @pytest.mark.parametrize("node", BOUNDED)
 @pytest.mark.parametrize("value", [-0.3001, VDD + 0.3001])
 def test_bounded_node_just_outside_fails(tmp_path, monkeypatch, capsys, node, value):
     drawn = {node: spike(200, value, RESTING[node][0][1])}
-    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200], drawn)
+    schedule = idle_bench(tmp_path, drawn=drawn)
     status, out = run(tmp_path, schedule, monkeypatch, capsys)
     assert status == 1
     assert out.strip() == bounded_message(node, value, 200e-6)
@@ -789,24 +1004,24 @@ def test_bound_follows_a_ramping_supply(tmp_path, monkeypatch, capsys, value, in
 @pytest.mark.parametrize("first, second", [("v(xdut.vh)", "v(xdut.vl)"), ("v(xdut.vl)", "v(xdut.vh)")])
 def test_bounds_name_the_earliest_node_out(tmp_path, monkeypatch, capsys, first, second):
     drawn = {first: spike(100, 212.4, VREF), second: spike(300, -5, VREF)}
-    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200], drawn)
+    schedule = idle_bench(tmp_path, drawn=drawn)
     status, out = run(tmp_path, schedule, monkeypatch, capsys)
     assert status == 1 and out.strip() == bounded_message(first, 212.4, 100e-6)
 
 
 def test_bounded_vector_missing_from_the_data_fails(tmp_path, monkeypatch, capsys):
-    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200], {"v(xdut.vh)": None})
+    schedule = idle_bench(tmp_path, drawn={"v(xdut.vh)": None})
     fails(tmp_path, schedule, monkeypatch, capsys, "no column 'v(xdut.vh)'")
 
 
 def test_supply_missing_from_the_data_fails(tmp_path, monkeypatch, capsys):
-    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200])
+    schedule = idle_bench(tmp_path)
     schedule["supply"] = "v(vdd_core)"
     fails(tmp_path, schedule, monkeypatch, capsys, "no column 'v(vdd_core)'")
 
 
 def test_garbled_bounded_column_fails(tmp_path, monkeypatch, capsys):
-    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200])
+    schedule = idle_bench(tmp_path)
     path = tmp_path / "idle.dat"
     lines = path.read_text().splitlines()
     position = lines[0].split().index("v(xdut.vh)")
@@ -825,7 +1040,7 @@ def test_garbled_bounded_column_fails(tmp_path, monkeypatch, capsys):
     (lambda schedule: schedule.update(bounded=["v(vc)", 3]), "bounded node: expected a name"),
 ])
 def test_garbled_bounded_field_fails(tmp_path, monkeypatch, capsys, change, words):
-    schedule = idle_bench(tmp_path, [(0, 0.9), (400, 0.904)], [0, 100, 200])
+    schedule = idle_bench(tmp_path)
     change(schedule)
     fails(tmp_path, schedule, monkeypatch, capsys, words)
 
