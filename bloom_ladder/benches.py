@@ -122,8 +122,8 @@ class Clocks:
     """S, RUN and CONV over a number of halves, S high in the even ones.
 
     converting lists the halves with CONV high, every half when None. RUN pulses in every half, as a filter drives
-    it, because the cell reads RUN in the integrate phase too: its steering joins the common node to V_C only once
-    RUN has risen.
+    it. The cell reads RUN in the integrate phase too, where its steering joins the common node to V_C only once RUN
+    has risen.
     """
 
     def __init__(self, timing, halves, converting=None):
