@@ -2,11 +2,24 @@ PYTHON ?= python3
 CELL ?= palmo_cell
 VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python3
+CROSSINGS := signoff/$(CELL)_crossings.toml
+BENCH ?= pwm
+CORNERS ?= ss_cold
+JOBS ?= 1
+
+ifeq ($(BENCH),startup)
+override SCHEMATIC := 1
+RUN_CORNERS = tt $(filter-out tt,$(CORNERS))
+else
+RUN_CORNERS = $(CORNERS)
+endif
+comma := ,
+CROSSING_CORNERS = $(subst $() ,$(comma),$(strip $(RUN_CORNERS)))
 
 # signoff's post scripts call python3 from the project root, so the environment comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cell schematic test check-guard signoff step-cap inject clean
+.PHONY: all venv cell schematic test check-guard signoff step-cap inject crossings clean
 
 all: cell
 
@@ -44,8 +57,20 @@ signoff: venv
 step-cap: venv
 	$(VENV_PYTHON) -m bloom_ladder.stepcap --bench kgain --corner tt
 
-inject: venv
-	$(VENV_PYTHON) -m bloom_ladder.inject --corner tt
+inject: schematic
+	$(VENV_PYTHON) -m bloom_ladder.inject decks
+	signoff sim $(CROSSINGS) inject_plus inject_minus --corner tt --schematic --samples 0 -j $(JOBS) \
+		--out build/inject || { echo "INJECTION FAIL"; exit 1; }
+	$(VENV_PYTHON) -m bloom_ladder.inject verdict build/inject --corner tt
+
+# one bench at crossings: make crossings BENCH=pwm CORNERS="ss_cold ss_rc_low", on the extracted netlist unless
+# SCHEMATIC=1; start-up reads a device current, so it runs on the schematic, beside tt for its share of the nominal;
+# signoff sim prints 30 figures of a run, so every figure is then read from the run's logs
+crossings: $(if $(SCHEMATIC),schematic,cell)
+	$(VENV_PYTHON) -m bloom_ladder.crossings decks
+	signoff sim $(CROSSINGS) $(BENCH) --corner $(CROSSING_CORNERS) $(if $(SCHEMATIC),--schematic) --samples 0 \
+		-j $(JOBS) --out build/crossings/$(BENCH); status=$$?; \
+		$(VENV_PYTHON) -m bloom_ladder.crossings figures build/crossings/$(BENCH) $(BENCH) && exit $$status
 
 clean:
 	rm -rf build

@@ -1,3 +1,7 @@
+import json
+import os
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -5,164 +9,118 @@ import numpy as np
 import pytest
 
 from bloom_ladder import benches, measure
-from bloom_ladder.crossings import (CROSSINGS, Crossing, CrossingError, DEAD_BAND_LEVELS, TOP_LEVELS, clipped,
-                                    crossing_named, dead_band_figures, dead_band_verdict, level_figures, model_files,
-                                    model_header, spice_options, startup_verdicts)
+from bloom_ladder.crossings import (DEAD_BAND_LEVELS, TOP_LEVELS, VARIANTS, CrossingError, clipped, dead_band_figures,
+                                    level_figures, main, post_figures, printed_figures, run_figures, startup_verdicts,
+                                    write_decks)
+from bloom_ladder.flow import bench_builders, build_cell
+from bloom_ladder.palmo import build_circuit, load_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-PROCESSES = ("tt", "ss", "ff")
-WORDS = {"nom": "typical", "high": "high", "low": "low"}
+CONFIG = ROOT / "signoff" / "palmo_cell_crossings.toml"
+CROSSINGS = {
+    "ss_cold": ("ss", 1.62, -40, None),
+    "ff_hot_low": ("ff", 1.62, 85, None),
+    "ss_rc_low": ("ss", 1.62, 85, "low"),
+    "ff_rc_high": ("ff", 1.98, -40, "high"),
+    "ff_cold_1v62": ("ff", 1.62, -40, None),
+}
 
 
-def fake_kit(root, drop=None):
-    """Empty files at every path a header can name, less drop."""
-    combined = root / "sky130A" / "libs.tech" / "combined"
-    paths = [combined / "continuous" / f"models_{kind}.spice"
-             for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    for process in PROCESSES:
-        paths += [combined / "continuous" / f"parameters_fet_{process}.spice",
-                  combined / "corners" / f"{process}.spice",
-                  combined / "corners" / process / "specialized_cells.spice"]
-    for suffix, word in WORDS.items():
-        paths += [combined / "continuous" / f"parameters_res_{suffix}.spice",
-                  combined / "continuous" / f"parameters_cap_{suffix}.spice",
-                  combined / "rescap" / f"res_{word}__cap_{word}.spice",
-                  combined / "rescap" / f"res_{word}__cap_{word}__lin.spice"]
-    for path in paths:
-        if drop and path.name == drop:
-            continue
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("")
-    return root
+def load(path):
+    with open(path, "rb") as stream:
+        return tomllib.load(stream)
 
 
-def names_in(header):
-    return [Path(line.split()[1]).name for line in header if line.startswith(".include")]
+def validate(path):
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    return subprocess.run(["signoff", "validate", str(path)], cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-# CROSSING TABLE
-
-def test_ci_corners_match_the_locked_limits():
-    with open(ROOT / "signoff" / "palmo_cell.limits.toml", "rb") as stream:
-        corners = {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
-    assert set(corners) == {"tt", "ss_hot", "ff_cold"}
-    for name, corner in corners.items():
-        crossing = CROSSINGS[name]
-        assert (crossing.process, crossing.vdd, crossing.temp) == (corner["process"], corner["vdd"], corner["temp"])
-        assert crossing.rc == corner.get("res", "typical") == corner.get("cap", "typical")
+def row_limit(name):
+    return next(row["max"] for row in load(CONFIG)["spec"] if row["name"] == name)
 
 
-@pytest.mark.parametrize("name, process, vdd, temp, rc", [
-    ("ss_cold", "ss", 1.62, -40, "typical"),
-    ("ff_hot_low", "ff", 1.62, 85, "typical"),
-    ("ss_rc_low", "ss", 1.62, 85, "low"),
-    ("ff_rc_high", "ff", 1.98, -40, "high"),
-    ("ff_cold_1v62", "ff", 1.62, -40, "typical"),
-])
-def test_crossings_outside_ci(name, process, vdd, temp, rc):
-    assert crossing_named(name) == Crossing(process, vdd, temp, rc)
+# CONFIGURATION
+
+def test_signoff_reads_the_crossing_configuration():
+    run = validate(CONFIG)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "valid" in run.stdout
 
 
-@pytest.mark.parametrize("name", ["", "SS_COLD", "ss-cold", "nokit", "tt "])
-def test_unknown_crossing_fails(name):
-    with pytest.raises(CrossingError, match="unknown crossing"):
-        crossing_named(name)
+def test_signoff_refuses_a_crossing_that_moves_r_without_c(tmp_path):
+    broken = tmp_path / "broken.toml"
+    text = CONFIG.read_text().replace('res = "low"\ncap = "low"\n', 'res = "low"\n', 1)
+    broken.write_text(text)
+    assert text != CONFIG.read_text()
+    run = validate(broken)
+    assert run.returncode == 2 and "res and cap" in run.stdout
 
 
-def test_a_bad_table_entry_fails():
-    with pytest.raises(CrossingError, match="process"):
-        crossing_named("odd", {"odd": Crossing("xx", 1.8, 27, "typical")})
-    with pytest.raises(CrossingError, match="R and C"):
-        crossing_named("odd", {"odd": Crossing("tt", 1.8, 27, "nominal")})
+def test_the_locked_limits_are_included_as_they_are():
+    assert load(CONFIG)["include"] == "signoff/palmo_cell.limits.toml"
+    limits = {corner["name"] for corner in load(ROOT / "signoff" / "palmo_cell.limits.toml")["corner"]}
+    assert limits == {"tt", "ss_hot", "ff_cold"}
 
 
-# MODEL HEADER
-
-@pytest.mark.parametrize("name, fet, parameters, rescap", [
-    ("tt", "tt", "nom", "res_typical__cap_typical"),
-    ("ss_hot", "ss", "high", "res_high__cap_high"),
-    ("ff_cold", "ff", "low", "res_low__cap_low"),
-    ("ss_cold", "ss", "nom", "res_typical__cap_typical"),
-    ("ff_hot_low", "ff", "nom", "res_typical__cap_typical"),
-    ("ss_rc_low", "ss", "low", "res_low__cap_low"),
-    ("ff_rc_high", "ff", "high", "res_high__cap_high"),
-])
-def test_header_picks_the_files_of_each_crossing(tmp_path, name, fet, parameters, rescap):
-    header = model_header(name, fake_kit(tmp_path), "method=gear")
-    included = names_in(header)
-    assert included[:3] == [f"parameters_fet_{fet}.spice", f"parameters_res_{parameters}.spice",
-                            f"parameters_cap_{parameters}.spice"]
-    assert included[-2:] == [f"{rescap}.spice", f"{rescap}__lin.spice"]
-    corner_lines = [line for line in header if "/corners/" in line]
-    assert corner_lines[0].endswith(f"/corners/{fet}.spice")
-    assert corner_lines[1].endswith(f"/corners/{fet}/specialized_cells.spice")
-    crossing = CROSSINGS[name]
-    assert f".temp {crossing.temp:g}" in header and f".param vdd={crossing.vdd:g}" in header
+@pytest.mark.parametrize("name", sorted(CROSSINGS))
+def test_crossings_outside_ci(name):
+    corners = {corner["name"]: corner for corner in load(CONFIG)["corner"]}
+    assert set(corners) == set(CROSSINGS)
+    corner = corners[name]
+    process, vdd, temp, rc = CROSSINGS[name]
+    assert (corner["process"], corner["vdd"], corner["temp"]) == (process, vdd, temp)
+    assert corner.get("res") == corner.get("cap") == rc
 
 
-def test_rc_high_and_low_are_not_swapped(tmp_path):
-    kit = fake_kit(tmp_path)
-    high = names_in(model_header("ff_rc_high", kit, ""))
-    low = names_in(model_header("ss_rc_low", kit, ""))
-    assert "parameters_res_high.spice" in high and "parameters_res_low.spice" not in high
-    assert "parameters_res_low.spice" in low and "parameters_res_high.spice" not in low
+def test_crossings_run_the_cell_and_simulator_settings_of_ci():
+    crossings, ci = load(CONFIG), load(ROOT / "signoff" / "palmo_cell.toml")
+    assert crossings["spice"] == ci["spice"] and crossings["vars"]["cell"] == ci["vars"]["cell"]
+    assert crossings["cell"][0] == ci["cell"][0]
 
 
-def test_header_carries_options_and_a_fixed_seed(tmp_path):
-    header = model_header("tt", fake_kit(tmp_path), "method=gear reltol=1e-4")
-    assert ".option seed=1 method=gear reltol=1e-4" in header
-    assert ".param MC_MM_SWITCH=0" in header and ".param MC_PR_SWITCH=0" in header
-    assert ".option seed=1" in model_header("tt", tmp_path, "")
+def test_every_bench_of_ci_runs_at_the_crossings_with_the_same_deck():
+    crossings = {bench["name"]: bench for bench in load(CONFIG)["bench"]}
+    for bench in load(ROOT / "signoff" / "palmo_cell.toml")["bench"]:
+        assert crossings[bench["name"]]["deck"] == bench["deck"]
+    assert {"startup", "inject_plus", "inject_minus", *VARIANTS} <= set(crossings)
 
 
-@pytest.mark.parametrize("missing", ["parameters_res_low.spice", "res_low__cap_low__lin.spice",
-                                     "specialized_cells.spice", "models_fet.spice"])
-def test_missing_model_file_fails(tmp_path, missing):
-    kit = fake_kit(tmp_path, drop=missing)
-    with pytest.raises(CrossingError, match="missing model file"):
-        model_header("ss_rc_low", kit, "")
+def test_every_bench_with_an_output_has_a_clipped_row():
+    rows = {row["figure"]: row for row in load(CONFIG)["spec"]}
+    circuit = build_circuit(load_sizing())
+    builders = bench_builders(circuit) | {name: lambda deck=deck: deck(circuit.name, 1.0)
+                                          for name, deck in VARIANTS.items()}
+    for name, builder in builders.items():
+        _, _, schedule = builder()
+        row = rows.get(f"{name}.clipped_pulses")
+        assert (row is not None) == ("output" in schedule), name
+        assert row is None or row["max"] == 0
 
 
-def test_a_missing_kit_fails(tmp_path):
-    with pytest.raises(CrossingError, match="missing model file"):
-        model_files(CROSSINGS["tt"], tmp_path / "nokit")
+def test_the_dead_band_rows_hold_the_inl_limit_and_every_level():
+    inl = next(row["max"] for row in load(ROOT / "signoff" / "palmo_cell.limits.toml")["spec"] if row["name"] == "inl")
+    assert row_limit("dead_band_inl") == row_limit("dead_band_inl_line") == inl
+    assert row_limit("dead_band_levels") == 0
 
 
-def test_spice_options_from_a_config(tmp_path):
-    config = tmp_path / "cell.toml"
-    config.write_text('[spice]\noptions = "method=gear reltol=1e-4"\n')
-    assert spice_options(config) == "method=gear reltol=1e-4"
-    config.write_text('[spice]\noptions = "reltol=1e-4"\ninit = ["set ngbehavior=hsa"]\n')
-    with pytest.raises(CrossingError, match="not applied"):
-        spice_options(config)
-    config.write_text("[spice]\noptions = [1]\n")
-    with pytest.raises(CrossingError):
-        spice_options(config)
-    config.write_text("[spice\n")
-    with pytest.raises(CrossingError):
-        spice_options(config)
-    with pytest.raises(CrossingError):
-        spice_options(tmp_path / "absent.toml")
+# DECKS
+
+def test_variant_decks_are_written_beside_the_cell(tmp_path):
+    build_cell("palmo_cell", tmp_path, layout=False)
+    write_decks(tmp_path, "palmo_cell")
+    folder = tmp_path / "palmo_cell" / "benches"
+    for name in VARIANTS:
+        deck = (folder / f"{name}.sp").read_text()
+        assert "palmo_cell" in deck and "wrdata pwm.dat" in deck
+        assert (folder / f"{name}.json").is_file()
+    dead_band = [case["dv"] for case in json.loads((folder / "dead_band.json").read_text())["cases"]]
+    assert sorted(dead_band) == sorted((0.5,) + DEAD_BAND_LEVELS)
 
 
-# START-UP VERDICT
-
-def test_startup_just_past_half_of_nominal():
-    verdicts = dict((name, passes) for name, _, passes in
-                    startup_verdicts({"tt": 200.0, "ss_cold": 100.0, "ff_cold_1v62": 99.99}))
-    assert verdicts == {"ss_cold": True, "ff_cold_1v62": False}
-
-
-def test_startup_nominal_is_tt_in_either_order():
-    first = startup_verdicts({"tt": 200.0, "ss_cold": 150.0})
-    second = startup_verdicts({"ss_cold": 150.0, "tt": 200.0})
-    assert first == second == [("ss_cold", 0.75, True)]
-
-
-@pytest.mark.parametrize("currents", [{"ss_cold": 100.0}, {"tt": 0.0, "ss_cold": 1.0}, {"tt": -5.0}])
-def test_startup_without_a_nominal_fails(currents):
-    with pytest.raises(CrossingError):
-        startup_verdicts(currents)
+def test_variant_decks_need_the_built_cell(tmp_path):
+    with pytest.raises(CrossingError, match="build the cell first"):
+        write_decks(tmp_path, "palmo_cell")
 
 
 # PWM LEVELS
@@ -171,7 +129,7 @@ def pwm_waves(tmp_path, widths, clip=(), levels=(0.5,) + DEAD_BAND_LEVELS, silen
     """A pwm data file whose OUT pulse in each named half has the given width in us, starting 1 us into RUN.
 
     Every edge is a 2 ns ramp centred on its time, so the interpolated crossings are exact. Both probes stay low
-    in the halves named in silent.
+    in the halves named in silent. The bounded nodes sit at VDD/2.
     """
     sources, lines, schedule = benches.pwm_deck("cell", 1.0, levels=levels)
     out, probes = [], []
@@ -195,11 +153,13 @@ def pwm_waves(tmp_path, widths, clip=(), levels=(0.5,) + DEAD_BAND_LEVELS, silen
 
     out, probes = points(out), points(probes)
     time = np.union1d(out[:, 0], probes[:, 0])
+    bounded = np.full((len(time), len(schedule["bounded"])), 0.9)
     data = np.column_stack([time, np.interp(time, *out.T), np.full_like(time, 1.8),
-                            np.interp(time, *probes.T), np.interp(time, *probes.T)])
+                            np.interp(time, *probes.T), np.interp(time, *probes.T), bounded])
     path = tmp_path / "pwm.dat"
-    header = "time v(out) v(vdd) v(xdut.zero) v(xdut.main)"
+    header = " ".join(["time v(out) v(vdd) v(xdut.zero) v(xdut.main)", *schedule["bounded"]])
     np.savetxt(path, data, header=header, comments="", fmt="%.12e")
+    benches.write_schedule(schedule, tmp_path / "pwm.json")
     return measure.Waveforms(path), schedule
 
 
@@ -212,27 +172,24 @@ def linear_widths(fs=8.0, bend=None):
     return widths
 
 
-def figures_of(waves, schedule, fs):
-    return [("fs_us", fs)] + level_figures(waves, schedule)
+def dead_band_of(tmp_path, widths, **options):
+    pwm_waves(tmp_path, widths, **options)
+    figures, notes = post_figures(tmp_path / "pwm.json", tmp_path, dead_band=True)
+    return dict(figures), notes
 
 
 def test_every_level_converts_on_a_straight_line(tmp_path):
-    waves, schedule = pwm_waves(tmp_path, linear_widths())
-    figures = figures_of(waves, schedule, 8.0)
-    found = dict(figures + dead_band_figures(figures))
-    assert found["levels_converting"] == 8 and found["dead_band_inl_pct_fs"] < 1e-6
-    assert dead_band_verdict(found.items())
-    assert clipped(waves, schedule) == []
+    found, notes = dead_band_of(tmp_path, linear_widths())
+    assert found["levels_not_converting"] == 0 and found["dead_band_inl_pct_fs"] < 1e-6
+    assert found["clipped_pulses"] == 0 and notes == []
+    assert abs(found["fs_us"] - 8.0) < 1e-6 and abs(found["line_fs_us"] - 8.0) < 1e-6
 
 
-def test_a_missing_level_fails(tmp_path):
+def test_a_missing_level_is_counted(tmp_path):
     widths = linear_widths()
     widths[("dv_m300mv", "neg")] = 0.0
-    waves, schedule = pwm_waves(tmp_path, widths)
-    figures = figures_of(waves, schedule, 8.0)
-    found = dict(figures + dead_band_figures(figures))
-    assert found["dv_m300mv_converts"] == 0 and found["levels_converting"] == 7
-    assert not dead_band_verdict(found.items())
+    found, _ = dead_band_of(tmp_path, widths)
+    assert found["dv_m300mv_converts"] == 0 and found["levels_not_converting"] == 1
 
 
 def test_a_pulse_in_the_wrong_half_does_not_convert(tmp_path):
@@ -242,61 +199,56 @@ def test_a_pulse_in_the_wrong_half_does_not_convert(tmp_path):
     assert dict(level_figures(waves, schedule))["dv_m200mv_converts"] == 0
 
 
-def test_inl_just_inside_and_just_past_half_a_percent(tmp_path):
+def test_inl_just_inside_and_just_past_the_row(tmp_path):
     # a bend of b us at dv = -0.25 V leaves a residual of 0.869 b after the fit, 0.04 us at b = 0.04603 us
+    limit = row_limit("dead_band_inl")
     for bend, passes in ((0.045, True), (0.047, False)):
-        waves, schedule = pwm_waves(tmp_path, linear_widths(bend=(-0.25, bend)))
-        figures = figures_of(waves, schedule, 8.0)
-        found = dict(figures + dead_band_figures(figures))
-        assert dead_band_verdict(found.items()) is passes, found["dead_band_inl_pct_fs"]
+        found, _ = dead_band_of(tmp_path, linear_widths(bend=(-0.25, bend)))
+        assert bool(found["dead_band_inl_pct_fs"] <= limit) is passes, found["dead_band_inl_pct_fs"]
+        assert bool(found["dead_band_inl_pct_line_fs"] <= limit) is passes, found["dead_band_inl_pct_line_fs"]
 
 
-def test_inl_takes_the_worse_of_measured_and_line_fs():
+def test_either_full_scale_can_carry_the_inl_past_its_row(tmp_path):
+    widths = linear_widths(bend=(-0.25, 0.045))
+    widths[("dv_p500mv", "pos")] = 7.0
+    found, _ = dead_band_of(tmp_path, widths)
+    assert found["dead_band_inl_pct_line_fs"] <= row_limit("dead_band_inl_line") < found["dead_band_inl_pct_fs"]
+    widths = linear_widths(bend=(-0.25, 0.047))
+    widths[("dv_p500mv", "pos")] = 9.0
+    found, _ = dead_band_of(tmp_path, widths)
+    assert found["dead_band_inl_pct_fs"] <= row_limit("dead_band_inl") < found["dead_band_inl_pct_line_fs"]
+
+
+def test_no_pulse_below_vref_leaves_no_line(tmp_path):
+    found, _ = dead_band_of(tmp_path, {("dv_p500mv", "pos"): 8.0})
+    assert found["levels_not_converting"] == 8 and found["dead_band_inl_pct_line_fs"] is None
+
+
+def test_dead_band_figures_need_a_full_scale_and_every_level():
     names = [benches.level_name(level) for level in DEAD_BAND_LEVELS]
-    base = {"levels": 8, "levels_converting": 8}
-    assert not dead_band_verdict({**base, "dead_band_inl_pct_fs": 0.1, "dead_band_inl_pct_line_fs": 0.6}.items())
-    assert not dead_band_verdict({**base, "dead_band_inl_pct_fs": 0.6, "dead_band_inl_pct_line_fs": 0.1}.items())
-    assert dead_band_verdict({**base, "dead_band_inl_pct_fs": 0.5, "dead_band_inl_pct_line_fs": 0.1}.items())
-    with pytest.raises(CrossingError):
-        dead_band_verdict({"levels": 8}.items())
-    with pytest.raises(CrossingError):
-        dead_band_figures([("fs_us", 0.0)] + [(f"{name}_{key}", 1.0) for name in names
-                                              for key in ("w_pos_us", "w_neg_us", "converts")])
+    figures = [(f"{name}_{key}", 1.0) for name in names for key in ("w_pos_us", "w_neg_us", "converts")]
+    with pytest.raises(CrossingError, match="FS"):
+        dead_band_figures([("fs_us", 0.0)] + figures)
+    with pytest.raises(CrossingError, match="not a dead-band run"):
+        dead_band_figures([("fs_us", 8.0)] + figures[3:])
 
-
-
-def test_no_pulse_below_vref_fails_without_a_line(tmp_path):
-    waves, schedule = pwm_waves(tmp_path, {("dv_p500mv", "pos"): 8.0})
-    figures = figures_of(waves, schedule, 8.0)
-    found = dict(figures + dead_band_figures(figures))
-    assert found["levels_converting"] == 0 and found["dead_band_inl_pct_line_fs"] is None
-    assert not dead_band_verdict(found.items())
-    base = {"levels": 8, "levels_converting": 8, "dead_band_inl_pct_fs": 0.1}
-    assert not dead_band_verdict({**base, "dead_band_inl_pct_line_fs": float("nan")}.items())
 
 def test_a_clipped_full_scale_is_found(tmp_path):
-    waves, schedule = pwm_waves(tmp_path, linear_widths(), clip=[("dv_p500mv", "pos")])
-    assert clipped(waves, schedule) == ["dv_p500mv pos"]
-    assert dict(level_figures(waves, schedule))["dv_p500mv_converts"] == 0
-
-
-def test_garbled_waveforms_fail(tmp_path):
-    path = tmp_path / "pwm.dat"
-    path.write_text("time v(out) v(vdd)\n0 0 1.8\n1e-6 x 1.8\n2e-6 0 1.8\n")
-    with pytest.raises(measure.MeasureError):
-        measure.Waveforms(path)
+    pwm_waves(tmp_path, linear_widths(), clip=[("dv_p500mv", "pos")])
+    figures, notes = post_figures(tmp_path / "pwm.json", tmp_path)
+    found = dict(figures)
+    assert found["clipped_pulses"] == 1 and found["dv_p500mv_converts"] == 0 and found["fs_us"] is None
+    assert notes == ["note: dv_p500mv pos: the pulse ends with RUN, with no comparator edge"]
 
 
 def test_clip_margin_just_inside_and_just_past(tmp_path):
     for gap, found in ((0.099, ["dv_p500mv pos"]), (0.101, [])):
         sources, lines, schedule = benches.pwm_deck("cell", 1.0, levels=(0.5,) + DEAD_BAND_LEVELS)
         start, end = schedule["cases"][0]["pos"]
-        fs_end = (end - start) * 1e6 - 1 - gap
         widths = linear_widths()
-        widths[("dv_p500mv", "pos")] = fs_end
+        widths[("dv_p500mv", "pos")] = (end - start) * 1e6 - 1 - gap
         waves, schedule = pwm_waves(tmp_path, widths)
         assert clipped(waves, schedule) == found
-
 
 
 def test_default_pwm_deck_converts_each_level_in_its_listed_halves(tmp_path):
@@ -339,13 +291,119 @@ def test_a_garbled_pwm_schedule_fails(tmp_path, garble):
     with pytest.raises((CrossingError, measure.MeasureError)):
         level_figures(waves, schedule)
 
-def test_startup_probe_names_the_drawn_mirror_model():
-    from bloom_ladder.crossings import mirror_probe
-    from bloom_ladder.palmo import build_circuit, load_sizing
 
-    circuit = build_circuit(load_sizing())
-    model = next(device.model for device in circuit.devices if device.name == "MIRD")
-    probe = mirror_probe(circuit)
-    assert probe == f"@m.xdut.xmmird.msky130_fd_pr__{model}[id]"
-    _, lines, schedule = benches.startup_deck(circuit.name, 1.0)
-    assert schedule["current"] == probe and any(probe in line for line in lines)
+def test_garbled_waveforms_fail_the_post_script(tmp_path):
+    pwm_waves(tmp_path, linear_widths())
+    (tmp_path / "pwm.dat").write_text("time v(out) v(vdd)\n0 0 1.8\n1e-6 x 1.8\n2e-6 0 1.8\n")
+    with pytest.raises(measure.MeasureError):
+        post_figures(tmp_path / "pwm.json", tmp_path)
+
+
+def test_the_post_script_fails_without_its_run_folder(tmp_path, monkeypatch, capsys):
+    pwm_waves(tmp_path, linear_widths())
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main(["post", str(tmp_path / "pwm.json")]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
+    assert main(["post", str(tmp_path / "pwm.json")]) == 1
+
+
+def test_the_post_script_prints_every_figure(tmp_path, monkeypatch, capsys):
+    pwm_waves(tmp_path, linear_widths())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["post", str(tmp_path / "pwm.json"), "--dead-band"]) == 0
+    printed = capsys.readouterr().out
+    (tmp_path / "post.log").write_text(printed)
+    found = printed_figures(tmp_path / "post.log")
+    assert found["levels_not_converting"] == 0 and found["clipped_pulses"] == 0 and "inl_pct_fs" in found
+
+
+# PRINTED FIGURES
+
+def test_printed_figures_read_numbers_counts_and_failed_measures(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("fs_us = 8.1\nclipped_pulses = 0\ninl_pct_fs = failed\nnote: dv_p500mv pos: ends with RUN\n")
+    assert printed_figures(log) == {"fs_us": 8.1, "clipped_pulses": 0, "inl_pct_fs": None}
+    assert isinstance(printed_figures(log)["clipped_pulses"], int)
+
+
+@pytest.mark.parametrize("text", ["fs_us = 8.1\nerror: case dv_p1mv: no pulse\n", "fs_us = 8.1.2\n",
+                                  "fs_us: 8.1\n", "Traceback (most recent call last):\n"])
+def test_a_garbled_post_log_fails(tmp_path, text):
+    log = tmp_path / "post.log"
+    log.write_text(text)
+    with pytest.raises(CrossingError):
+        printed_figures(log)
+
+
+def test_ngspice_logs_are_read_loosely_but_not_past_an_error(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * pwm\nDoing analysis at TEMP = 27\nidd_ua = 1.25e+01\n")
+    assert printed_figures(log, strict=False) == {"idd_ua": 12.5}
+    log.write_text("idd_ua = 1.25e+01\nError: no such vector v(xdut.zero)\n")
+    with pytest.raises(CrossingError):
+        printed_figures(log, strict=False)
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(CrossingError, match="cannot read"):
+        printed_figures(tmp_path / "post.log")
+
+
+def fake_runs(tmp_path, bench, currents):
+    for corner, current in currents.items():
+        folder = tmp_path / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("Doing analysis at TEMP = 27\nidd_ua = 12.5\n")
+        if current is not None:
+            (folder / "post.log").write_text(f"ref_settle_us = 1.0\niref_na = {current}\n")
+    return tmp_path
+
+
+def test_run_figures_join_the_deck_and_post_figures(tmp_path):
+    runs = run_figures(fake_runs(tmp_path, "startup", {"tt": 200.0, "ss_cold": 150.0}), "startup")
+    assert runs == {"ss_cold": {"idd_ua": 12.5, "ref_settle_us": 1.0, "iref_na": 150.0},
+                    "tt": {"idd_ua": 12.5, "ref_settle_us": 1.0, "iref_na": 200.0}}
+
+
+def test_a_run_without_a_post_log_fails(tmp_path):
+    fake_runs(tmp_path, "startup", {"tt": 200.0, "ss_cold": None})
+    with pytest.raises(CrossingError, match="ss_cold"):
+        run_figures(tmp_path, "startup")
+    with pytest.raises(CrossingError, match="no run"):
+        run_figures(tmp_path, "pwm")
+
+
+# START-UP VERDICT
+
+def test_startup_just_past_half_of_nominal():
+    verdicts = dict((name, passes) for name, _, passes in
+                    startup_verdicts({"tt": 200.0, "ss_cold": 100.0, "ff_cold_1v62": 99.99}))
+    assert verdicts == {"ss_cold": True, "ff_cold_1v62": False}
+
+
+def test_startup_nominal_is_tt_in_either_order():
+    first = startup_verdicts({"tt": 200.0, "ss_cold": 150.0})
+    second = startup_verdicts({"ss_cold": 150.0, "tt": 200.0})
+    assert first == second == [("ss_cold", 0.75, True)]
+
+
+@pytest.mark.parametrize("currents", [{"ss_cold": 100.0}, {"tt": 0.0, "ss_cold": 1.0}, {"tt": -5.0}, {"tt": 200.0}])
+def test_startup_without_a_nominal_or_a_crossing_fails(currents):
+    with pytest.raises(CrossingError):
+        startup_verdicts(currents)
+
+
+def test_startup_figures_print_each_share(tmp_path, capsys):
+    assert main(["figures", str(fake_runs(tmp_path, "startup", {"tt": 200.0, "ss_cold": 99.0})), "startup"]) == 1
+    printed = capsys.readouterr().out
+    assert "ss_cold.iref_na = 99.000000" in printed and "ss_cold.iref_share_of_tt = 0.495000" in printed
+    assert "ss_cold: start-up FAIL" in printed
+
+
+def test_startup_figures_fail_without_a_current(tmp_path, capsys):
+    fake_runs(tmp_path, "startup", {"tt": 200.0, "ss_cold": 150.0})
+    (tmp_path / "spec" / "startup" / "ss_cold" / "post.log").write_text("ref_settle_us = 1.0\n")
+    assert main(["figures", str(tmp_path), "startup"]) == 1
+    assert "error: no iref_na at ss_cold" in capsys.readouterr().out
+    assert main(["figures", str(tmp_path), "pwm"]) == 1
