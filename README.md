@@ -43,8 +43,8 @@ reasons, and such a run ends SIGNOFF OPEN.
 Some runs are too long for CI. They are run separately, and their results are recorded in doc/:
 
     make step-cap                                            # kgain widths against a run with a 1 ns step cap
-    make inject                                              # pwm near VREF with +-3.6 mV at the CMP_ZERO input
-    .venv/bin/python3 -m bloom_ladder.crossings pwm ss_cold  # any bench at a corner or crossing
+    make inject                                              # pwm near VREF with +-3.6 mV at CMP_ZERO, by signoff sim
+    make crossings BENCH=pwm CORNERS="ss_cold ss_rc_low"     # any bench at crossings, SCHEMATIC=1 for the schematic
 
 A run of signoff started by hand must have .venv/bin first on PATH, because its post scripts call
 `python3 -m bloom_ladder.measure` from the repository root.
