@@ -151,13 +151,24 @@ def pwm_waves(tmp_path, widths, clip=(), levels=(0.5,) + DEAD_BAND_LEVELS, silen
             found += [(rise - 1e-9, 0.0), (rise + 1e-9, 1.8), (fall - 1e-9, 1.8), (fall + 1e-9, 0.0)]
         return np.array(found + [(stop, 0.0)])
 
+    # RUN high in every window; in the full-scale half V_C sits at VREF + 0.5 V and the ramp rises from
+    # 40 mV below VREF to cross it as OUT falls
+    windows = [tuple(case[half]) for case in schedule["cases"] for half in case["halves"]]
+    fs_start, _ = schedule["full_scale"]["window"]
+    fs_end = fs_start + 1e-6 + widths.get(("dv_p500mv", "pos"), 8.0) * 1e-6
+    run, state = points(windows), np.array([(0.0, 0.9), (fs_start - 2e-6, 0.9), (fs_start - 1e-6, 1.4),
+                                            (fs_end + 1e-6, 1.4), (fs_end + 2e-6, 0.9), (stop, 0.9)])
+    ramp = np.array([(0.0, 0.86), (fs_start, 0.86), (fs_end, 1.4), (fs_end + 1e-6, 0.86), (stop, 0.86)])
     out, probes = points(out), points(probes)
-    time = np.union1d(out[:, 0], probes[:, 0])
+    time = np.unique(np.concatenate([out[:, 0], probes[:, 0], run[:, 0], state[:, 0], ramp[:, 0]]))
     bounded = np.full((len(time), len(schedule["bounded"])), 0.9)
+    bounded[:, schedule["bounded"].index("v(vc)")] = np.interp(time, *state.T)
+    bounded[:, schedule["bounded"].index("v(xdut.ramp)")] = np.interp(time, *ramp.T)
     data = np.column_stack([time, np.interp(time, *out.T), np.full_like(time, 1.8),
-                            np.interp(time, *probes.T), np.interp(time, *probes.T), bounded])
+                            np.interp(time, *probes.T), np.interp(time, *probes.T), np.interp(time, *run.T),
+                            np.full_like(time, 0.9), bounded])
     path = tmp_path / "pwm.dat"
-    header = " ".join(["time v(out) v(vdd) v(xdut.zero) v(xdut.main)", *schedule["bounded"]])
+    header = " ".join(["time v(out) v(vdd) v(xdut.zero) v(xdut.main) v(run) v(vref)", *schedule["bounded"]])
     np.savetxt(path, data, header=header, comments="", fmt="%.12e")
     benches.write_schedule(schedule, tmp_path / "pwm.json")
     return measure.Waveforms(path), schedule
