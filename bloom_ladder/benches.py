@@ -572,7 +572,9 @@ def idle_schedule(timing, levels=IDLE_LEVELS, samples=IDLE_SAMPLES, name="idle")
 
     V_C is read early in the first boundary interval of every sample, before CONV rises, so that each interval
     between readings holds exactly one sample's events. The bench switch closes after the last reading of the level
-    before, from 3/16 to 5/16 of the boundary interval, and the level's first reading follows the release.
+    before, from 3/16 to 7/16 of the boundary interval, and the level's first reading follows the release. The
+    switch holds V_C while the steering follower and CMP_MAIN slew to the new level: released after 1/8 of the
+    interval, V_C went on moving by 0.9 mV for 0.8 us at ss_hot, which the first drift then counted.
     """
     t = timing
     tags = [idle_tag(level) for level in levels]
@@ -588,7 +590,7 @@ def idle_schedule(timing, levels=IDLE_LEVELS, samples=IDLE_SAMPLES, name="idle")
     for rank, (level, tag) in enumerate(zip(levels, tags)):
         first = rank * samples
         close = t.half_start(first, "A", True) + t.boundary * 3 / 16
-        release = t.half_start(first, "A", True) + t.boundary * 5 / 16
+        release = t.half_start(first, "A", True) + t.boundary * 7 / 16
         if rank:
             # the preset level moves with the switch's own edge, so that it adds no breakpoints
             held += [(close, held[-1][1]), (close + EDGE, f"{{vdd/2{level:+.10g}}}")]

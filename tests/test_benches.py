@@ -531,12 +531,12 @@ def test_idle_holds_three_levels_two_samples_each():
     for rank, entry in enumerate(levels):
         first = t.half_start(2 * rank, "A", True)
         assert entry["readings"] == pytest.approx(
-            [first + t.boundary * 11 / 32, first + t.period + t.boundary / 8, first + 2 * t.period + t.boundary / 8],
+            [first + t.boundary * 15 / 32, first + t.period + t.boundary / 8, first + 2 * t.period + t.boundary / 8],
             rel=0, abs=1e-12)
         # the bench switch holds the level up to its release, and V_C is undriven at every reading
         close = 0.0 if rank == 0 else first + t.boundary * 3 / 16
-        release = first + t.boundary * 5 / 16
-        assert min(levels_over(source["PRE"], close + EDGE, release)) == VDD, entry["name"]
+        release = first + t.boundary * 7 / 16
+        assert min(levels_over(source["PRE"], close + EDGE, release)) == pytest.approx(VDD), entry["name"]
         assert level(source["VSET"], close + EDGE) == pytest.approx(VDD / 2 + entry["dv"]), entry["name"]
         assert level(source["VSET"], release) == pytest.approx(VDD / 2 + entry["dv"]), entry["name"]
         for moment in entry["readings"]:
@@ -544,7 +544,7 @@ def test_idle_holds_three_levels_two_samples_each():
             assert level(source["S"], moment) == VDD and level(source["CONV"], moment) == 0, (entry["name"], moment)
     # a level's last reading and the next level's preset share a boundary interval
     for earlier, later in zip(levels, levels[1:]):
-        assert earlier["readings"][-1] < later["readings"][0] < earlier["readings"][-1] + t.boundary / 4
+        assert earlier["readings"][-1] < later["readings"][0] < earlier["readings"][-1] + t.boundary / 2
     assert levels[-1]["readings"][-1] < tran_end(deck[1]) <= levels[-1]["readings"][-1] + t.boundary / 8 * 1.001
     assert source["XIP"][0][1] == 0 and source["XIN"][0][1] == 0
 
