@@ -2,30 +2,21 @@ Crossings outside CI
 ====================
 
 CI signs palmo_cell off at three corners. Before the corners count as closed, we run the cell once at the
-crossings of process, supply, temperature and R and C that CI does not reach. These runs are made outside CI with
-``python3 -m bloom_ladder.crossings``, and their results are kept here.
+crossings of process, supply, temperature and R and C that CI does not reach. These runs are made outside CI, and
+their results are kept here.
 
-Cell and runner
----------------
+Runner
+------
 
-Every run below was made on commit ``9538865``, on the schematic netlist that
-``bloom_ladder.palmo.build_circuit(load_sizing())`` writes. That cell has the low-threshold loads, feedback devices
-and output mirrors in both comparators, the trim capacitor on V_C, and the shorter kgain, pwm and idle benches.
-``bloom_ladder/palmo.py``, ``bloom_ladder/cells`` and ``bloom_ladder/benches.py`` were the same as in
-``9538865`` before and after the runs. ``bloom_ladder/crossings.py`` was that of ``9538865``, except that
-``level_figures`` gained checks of the schedule fields while the runs went on. The checks change no figure. None of
-these runs was made on the extracted netlist.
-
-The runner builds each deck from the bench decks of ``bloom_ladder/benches.py`` and the model header that
-signoff writes: the kit's continuous parameters for the FET corner and for R and C, the model files,
-``corners/<process>.spice`` with its specialized cells, the ``rescap`` pair for R and C, and ``.option seed=1``
-with the ``[spice] options`` of ``signoff/palmo_cell.toml``, which were ``method=gear reltol=1e-4``. Each ngspice run
-uses one thread, and no more than three ran at once. A run fails when ngspice exits non-zero or logs an error,
-when a measure fails, or when an output pulse is still high as RUN falls at the end of its window.
-
-The runner does not hold the charge and pwm figures against limits. We compare them below with the rows of
-``signoff/palmo_cell.limits.toml`` and ``signoff/palmo_cell.toml``: INL at most 0.5% FS, zero offset at most
-1% FS, turn-on loss within 0.3% FS.
+The crossings run through signoff itself. signoff/palmo_cell_crossings.toml includes the locked limits and the
+project's rows (signoff/palmo_cell.rows.toml, which signoff/palmo_cell.toml includes too), names each crossing
+below as a ``[[corner]]``, and runs the benches of CI with the same decks, the same cell and the same ``[spice]``
+options, plus the dead_band, top_band and injection variants. CI never runs this file whole.
+``make crossings BENCH=pwm CORNERS="ss_cold ss_rc_low"`` runs ``signoff sim`` on it with ``--samples 0`` into
+build/crossings/BENCH, and ``python3 -m bloom_ladder.crossings figures`` then prints every figure from the run logs,
+because ``signoff sim`` shows 30 figures of a run. ``make inject`` runs the injection pair the same way, on a
+schematic variant of the cell with a source at the CMP_ZERO reference gates. The project no longer writes its own
+model header or runs ngspice itself for these.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -66,8 +57,179 @@ The runner does not hold the charge and pwm figures against limits. We compare t
      - -40 C
      - typical
 
+Revision B, part 2
+------------------
+
+The cell of revision B with the steering follower and the longer boundary interval ran pwm and idle at the five
+crossings on the extracted netlist, each with two runs at a time on two cores of this machine. The pwm runs were
+made on commit ``be225d9``, whose cell and pwm deck are those of ``8e8eeb7``, and the idle runs on ``8e8eeb7``::
+
+    python3 -m bloom_ladder.crossings decks
+    taskset -c 6,7 signoff sim signoff/palmo_cell_crossings.toml pwm \
+        --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,ff_cold_1v62 --samples 0 -j 2 --out build/crossings/pwm
+    taskset -c 4,5 signoff sim signoff/palmo_cell_crossings.toml idle \
+        --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,ff_cold_1v62 --samples 0 -j 2 --out build/crossings/idle
+    python3 -m bloom_ladder.crossings figures build/crossings/BENCH BENCH
+
+The pwm runs were made before the project's rows were shared with this file, so signoff held them to the locked
+rows alone. We compare the idle and window figures with the project's rows here. The times are those of the run
+folders, deck written to post script done.
+
+.. list-table:: pwm, with the terms of t_on + FS (1 + VPRE / 0.5 V) + t_d <= 0.9 (0.8 T/4) = 18 us (R18)
+   :header-rows: 1
+
+   * - name
+     - FS (us)
+     - t_on (us)
+     - VPRE (mV)
+     - t_d (us)
+     - sum (us)
+     - share of 18 us
+     - INL (% FS)
+     - zero offset (% FS)
+     - time (s)
+   * - ss_cold
+     - 8.453
+     - 0.084
+     - 35.0
+     - 0.321
+     - 9.449
+     - 0.525
+     - **0.573**
+     - 0.176
+     - 76
+   * - ff_hot_low
+     - 10.781
+     - 0.082
+     - 35.8
+     - 0.402
+     - 12.037
+     - 0.669
+     - 0.378
+     - 0.194
+     - 73
+   * - ss_rc_low
+     - 7.812
+     - 0.094
+     - 34.7
+     - 0.447
+     - 8.894
+     - 0.494
+     - **0.792**
+     - 0.221
+     - 67
+   * - ff_rc_high
+     - 10.788
+     - 0.083
+     - 40.7
+     - 0.381
+     - 12.130
+     - 0.674
+     - 0.308
+     - 0.138
+     - 104
+   * - ff_cold_1v62
+     - 8.751
+     - 0.070
+     - 37.7
+     - 0.336
+     - 9.816
+     - 0.545
+     - 0.462
+     - 0.154
+     - 83
+
+Every level converts and no output pulse is cut by RUN at any crossing. The full-scale conversion takes at most
+0.674 of the 18 us that the plan allows at these crossings, so the slowest case of the cell stays ss_hot of CI (0.847
+of 18 us in the CI run, doc/palmo_cell.rst). The sum of the terms reads 0.03 to 0.15 us more than the time from RUN
+to the CMP_MAIN edge read directly (``fs_total_us``), because FS already holds the delay difference of the two
+comparators and t_d counts CMP_MAIN's delay again, so the sum errs on the safe side. INL misses its row at ss_cold
+and ss_rc_low, as on the first cell (0.608% and 0.672% FS there); it is comparator work (R13, issue 9).
+
+.. list-table:: idle, drift of the undriven V_C per sample (% FS; project rows +-0.05)
+   :header-rows: 1
+
+   * - name
+     - VREF + 0.4 V
+     - VREF - 0.4 V
+     - VREF
+     - loss at +0.4 V (% of V_C - VREF)
+     - loss at -0.4 V (% of V_C - VREF)
+     - time (s)
+   * - ss_cold
+     - -0.0410
+     - 0.0261
+     - 0.0057
+     - 0.051
+     - 0.033
+     - 78
+   * - ff_hot_low
+     - -0.0345
+     - 0.0207
+     - -0.0051
+     - 0.043
+     - 0.025
+     - 72
+   * - ss_rc_low
+     - -0.0431
+     - 0.0257
+     - -0.0044
+     - 0.054
+     - 0.032
+     - 63
+   * - ff_rc_high
+     - -0.0203
+     - 0.0240
+     - 0.0088
+     - 0.025
+     - 0.030
+     - 71
+   * - ff_cold_1v62
+     - -0.0360
+     - 0.0273
+     - 0.0131
+     - 0.045
+     - 0.034
+     - 62
+
+Each drift is the larger of the level's two samples. Every crossing holds the idle rows. The first cell lost about
+0.75% of V_C - VREF per sample at tt (R17), and this cell loses 0.025% to 0.054% at the crossings. The largest
+figure, -0.043% FS at ss_rc_low, leaves 0.007% FS of margin to the row.
+
+kgain, kgain50, charge and startup were not run at the crossings on revision B. Issue 8 runs kgain and startup
+there with the sink copy, and issue 9 runs pwm again with the R6 dead-band run.
+
+First cell
+----------
+
+The runs below were made on the first cell, before revision B, with the project's own runner of that time
+(``python3 -m bloom_ladder.crossings`` on commit ``9538865``), which wrote the model header that signoff writes
+and ran ngspice itself. That runner is retired.
+
+Cell and runner of the first cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every run below was made on commit ``9538865``, on the schematic netlist that
+``bloom_ladder.palmo.build_circuit(load_sizing())`` writes. That cell has the low-threshold loads, feedback devices
+and output mirrors in both comparators, the trim capacitor on V_C, and the shorter kgain, pwm and idle benches.
+``bloom_ladder/palmo.py``, ``bloom_ladder/cells`` and ``bloom_ladder/benches.py`` were the same as in
+``9538865`` before and after the runs. ``bloom_ladder/crossings.py`` was that of ``9538865``, except that
+``level_figures`` gained checks of the schedule fields while the runs went on. The checks change no figure. None of
+these runs was made on the extracted netlist.
+
+The runner builds each deck from the bench decks of ``bloom_ladder/benches.py`` and the model header that
+signoff writes: the kit's continuous parameters for the FET corner and for R and C, the model files,
+``corners/<process>.spice`` with its specialized cells, the ``rescap`` pair for R and C, and ``.option seed=1``
+with the ``[spice] options`` of ``signoff/palmo_cell.toml``, which were ``method=gear reltol=1e-4``. Each ngspice run
+uses one thread, and no more than three ran at once. A run fails when ngspice exits non-zero or logs an error,
+when a measure fails, or when an output pulse is still high as RUN falls at the end of its window.
+
+The runner does not hold the charge and pwm figures against limits. We compare them below with the rows of
+``signoff/palmo_cell.limits.toml`` and ``signoff/palmo_cell.toml``: INL at most 0.5% FS, zero offset at most
+1% FS, turn-on loss within 0.3% FS.
+
 Results
--------
+~~~~~~~
 
 The commands were run from the repository root, each prefixed with ``taskset -c 2-6``::
 
@@ -142,7 +304,7 @@ at ss_cold shows up at other crossings.
      - pass
 
 Shortest bench at each crossing
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Charge is the bench run at every crossing. We did not time it against the shortened idle and kgain50 benches on this
 commit.
@@ -185,7 +347,7 @@ At ss_rc_low a 5% FS dump loses 23.7 ns against an FS of 6.875 us, the same fail
 (0.343% FS). The 25% and 75% FS dumps lose 0.342% FS there. CI holds this row at tt and ss_hot only.
 
 pwm
----
+~~~
 
 .. list-table:: pwm bench
    :header-rows: 1
@@ -235,7 +397,7 @@ We ran the two failing pwm decks and the failing charge deck again with a 0.1 us
 dump loss at ss_rc_low 0.346% FS, so these failures are not an artefact of the 1 us step.
 
 R6, conversion below VREF at ss, 1.62 V, -40 C
-----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The dead_band deck converts +0.5 V and then VREF - 0.45 V to VREF - 0.1 V in 50 mV steps, each level in both
 halves. At ss_cold the +0.5 V level converts in its positive half (7.299 us). In the negative half that follows,
@@ -285,7 +447,7 @@ this run passes R6. At ``reltol=1e-4`` with the 1 us step that the print step se
 ss_cold, and the run at the project's options fails. R6 therefore passes only at a finer step than CI uses.
 
 Conversion above VREF at ss, 1.62 V, -40 C
--------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On the previous cell (commit ``9983af7``), CMP_MAIN gave no edge at ss_cold for V_C at VREF + 0.48 V and above, so
 FS could not be measured there. On ``9538865`` it gives one at every level.
@@ -322,7 +484,7 @@ capacitor does not enter. We take the missing edge as fixed by the low-threshold
 not rerun with the finer step, though, so part of the old failure could also have been numerical.
 
 R7, start-up at -40 C
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 The start-up bench ramps VDD from 0 V to the crossing's supply in 10 us. The nominal current is the tt figure at
 1.8 V, and a crossing passes at half of it or more.
@@ -362,8 +524,8 @@ The start-up bench ramps VDD from 0 V to the crossing's supply in 10 us. The nom
 Open items
 ----------
 
-- pwm INL at ss_cold 0.608% FS and at ss_rc_low 0.672% FS, against 0.5% FS.
-- Turn-on loss of a 5% FS dump at ss_rc_low 0.345% FS, against 0.3% FS.
-- R6: the dead_band deck locks both comparators high at ss_cold with the project's options, and passes with a
-  0.1 us largest step (INL 0.235% FS). The project's options are not converged for this deck at ss_cold.
-- kgain, kgain50 and idle were not run at any crossing.
+- pwm INL at ss_cold 0.573% FS and at ss_rc_low 0.792% FS on revision B, against 0.5% FS (issue 9).
+- kgain, kgain50, charge and startup not yet run at the crossings on revision B, and the R6 dead-band run not
+  repeated there.
+- On the first cell: the turn-on loss of a 5% FS dump at ss_rc_low 0.345% FS, against 0.3% FS, and the R6 lock-up
+  of the dead_band deck at ss_cold with the project's options (passing with a 0.1 us largest step).

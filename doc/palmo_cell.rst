@@ -31,9 +31,23 @@ Source and sink
    nfet pass device and a rail device, with break-before-make logic, and the drains never switch.
 
 Steering
-   Two transmission gates connect the common node of the source and sink to V_C while CONV is low and to
-   the ramp while CONV is high. CONV moves in the middle of the boundary interval, after the ramp and the
-   common node have been reset to the ramp start level.
+   Three transmission gates join the common node COM of the source and sink to the ramp (STR), to V_C (STI) or
+   to FOL, the output of a follower whose input gates stay on V_C (STF). While CONV is high COM is on the ramp.
+   While CONV is low COM is on V_C only while RUN is high, and on FOL while RUN is low, so the node comes back
+   from the ramp's reset level already at V_C before it is joined to C_INT (R17). The enables of STI and STF
+   are cross-coupled NOR gates with CONV and RUN as their other inputs, so one opens before the other closes
+   and FOL is never joined to V_C. The steering therefore needs RUN high in the conversion window of every half,
+   as a filter drives it, and not only in the convert phase.
+
+   The follower is an n-input and a p-input five-transistor amplifier that share the output, each in unity
+   gain with its tail at an eighth of the reference current: nfet_01v8_lvt 1/2 um and pfet_01v8 2/2 um input
+   pairs with loads 4 um long. The n half works above about 0.5 V and the p half below about 0.9 V at tt, so
+   one of them follows V_C anywhere in VREF +- 0.5 V. A DC sweep of V_C over 0.3 V to VDD - 0.3 V with COM on
+   FOL gave a follower error of -2.0 to +7.8 mV at tt, -1.1 to +7.0 mV at ss, 1.62 V, 85 C, -2.4 to +7.9 mV at
+   ff, 1.98 V, -40 C, -5.8 to +4.6 mV at ss, 1.62 V, -40 C and +2.1 to +9.2 mV at ff, 1.62 V, 85 C, inside the
+   17 mV that the plan allows (scratch decks on the schematic netlist of commit 0eba86d with the FET sections
+   of sky130.lib.spice and typical R and C, not committed). Loads 1 um long gave up to 17.6 mV at tt, from the
+   drain voltage difference between each load and its copy.
 
 Ramp start
    Two res_high_po_0p35 chains from VREF (six segments of 8.5 um each), fed by bias copies at 2.5 times the
@@ -41,8 +55,8 @@ Ramp start
    layout, whose model turns negative near 100 V. RATE shorts five of the six segments through a
    low-threshold nfet, because the switch sits near VREF, where a regular device barely conducts at 1.62 V.
    Reset transmission gates with low-threshold n sides hold the ramp at VL through the boundary interval of
-   a positive half and at VH in a negative half, and bring it within a few percent of VPRE in the 0.4 us
-   boundary interval at 50 kHz.
+   a positive half and at VH in a negative half, and bring it within a few percent of VPRE in 0.4 us, well
+   inside the 1 us boundary interval at 50 kHz.
 
 Comparators
    CMP_MAIN compares the ramp with V_C and CMP_ZERO compares it with VREF. Both are the same clamped
@@ -90,7 +104,7 @@ Ports
      - high in the convert phase
    * - RUN
      - digital in
-     - ramp runs while high
+     - ramp runs while high; high in the conversion window of every half
    * - RATE
      - digital in
      - high for 50 kHz sampling

@@ -57,8 +57,9 @@ def test_signoff_refuses_a_crossing_that_moves_r_without_c(tmp_path):
     assert run.returncode == 2 and "res and cap" in run.stdout
 
 
-def test_the_locked_limits_are_included_as_they_are():
-    assert load(CONFIG)["include"] == "signoff/palmo_cell.limits.toml"
+def test_the_locked_limits_and_the_project_rows_are_included_as_in_ci():
+    included = ["signoff/palmo_cell.limits.toml", "signoff/palmo_cell.rows.toml"]
+    assert load(CONFIG)["include"] == load(ROOT / "signoff" / "palmo_cell.toml")["include"] == included
     limits = {corner["name"] for corner in load(ROOT / "signoff" / "palmo_cell.limits.toml")["corner"]}
     assert limits == {"tt", "ss_hot", "ff_cold"}
 
