@@ -141,7 +141,7 @@ folders, deck written to post script done.
 
 Every level converts and no output pulse is cut by RUN at any crossing. The full-scale conversion takes at most
 0.674 of the 18 us that the plan allows at these crossings, so the slowest case of the cell stays ss_hot of CI (0.847
-of 18 us in the CI run, doc/palmo_cell.rst). The sum of the terms reads 0.03 to 0.15 us more than the time from RUN
+of 18 us in the CI run of commit 8e8eeb7, doc/palmo_cell.rst). The sum of the terms reads 0.03 to 0.15 us more than the time from RUN
 to the CMP_MAIN edge read directly (``fs_total_us``), because FS already holds the delay difference of the two
 comparators and t_d counts CMP_MAIN's delay again, so the sum errs on the safe side. INL misses its row at ss_cold
 and ss_rc_low, as on the first cell (0.608% and 0.672% FS there); it is comparator work (R13, issue 9).

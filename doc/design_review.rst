@@ -54,10 +54,11 @@ First review
        three corners in the signoff run on commit e1301fd. The 0.9 mV offset sigma of each comparator is not
        met yet (R13, and zero_offset_mc in signoff/pending).
      - pwm prints the CMP_ZERO and CMP_MAIN edge times of every half it converts, over the 30 mismatch
-       samples too. ``python3 -m bloom_ladder.inject`` (``make inject``) converts VREF +- 1 mV in both halves
-       with +3.6 mV and -3.6 mV in series with the CMP_ZERO reference input of a test copy of the netlist, and
-       requires a CMP_ZERO edge in every half. It passed at tt on commit 9538865 (INJECTION PASS). The offset
-       sigma is far from 0.9 mV, and zero_offset_mc is open in signoff/pending.
+       samples too. ``make inject`` converts VREF +- 1 mV in both halves with +3.6 mV and -3.6 mV in series
+       with the CMP_ZERO reference input of a test copy of the netlist, and requires a CMP_ZERO edge in every
+       half. It passed at tt on commit 9538865 (INJECTION PASS), and again on commit 433f9df, where it runs
+       through signoff sim on a schematic variant of the cell (doc/crossings.rst). The offset sigma is far from
+       0.9 mV, and zero_offset_mc is open in signoff/pending.
    * - R4
      - Terminated cells may drive V_C near the rails.
      - Blocking
@@ -138,8 +139,9 @@ These cases were raised by reading the plan. Each was checked with the shortest 
    at every corner (0.099% FS at most in the CI run of commit 64b6e93, 0.159% FS at most in the signoff run on
    commit e1301fd). The mismatch samples run outside CI to
    save CI time: ``signoff sim signoff/palmo_cell.toml idle --corner tt --samples 10`` on commit 64b6e93 gave
-   0.129% FS at most. The bench starts V_C at VREF, so it misses a loss that grows with V_C - VREF, which R15
-   and R17 take up.
+   0.129% FS at most. That bench started V_C at VREF, so it missed a loss that grows with V_C - VREF, which R15
+   and R17 take up. Since issue 7 the idle bench holds V_C at VREF + 0.4 V, VREF - 0.4 V and VREF, two samples
+   each, and three project rows hold the drift to 0.05% FS per sample at each level (R17 below).
 4. **Bilinear feed-in branches need a second, matched current source.** The case holds for bilinear
    filters. palmo_cell has one input structure, which is all that backward-difference synthesis needs.
    A feed-in structure, its ports and its kgain case are listed in signoff/pending under bloom:synthesis.
@@ -208,8 +210,8 @@ same finding.
      - Serious
      - Every switch or gate that touches V_C may move it by 0.02% FS per sample at most, and the idle bench
        measures the loss at VREF and VREF +- 0.4 V.
-     - Not built. Issue 9 (part 4) builds it, with the nulling. It will be covered by the idle bench's loss
-       at the three levels and every corner, as a project row.
+     - Not built. Issue 9 (part 4) builds it, with the nulling. The idle bench at the three levels and its
+       rows exist since issue 7 (R17) and will hold the nulling too.
 
 Review of the revision
 ----------------------
@@ -242,19 +244,34 @@ These findings came from the review of the revised plan, before any of it was bu
        toward the reset level at every phase change. The loss grows with V_C - VREF and lowers the DC gain of
        a ladder. kgain does not see it, because it integrates from VREF.
      - Serious
-     - A follower whose input stays on V_C precharges the node before the steering closes, the copy slot
-       comes before a convert phase, and the steering switch stays inside the R15 budget.
-     - Not built. Issue 7 (part 2) builds it. It will be covered by the idle bench at VREF and VREF +- 0.4 V
-       at every corner, as a project row.
+     - Built in issue 7. While CONV is low, COM is joined to V_C only while RUN is high and held at V_C by a
+       follower while RUN is low (doc/palmo_cell.rst, Steering). Without the follower, the join step agreed with
+       C_com (V_node - V_C) / (C_INT + C_com) within 3% on the extracted netlist at tt: -3.00 against -2.92 mV
+       at VREF + 0.4 V and +2.47 against +2.42 mV at VREF - 0.4 V, with C_com (17.1 to 17.6 fF) and C_INT
+       (2.55 to 2.57 pF) measured by charging each node with 1 nA. With the follower that term falls to 3 to
+       48 uV, and the join steps of 0.07 to 0.20 mV come from the channel charge of the STI gate. Over a whole
+       sample V_C moves by -0.152 mV at VREF + 0.4 V and +0.153 mV at VREF - 0.4 V (tt, extracted), of which
+       -0.12 mV at VREF + 0.4 V accrues while STI is closed, from leakage of the off source and sink into COM
+       (scratch decks on the netlists of commit be225d9, not committed). That is over the 0.02% FS budget of
+       housekeeping, but inside the project rows.
+     - The idle rows idle_drift_vref, idle_drift_high and idle_drift_low (+-0.05% FS per sample) at every
+       corner in CI: at most -0.036% FS (ss_hot, VREF + 0.4 V) in ``signoff sim signoff/palmo_cell.toml idle
+       --corner tt,ss_hot,ff_cold --samples 0`` on commit 8e8eeb7, and at most -0.043% FS at the crossings
+       (doc/crossings.rst). The first cell lost 0.75% of V_C - VREF per sample, this cell 0.033% to 0.045% at
+       the CI corners.
    * - R18
      - A conversion at VREF + 0.5 V starts VPRE behind VREF, so it needs FS (1 + VPRE / 0.5 V) of ramp plus
        the comparator delay. With FS allowed up to 20 us, the ramp alone fills the 20 us window at ss_hot,
        RUN cuts the full-scale pulse, and INL has no figure.
      - Serious
-     - t_on + FS (1 + VPRE / 0.5 V) + t_d <= 0.9 (0.8 T/4) at the slowest corner and crossing, used as the
-       sizing constraint.
-     - Not built. Issue 7 (part 2) builds it. It will be covered by pwm at ss_hot and at the crossings,
-       whose full-scale level must convert.
+     - Built in issue 7. The boundary interval is 0.2 T/4 (5 us at 10 kHz, 1 us at 50 kHz) in every bench, and
+       pwm prints the terms t_on, FS, VPRE and t_d of its full-scale half with their sum and its share of
+       0.9 (0.8 T/4). FS was not resized: the largest share is 0.847 at ss_hot (15.25 of 18 us, in the CI run
+       of commit 8e8eeb7, doc/runtime.rst) and 0.674 at the crossings. The sum agrees with the time from RUN to
+       the CMP_MAIN edge read directly within 0.21 us (ss_hot), and reads high, because FS already holds the
+       delay difference of the two comparators and t_d counts CMP_MAIN's delay again.
+     - The project row fs_window (share at most 1) at every corner in CI, and pwm at the crossings
+       (doc/crossings.rst), where the full-scale level converts at every crossing.
    * - R19
      - A copy bench and a comparator bench over 30 samples each add more runs than the CI budget has room
        for. The CI run of commit 64b6e93 took 55.5 minutes on two cores against 60 (doc/runtime.rst).

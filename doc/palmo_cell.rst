@@ -122,11 +122,21 @@ the generator's own routing. C_INT and C_R share one interleaved 4 x 5 array of 
 rows, and a small MIM unit (TRIM) on V_C balances the wiring and gate capacitance that the ramp node carries,
 so the extracted K stays on the drawn ratio. The floorplan is bloom_ladder/layout/palmo_cell.toml.
 
+The steering follower sits in the bias row and its enables at the west end of the logic row, which kept the
+cell at 86.7 x 92.1 um, 7992 um2 (``make cell`` on commit 8e8eeb7). With the follower at the east end of the
+source row the cell grew to 9886 um2, and with its enables in the CMP_MAIN row the router left CONVB and RATE
+unconnected (scratch copies of the floorplan). The five steering enables (RUNB, INTN, INTP, PCHN, PCHP) are not
+routed as digital nets, because with them on that list the router left INTP and PCHP unconnected with 4 to 7
+tracks. In the extracted netlist of the signoff run on commit be225d9 they couple 0.09 to 0.24 fF onto V_C. Each
+returns to its level once a sample, so these couplings move V_C only between their edges.
+
 Benches
 -------
 
 The benches are generated for the cell by ``make cell`` as xschem testbenches and netlisted into plain
-ngspice decks under build/palmo_cell/benches. The figures are computed by bloom_ladder/measure.py from the
+ngspice decks under build/palmo_cell/benches. Every bench runs with the boundary interval of the plan, 0.2 of
+a half (5 us at 10 kHz, 1 us at 50 kHz), with CONV moving in its middle and RUN high in the conversion window
+of every half. The figures are computed by bloom_ladder/measure.py from the
 waveforms each deck writes.
 
 .. list-table::
@@ -141,21 +151,26 @@ waveforms each deck writes.
      - kgain at 50 kHz timing with RATE high
    * - pwm
      - drives V_C over 11 levels in VREF +- 0.5 V and at VREF +- 1 mV, fits a line through the signed
-       widths and prints the comparator edge times of each half
+       widths, prints the comparator edge times of each half and, for the full-scale half, the terms of
+       t_on + FS (1 + VPRE / 0.5 V) + t_d against 0.9 of the conversion window (R18)
    * - charge
      - integrates 5%, 25% and 75% FS pulses of each sign and prints the turn-on loss
    * - idle
-     - leaves V_C undriven over several samples with a conversion in each and prints the drift per sample
+     - presets V_C to VREF + 0.4 V, VREF - 0.4 V and VREF in turn and leaves it undriven for two samples at
+       each, with every housekeeping step and a conversion in each sample, and prints the drift per sample in
+       % FS and the state loss per sample in % of V_C - VREF (R17)
    * - startup
      - ramps VDD from 0 V in 10 us and converts once (outside CI, doc/crossings.rst)
 
 Measured figures
 ----------------
 
-Every figure in the table comes from one run: ``signoff run signoff/palmo_cell.toml`` on commit e1301fd, on
-the extracted netlist of the generated layout, which ended SIGNOFF OPEN with every fault caught. It ran on this
-machine with all eight cores and is not the CI run. The figures were read from
-build/signoff/palmo_cell/spec/values.csv and the post logs of that run.
+Every figure in the table comes from one run: the CI run of commit 8e8eeb7 on a fresh clone, pinned to two
+cores (doc/runtime.rst), on the extracted netlist of the generated layout, which ended SIGNOFF OPEN with every
+fault caught. The figures were read from build/signoff/palmo_cell/spec/values.csv and the post logs of that
+run. A signoff run on commit be225d9 on six cores gave the same figures for every bench but idle, whose schedule
+changed after it. There the drift at VREF - 0.4 V read -0.100% FS at ss_hot, because the bench switch of that
+commit released V_C before the follower and CMP_MAIN had settled on the new level (benches.idle_schedule).
 
 .. list-table::
    :header-rows: 1
@@ -168,105 +183,129 @@ build/signoff/palmo_cell/spec/values.csv and the post logs of that run.
      - Status
    * - K error (%)
      - 2 at most
-     - 0.60
-     - 0.29
-     - 0.82
+     - 0.46
+     - 0.33
+     - 0.74
      - met
    * - k_pos, k_neg
      - (against 9/11 = 0.818)
-     - 0.823, 0.820
-     - 0.821, 0.817
-     - 0.825, 0.823
+     - 0.821, 0.819
+     - 0.820, 0.815
+     - 0.824, 0.821
      -
    * - Sign balance (%)
      - (part of K error)
-     - 0.52
-     - 0.10
-     - 0.81
+     - 0.46
+     - 0.25
+     - 0.74
      -
    * - K sigma/mean, positive inputs
      - 0.01 at most
-     - 0.0025
+     - 0.0040
      -
      -
      - met
    * - K sigma/mean, negative inputs
      - 0.01 at most
-     - 0.0027
+     - 0.0019
      -
      -
      - met
    * - INL (% FS)
      - 0.5 at most
-     - 0.37
-     - 0.60
+     - 0.34
+     - 0.65
      - 0.37
      - missed at ss_hot
    * - Zero offset (% FS)
      - 1 at most
-     - 0.13
+     - 0.15
+     - 0.18
      - 0.16
-     - 0.12
      - met
    * - Zero offset, 30 mismatch samples (% FS)
      - 1 at most
-     - 0.02 to 7.8, 25 outside
+     - 0.02 to 6.6, 22 outside
      -
      -
      - missed
    * - Supply current (uA)
      - 20 at most
-     - 3.68
-     - 2.82
-     - 4.95
+     - 3.72
+     - 2.85
+     - 5.00
      - met
    * - Area (um2)
      - 15000 at most, 8000 stretch
-     - 7867
+     - 7992
      -
      -
      - met
    * - Sign balance, 30 mismatch samples (%)
      - +-2 (project row)
-     - -57.7 to +35.4, all outside
+     - -51.3 to +32.1, all outside
      -
      -
      - missed
    * - Dead zone (% FS)
      - +-0.3 (project row)
      - -0.07
-     - 0.32
-     - -0.12
+     - 0.38
+     - -0.10
      - missed at ss_hot
    * - Turn-on loss, 5% FS dump (% FS)
      - +-0.3 (project row)
-     - 0.49
-     - 0.67
-     - 0.56
+     - 0.44
+     - 0.63
+     - 0.51
      - missed
    * - Turn-on loss, 5% FS removal (% FS)
      - +-0.3 (project row)
-     - 0.13
-     - 0.11
-     - 0.11
+     - 0.12
+     - 0.10
+     - 0.12
      - met
-   * - Idle drift per sample (% FS)
+   * - Idle drift per sample at VREF + 0.4 V (% FS)
+     - +-0.05 (project row)
+     - -0.031
+     - -0.036
+     - -0.027
+     - met
+   * - Idle drift per sample at VREF - 0.4 V (% FS)
+     - +-0.05 (project row)
+     - 0.031
+     - 0.032
+     - 0.031
+     - met
+   * - Idle drift per sample at VREF (% FS)
+     - +-0.05 (project row)
+     - 0.005
+     - 0.005
+     - 0.012
+     - met
+   * - State loss per sample at VREF +- 0.4 V (% of V_C - VREF)
+     -
+     - 0.038, 0.038
+     - 0.045, 0.035
+     - 0.033, 0.039
+     -
+   * - Full-scale conversion, share of 0.9 (0.8 T/4)
      - 1 at most (project row)
-     - 0.113
-     - 0.065
-     - 0.159
+     - 0.586
+     - 0.847
+     - 0.398
      - met
    * - Ramp reset at RUN, share of VPRE, 10 kHz
      - 0.9 at least (project row)
-     - 0.997
+     - 1.000
      - 0.999
-     - 0.997
+     - 1.000
      - met
    * - Ramp reset at RUN, share of VPRE, 50 kHz
      - 0.9 at least (project row)
-     - 0.996
-     - 0.999
-     - 0.996
+     - 1.000
+     - 0.998
+     - 1.000
      - met
    * - VPRE, 10 kHz (mV)
      - 30 to 50 (project rows)
@@ -282,21 +321,21 @@ build/signoff/palmo_cell/spec/values.csv and the post logs of that run.
      - met
    * - K error at 50 kHz (%)
      - 2 at most (stretch)
-     - 1.42
-     - 1.85
-     - 1.50
+     - 1.16
+     - 1.49
+     - 1.26
      - met
    * - FS (us)
      -
-     - 9.43
-     - 13.66
-     - 6.34
+     - 9.45
+     - 13.70
+     - 6.36
      -
    * - FS at 50 kHz (us)
      -
      - 1.74
      - 2.41
-     - 1.21
+     - 1.22
      -
 
 Every row that is missed is listed in signoff/pending with its figure and reason.
@@ -323,7 +362,15 @@ Open problems
 - The comparator offset is far from its budget. Across the 30 mismatch samples the zero offset spreads over
   several percent of FS, so the offset sigma of a comparator is many times its 0.9 mV budget. Offset nulling is
   the fix (R13 in doc/design_review.rst).
-- INL misses at ss_hot. The ramp slope holds within 0.3% up to VREF + 0.5 V there, and the step from +0.4 V to
+- The steering moves V_C by 0.027% to 0.036% FS per sample at VREF +- 0.4 V in CI, and by up to 0.043% FS at
+  the crossings, against the 0.02% FS that the plan gives all housekeeping together. The rows allow 0.05% FS.
+  At VREF + 0.4 V at tt about three quarters of it accrues while STI is closed, from the off source and sink
+  leaking into COM (the sink cascode carried 2 to 3.5 pA and the source cascode about 1 pA, about half of the
+  current that the slope of V_C gives). The rest comes at the STI edges, where the channel charge of the STI
+  gate, which the follower resets twice a sample, and the ramp reset's coupling through 17 fF of wiring from
+  V_C to the ramp largely cancel (doc/design_review.rst, R17). The offset nulling of issue 9 adds to this
+  inside the same rows.
+- INL misses at ss_hot (0.65% FS in the CI run of commit 8e8eeb7, 0.60% FS on commit e1301fd). The ramp slope holds within 0.3% up to VREF + 0.5 V there, and the step from +0.4 V to
   +0.5 V converts 84 ns longer than the step below it, so CMP_MAIN trips about 2.8 mV late near the top of its
   input range (read from the pwm waveforms of the signoff run on commit 148b95e). This is comparator work (R13).
 - The turn-on loss of a 5% FS dump misses its row at every corner, and the dead zone misses at ss_hot. The

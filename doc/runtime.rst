@@ -110,11 +110,13 @@ palmo_cell-benches:step_cap.
 CI steps
 --------
 
-.ci/run was timed on a fresh clone of commit e1301fd, with an empty HOME, ``CI=true`` and a copy of the shared
-folder beside it, pinned to two cores of this machine (``taskset -c 0,1``). Other work ran on the remaining
-cores for part of the time. It ended SIGNOFF OPEN with every fault caught, after 57.2 minutes (``time`` gave
-57 min 12 s of wall time and 110 min of user time). That is inside the 60 minutes, but over the 40-minute
-target of revision B, which stays open in signoff/pending as palmo_cell-benches:cost.
+.ci/run was timed on a fresh clone of commit 8e8eeb7 (revision B with the steering follower, the longer boundary
+interval, RUN in every half and the idle bench at three levels), with an empty HOME, ``CI=true`` and a copy of the
+shared folder beside it, pinned to two cores of this machine (``taskset -c 0,1``). No other simulation ran on the
+machine for most of the run. It ended SIGNOFF OPEN with every fault caught, after 53.9 minutes (``time`` gave
+53 min 55 s of wall time and 102 min of user time). That is inside the 60 minutes, but over the 40-minute target
+of revision B, which stays open in signoff/pending as palmo_cell-benches:cost. The run on commit e1301fd, before
+this issue, took 57.2 minutes with other work on the remaining cores for part of the time.
 
 .. list-table::
    :header-rows: 1
@@ -122,21 +124,21 @@ target of revision B, which stays open in signoff/pending as palmo_cell-benches:
    * - Step
      - Time
    * - Install (``make venv``: the environment and its pinned packages)
-     - 13 s
-   * - Unit tests (514)
-     - 93 s
+     - 17 s
+   * - Unit tests (593)
+     - 97 s
    * - Netlists, bench decks and layout (``make cell``)
-     - 68 s
+     - 56 s
    * - Guard-ring check
-     - 1 s
+     - 0 s
    * - signoff: DRC, LVS and extraction
-     - 32 s
+     - 20 s
    * - signoff: every spec row (75 bench runs)
-     - 2882 s
+     - 2660 s
    * - signoff: the four faults, each with its own build
-     - 373 s
+     - 404 s
    * - Whole run
-     - 3432 s
+     - 3235 s
 
 Bench cost
 ----------
@@ -155,36 +157,38 @@ signoff ran two benches at a time on the two cores, so each is close to one core
      - Met
    * - kgain
      - 40 s
-     - 63 s
-     - 55 s
-     - 76 s
+     - 44 s
+     - 47 s
+     - 53 s
      - no
    * - pwm
      - 40 s
-     - 71 s
-     - 77 s
-     - 94 s
+     - 68 s
+     - 65 s
+     - 75 s
      - no
    * - kgain50
      - 30 s
      - 69 s
-     - 53 s
-     - 70 s
+     - 78 s
+     - 72 s
      - no
    * - charge
      - 30 s
-     - 32 s
-     - 31 s
-     - 24 s
+     - 40 s
+     - 33 s
+     - 37 s
      - no
    * - idle
      - 30 s
-     - 44 s
-     - 46 s
-     - 39 s
+     - 103 s
+     - 95 s
+     - 135 s
      - no
 
-The 30 mismatch samples took 51 to 98 s each for kgain (median 69 s) and 69 to 103 s for pwm (median 90 s).
+The 30 mismatch samples took 44 to 74 s each for kgain (median 51 s) and 64 to 113 s for pwm (median 84 s).
+The idle bench now holds three levels for two samples each, six samples in all against three at VREF before,
+and costs about twice as much. On commit e1301fd the same benches took 63, 71, 69, 32 and 44 s at tt.
 
 These times move with the load on the machine, which is a virtual one: the same kgain50 deck took 70 s in one batch
 and 41 s in another a few minutes later. The device loads of a run do not move with it, so the cut made by the deck
