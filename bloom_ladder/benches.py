@@ -140,7 +140,7 @@ class Clocks:
                 self.s.pulse(start, start + t.half - EDGE)
             self.run.pulse(start + t.boundary, start + t.half - EDGE)
 
-        # CONV moves in the middle of the boundary interval, after the ramp and the steering node have been reset
+        # CONV moves in the middle of the boundary interval, after the ramp has been reset
         for first in sorted(index for index in on if index - 1 not in on):
             last = first
             while last + 1 in on:

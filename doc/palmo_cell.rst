@@ -134,10 +134,9 @@ Benches
 -------
 
 The benches are generated for the cell by ``make cell`` as xschem testbenches and netlisted into plain
-ngspice decks under build/palmo_cell/benches. Every bench runs with the boundary interval of the plan, 0.2 of
-a half (5 us at 10 kHz, 1 us at 50 kHz), with CONV moving in its middle and RUN high in the conversion window
-of every half. The figures are computed by bloom_ladder/measure.py from the
-waveforms each deck writes.
+ngspice decks under build/palmo_cell/benches. Every bench runs with the boundary interval of the plan, 0.2 of a
+half (5 us at 10 kHz, 1 us at 50 kHz), with CONV moving in its middle and RUN high in the conversion window of
+every half. The figures are computed by bloom_ladder/measure.py from the waveforms each deck writes.
 
 .. list-table::
    :header-rows: 1
