@@ -140,13 +140,13 @@ class Clocks:
                 self.s.pulse(start, start + t.half - EDGE)
             self.run.pulse(start + t.boundary, start + t.half - EDGE)
 
-        # CONV moves in the middle of the boundary interval, after the ramp has been reset
+        # CONV moves with S, at the start of the boundary interval, so that the copy has the whole interval
         for first in sorted(index for index in on if index - 1 not in on):
             last = first
             while last + 1 in on:
                 last += 1
-            rise = t.half_start(*t.nth(first)) + t.boundary / 2
-            fall = self.end if last + 1 == halves else t.half_start(*t.nth(last + 1)) + t.boundary / 2
+            rise = t.half_start(*t.nth(first))
+            fall = self.end if last + 1 == halves else t.half_start(*t.nth(last + 1))
             self.conv.pulse(rise, fall - EDGE)
 
     def sources(self):

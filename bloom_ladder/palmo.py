@@ -143,6 +143,8 @@ def build_circuit(sizing):
     # the ramp node carries more wiring and gate capacitance for its size than V_C, which this balances
     trim = caps["trim_int"]
     circuit.add("TRIM", "cap_mim_m3_1", ("VC", "VSS"), w=trim["w"], l=trim["l"], group="caps.trim")
+    memory = sizing["copy"]["memory"]
+    circuit.add("MEM", "cap_mim_m3_1", ("CM", "VSS"), w=memory["w"], l=memory["l"], group="caps.memory")
 
     circuit.check()
     return circuit
@@ -176,37 +178,40 @@ def _bias(build, sizing):
 
 def _source(build):
     group = "source"
+    size = lambda key: build.size("source", key)
 
-    # GATE LINES
-    # The source line is fed from the sink line, and every copy is cascoded at the same drain voltage as
-    # the device it copies, so the source and sink currents differ only by mismatch.
-    build.p_mirror("LNF", "LN", "VDD", build.size("source", "line_n_feed"), group)
-    build.n("LNC", "LN", "CN", "LNM", build.size("source", "line_n_cascode"), group)
-    build.n("LND", "LNM", "LN", "VSS", build.size("source", "line_n_diode"), group)
-    build.n("LPF", "LPN", "LN", "VSS", build.size("source", "line_p_feed"), group)
-    build.n("LPFC", "LP", "CN", "LPN", build.size("source", "line_n_cascode"), group)
-    build.p("LPC", "LP", "CP", "LPM", build.size("source", "line_p_cascode"), group)
-    build.p("LPD", "LPM", "LP", "VDD", build.size("source", "line_p_diode"), group)
+    # SOURCE LINE, THE MASTER
+    # The line diode's loop is closed through the line buffer, so the buffer's offset moves the diode's drain and
+    # not its current. The capacitor on LPX makes that node the loop's dominant pole.
+    build.n("LPF", "LPN", "BG", "VSS", size("line_p_feed"), group)
+    build.n("LPFC", "LPX", "CN", "LPN", size("line_n_cascode"), group)
+    build.p("LPC", "LPX", "CP", "LPM", size("line_p_cascode"), group)
+    build.p("LPD", "LPM", "LP", "VDD", size("line_p_diode"), group)
+    build.n("LPK", "VSS", "LPX", "VSS", size("line_p_compensation"), group)
+    _line_buffer_n(build, "BP", "LPX", "LP")
+
+    # SINK LINE, SET FROM THE MEMORY CAPACITOR
+    _line_buffer_p(build, "BN", "CM", "LN")
 
     # CASCODE GATES
-    build.p_mirror("CNF", "CN", "VDD", build.size("source", "cascode_n_feed"), group)
-    build.n("CNT", "CN", "CN", "CNM", build.size("source", "cascode_n_top"), group)
-    build.n("CNB", "CNM", "CN", "VSS", build.size("source", "cascode_n_bottom"), group)
-    build.n("CPF", "CP", "BG", "VSS", build.size("source", "cascode_p_feed"), group)
-    build.p("CPT", "CP", "CP", "CPM", build.size("source", "cascode_p_top"), group)
-    build.p("CPB", "CPM", "CP", "VDD", build.size("source", "cascode_p_bottom"), group)
+    build.p_mirror("CNF", "CN", "VDD", size("cascode_n_feed"), group)
+    build.n("CNT", "CN", "CN", "CNM", size("cascode_n_top"), group)
+    build.n("CNB", "CNM", "CN", "VSS", size("cascode_n_bottom"), group)
+    build.n("CPF", "CP", "BG", "VSS", size("cascode_p_feed"), group)
+    build.p("CPT", "CP", "CP", "CPM", size("cascode_p_top"), group)
+    build.p("CPB", "CPM", "CP", "VDD", size("cascode_p_bottom"), group)
 
     # SWITCHED SOURCE AND SINK
-    build.p("SRC", "SP", "GP", "VDD", build.size("source", "source"), group)
-    build.p("SRCC", "COM", "CP", "SP", build.size("source", "cascode_p"), group)
-    build.n("SNK", "SN", "GN", "VSS", build.size("source", "sink"), group)
-    build.n("SNKC", "COM", "CN", "SN", build.size("source", "cascode_n"), group)
+    build.p("SRC", "SP", "GP", "VDD", size("source"), group)
+    build.p("SRCC", "COM", "CP", "SP", size("cascode_p"), group)
+    build.n("SNK", "SN", "GN", "VSS", size("sink"), group)
+    build.n("SNKC", "COM", "CN", "SN", size("cascode_n"), group)
 
     # GATE SWITCHES
-    build.n("GPP", "LP", "PPASS", "GP", build.size("source", "gate_pass"), group)
-    build.p("GPR", "GP", "PRAIL", "VDD", build.size("source", "gate_rail_p"), group)
-    build.n("GNP", "LN", "NPASS", "GN", build.size("source", "gate_pass"), group)
-    build.n("GNR", "GN", "NRAIL", "VSS", build.size("source", "gate_rail_n"), group)
+    build.p("GPP", "LP", "PPASSB", "GP", size("gate_pass_p"), group)
+    build.p("GPR", "GP", "PRAIL", "VDD", size("gate_rail_p"), group)
+    build.n("GNP", "LN", "NPASS", "GN", size("gate_pass"), group)
+    build.n("GNR", "GN", "NRAIL", "VSS", size("gate_rail_n"), group)
 
     # BREAK BEFORE MAKE, P SIDE
     # PRAIL high holds the pull-up off; the pass device closes only once PRAIL is high and opens before it falls.
@@ -219,19 +224,86 @@ def _source(build):
     build.nor("NNA", ["NONB", "NRAIL"], "NPASS", "logic.nsw")
     build.nor("NNO", ["NON", "NPASS"], "NRAIL", "logic.nsw")
 
+    _copy(build)
+
     # STEERING
     # While CONV is low, COM joins V_C only while RUN is high. In between, the follower holds COM at V_C, so
-    # neither a reset ramp level nor the last conversion is shared into C_INT. The two enables interlock, so
-    # the follower and V_C are never joined.
+    # neither a reset ramp level nor the last conversion is shared into C_INT. While CONV is high, COM joins the
+    # ramp only while RUN is high and is on the copy switch in between. Each pair of enables interlocks.
     build.tgate("STI", "COM", "VC", "INTN", "INTP", "steer", "ramp", "steer_n", "steer_p")
-    build.tgate("STR", "COM", "RAMP", "CONV", "CONVB", "steer", "ramp", "steer_n", "steer_p")
+    build.tgate("STR", "COM", "RAMP", "RAMPN", "RAMPP", "steer", "ramp", "steer_n", "steer_p")
     build.tgate("STF", "COM", "FOL", "PCHN", "PCHP", "steer", "ramp", "steer_n", "steer_p")
     build.inv("IRN", "RUN", "RUNB", "logic.steer")
     build.nor("NIN", ["CONV", "RUNB", "PCHN"], "INTN", "logic.steer")
     build.inv("IIN", "INTN", "INTP", "logic.steer")
     build.nor("NPC", ["CONV", "RUN", "INTN"], "PCHN", "logic.steer")
     build.inv("IPC", "PCHN", "PCHP", "logic.steer")
+    build.nor("NRM", ["CONVB", "RUNB", "COPY"], "RAMPN", "logic.steer")
+    build.inv("IRM", "RAMPN", "RAMPP", "logic.steer")
     _follower(build)
+
+
+def _copy(build):
+    """The sink copies the source in the boundary interval of a converting half: both are on into COM, which
+    the copy switch joins to C_M, the input of the sink's line buffer, so the loop settles where I_n = I_p."""
+    group = "copy"
+    size = lambda key: build.size("copy", key)
+
+    # COPY SWITCH, IN TWO HALVES, AND A HALF-SIZE DUMMY
+    # Between copies the middle node CMID is held on LN, which the buffer keeps within its offset of C_M, so the
+    # swing of COM neither couples into C_M nor leaks into it.
+    build.n("SCP", "COM", "COPY", "CMID", size("switch"), group)
+    build.n("SCM", "CMID", "COPY", "CM", size("switch"), group)
+    build.n("SCD", "CM", "COPYB", "CM", size("dummy"), group)
+    build.n("SCH", "CMID", "COPYB", "LN", size("hold"), group)
+
+    # SLOT
+    # The copy starts a while after RUN falls, so a CONV that falls with the S edge at the start of an integrating
+    # half opens no slot. RUNL follows RUN up at once and down only after the weak pull-up has charged RLB.
+    build.n("RLN", "RLB", "RUN", "VSS", build.size("logic", "n"), "logic.copy")
+    build.p("RLP", "RLB", "RUN", "VDD", size("delay_p"), "logic.copy")
+    build.n("RLK", "VSS", "RLB", "VSS", size("delay_cap"), "logic.copy")
+    build.inv("IRL", "RLB", "RUNL", "logic.copy")
+    build.nor("NCP", ["CONVB", "RUNL", "RAMPN"], "COPY", "logic.copy")
+    build.inv("ICP", "COPY", "COPYB", "logic.copy")
+
+    # PRECHARGE AT POWER-UP
+    # A replica of the sink, fed by a copy of the source, sets C_M until the bias current has risen: a mirror of
+    # the reference then pulls DET below a weak pull-up, slowly on its capacitor, and PCM falls.
+    build.p("RPS", "RPM", "LP", "VDD", build.size("source", "source"), group)
+    build.p("RPC", "REP", "CP", "RPM", build.size("source", "cascode_p"), group)
+    build.n("RNC", "REP", "CN", "RNM", build.size("source", "cascode_n"), group)
+    build.n("RND", "RNM", "REP", "VSS", build.size("source", "sink"), group)
+    build.n("SPR", "REP", "PCM", "CM", size("precharge"), group)
+    build.p("DTP1", "DTM1", "VSS", "VDD", size("detect_pull"), "logic.copy")
+    build.p("DTP2", "DTM2", "VSS", "DTM1", size("detect_pull"), "logic.copy")
+    build.p("DTP3", "DET", "VSS", "DTM2", size("detect_pull"), "logic.copy")
+    build.n("DTN", "DET", "BG", "VSS", size("detect_sense"), "logic.copy")
+    build.n("DTK", "VSS", "DET", "VSS", size("detect_cap"), "logic.copy")
+    build.inv("IDT1", "DET", "PCMB", "logic.copy")
+    build.inv("IDT2", "PCMB", "PCM", "logic.copy")
+
+
+def _line_buffer_n(build, name, line_in, line_out):
+    """Unity-gain buffer with an n input pair, for the source's line near VDD minus a p V_GS."""
+    group = "linebuf"
+    size = lambda key: build.size("line_buffer_n", key)
+    build.mos(f"{name}1", "nfet_01v8_lvt", f"{name}_D", line_in, f"{name}_T", size("pair"), group)
+    build.mos(f"{name}2", "nfet_01v8_lvt", line_out, line_out, f"{name}_T", size("pair"), group)
+    build.mos(f"{name}L1", "pfet_01v8_lvt", f"{name}_D", f"{name}_D", "VDD", size("load"), group)
+    build.mos(f"{name}L2", "pfet_01v8_lvt", line_out, f"{name}_D", "VDD", size("load"), group)
+    build.n(f"{name}T", f"{name}_T", "BG", "VSS", size("tail"), group)
+
+
+def _line_buffer_p(build, name, line_in, line_out):
+    """Unity-gain buffer with a p input pair, for the sink's line near an n V_GS."""
+    group = "linebuf"
+    size = lambda key: build.size("line_buffer_p", key)
+    build.p(f"{name}1", f"{name}_D", line_in, f"{name}_T", size("pair"), group)
+    build.p(f"{name}2", line_out, line_out, f"{name}_T", size("pair"), group)
+    build.mos(f"{name}L1", "nfet_01v8_lvt", f"{name}_D", f"{name}_D", "VSS", size("load"), group)
+    build.mos(f"{name}L2", "nfet_01v8_lvt", line_out, f"{name}_D", "VSS", size("load"), group)
+    build.p_mirror(f"{name}T", f"{name}_T", "VDD", size("tail"), group)
 
 
 def _follower(build):
@@ -337,9 +409,9 @@ def _logic(build):
     # the ramp stops once both comparators have tripped, so the next reset moves it little
     build.nand("NZM", ["ZERO", "MAIN"], "ZMB", group)
     build.nand("NZMB", ["ZEROB", "MAINB"], "ZMBB", group)
-    build.aoi("APN", [["XIP", "CONVB"], ["RUNC", "S", "ZMB"]], "PONB", group)
+    build.aoi("APN", [["XIP", "CONVB"], ["RUNC", "S", "ZMB"], ["COPY"]], "PONB", group)
     build.inv("IPN", "PONB", "PON", group)
-    build.aoi("ANN", [["XIN", "CONVB"], ["RUNC", "SB", "ZMBB"]], "NONB", group)
+    build.aoi("ANN", [["XIN", "CONVB"], ["RUNC", "SB", "ZMBB"], ["COPY"]], "NONB", group)
     build.inv("INN", "NONB", "NON", group)
 
     # OUTPUT
