@@ -22,6 +22,7 @@ MIRROR_DEVICE = "MIRD"  # the bias mirror's diode
 # nodes that a run must keep inside the supply, or the post script voids it
 BOUNDED = ("v(vc)", "v(xdut.ramp)", "v(xdut.vh)", "v(xdut.vl)")
 START_LEVELS = {"pos": "v(xdut.vl)", "neg": "v(xdut.vh)"}
+MEMORY = "v(xdut.cm)"  # C_M, the sink copy's memory
 
 
 @dataclasses.dataclass(frozen=True)
@@ -351,12 +352,20 @@ def kgain_schedule(timing, k, name="kgain"):
             pulse_start = window[0] + INPUT_DELAY * t.half
             waves[signal].pulse(pulse_start, fraction)
             entry["inputs"].append({"signal": f"v({signal})", "window": window})
+        if len(inputs) == 1:
+            # V_C before and after the input, for the copy's current ratio, as in the charge bench
+            window = window_of(inputs[0][0])
+            entry["state_at"] = [window[0] + INPUT_DELAY * t.half / 2, window[1] - t.boundary / 2]
         cases.append(entry)
 
     end = start_of(last + 1) + t.boundary / 8
     reset = reset_plan(t, [(0, "fs")] + [(out, case) for case, *_, out in KGAIN_PLAN])
-    schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)", "k_programmed": k,
-                "bounded": list(BOUNDED), "fs": {"out": fs_window}, "cases": cases, "reset": reset}
+    # the sink copies the source in the boundary interval of every converting half
+    copy = {"memory": MEMORY, "period": t.period,
+            "slots": [[start_of(index), start_of(index) + t.boundary] for index in converting]}
+    schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)", "state": "v(vc)",
+                "k_programmed": k, "bounded": list(BOUNDED), "fs": {"out": fs_window}, "cases": cases,
+                "reset": reset, "copy": copy}
     return clocks, preset, xip, xin, end, schedule
 
 
@@ -384,7 +393,7 @@ def kgain_deck(cell, k, timing=Timing(), name="kgain", rate=False):
     fs_window = schedule["fs"]["out"]
     supply_from, supply_to = (timing.half_start(*timing.nth(index)) for index in KGAIN_SUPPLY_HALVES)
     sources = integrating_sources(clocks, xip, xin, preset, fs_window[1], rate)
-    vectors = ["v(out)", "v(xip)", "v(xin)", "v(vdd)", "v(vc)", "v(vref)"]
+    vectors = ["v(out)", "v(xip)", "v(xin)", "v(vdd)", "v(vc)", "v(vref)", MEMORY]
     lines = [
         *preset_switch("VSET"),
         ".control",

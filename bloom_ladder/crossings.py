@@ -133,7 +133,7 @@ def clipped(waves, schedule, margin=CLIP_MARGIN):
 
 def post_figures(schedule_path, run_folder, dead_band=False):
     """The bench's own figures, then the level, dead-band and clipped-pulse figures of the crossing runs."""
-    figures = list(measure.measure(schedule_path, run_folder))
+    figures = list(measure.measure(schedule_path, run_folder, os.environ.get("SIGNOFF_TEMP")))
     schedule = json.loads(Path(schedule_path).read_text())
     waves = measure.Waveforms(Path(run_folder) / schedule["data"])
     if schedule["bench"] == "pwm":

@@ -25,6 +25,14 @@ LEAST_VPRE = 5e-3                       # volts; a smaller settled start level i
 RAMP_FIT = (0.2, 0.8)                   # shares of the ramp's travel from its start level to V_C fitted for t_on
 WINDOW_USE = 0.9                        # share of the conversion window that a full-scale conversion may take
 PRESET_TOLERANCE = 10e-3                # volts; an idle level read further from its preset is a failed preset
+THERMAL_VOLTAGE_PER_KELVIN = 8.617333e-5  # k/q, volts per kelvin
+# Shares of a copy slot, counted back from its end, over which C_M is averaged: the settled level and the level a
+# quarter of the slot earlier. The simulator leaves tens of microvolts of step-to-step scatter on C_M.
+SETTLED_SPAN = (0.125, 0.0)
+EARLIER_SPAN = (0.375, 0.25)
+# shares of a copy slot after one slot's end and before the next one's start, over which the held C_M is averaged
+HELD_AFTER = (0.125, 0.25)
+HELD_BEFORE = (0.25, 0.125)
 
 
 class MeasureError(Exception):
@@ -327,7 +335,7 @@ def reset_figures(waves, schedule):
 
 # KGAIN AND KGAIN50
 
-def measure_kgain(waves, schedule):
+def measure_kgain(waves, schedule, temperature=None):
     gain = number(need(schedule, "k_programmed", "schedule"), "k_programmed")
     if gain <= 0:
         raise MeasureError(f"k_programmed must be positive, got {gain}")
@@ -371,6 +379,8 @@ def measure_kgain(waves, schedule):
     dead_pos, dead_neg = dead_zone("p25", k_pos), dead_zone("n25", k_neg)
     dead = None if dead_pos is None or dead_neg is None else max(dead_pos, dead_neg, key=abs)
 
+    copy = copy_figures(waves, schedule, cases, widths_in, temperature)
+
     mix_ratio = ratio(widths_out["mix"], widths_in["mix"])
     balance = ratio(mix_ratio, ratio(widths_out["p25"], widths_in["p25"]))
     balance = None if balance is None else 100 * (balance - 1)
@@ -387,7 +397,113 @@ def measure_kgain(waves, schedule):
         else:
             figures.append((f"w_in_{name}_us", widths_in[name]))
         figures.append((f"w_out_{name}_us", widths_out[name]))
-    return figures + reset
+    return figures + copy + reset
+
+
+# SINK COPY
+
+def state_steps(waves, state, cases, names):
+    """|V_C after - V_C before| of each case's input, at the case's two state_at times."""
+    steps = {}
+    for name in names:
+        before, after = window(need(cases[name], "state_at", f"case {name}"), f"case {name} state_at")
+        steps[name] = abs(waves.value(state, after, f"case {name} state_at")
+                          - waves.value(state, before, f"case {name} state_at"))
+    return steps
+
+
+def average(waves, name, start, end, what):
+    """Time-weighted mean of a column over [start, end]."""
+    if end <= start:
+        raise MeasureError(f"{what}: empty span [{start:.9g}, {end:.9g}] s")
+    waves.check_span(start, end, what)
+    column = waves.column(name)
+    inside = (waves.time > start) & (waves.time < end)
+    times = np.concatenate(([start], waves.time[inside], [end]))
+    values = np.concatenate(([np.interp(start, waves.time, column)], column[inside],
+                             [np.interp(end, waves.time, column)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start))
+
+
+def thermal_voltage(temperature):
+    if temperature is None:
+        raise MeasureError("the copy figures need the corner's temperature (SIGNOFF_TEMP)")
+    if isinstance(temperature, str):
+        try:
+            temperature = float(temperature)
+        except ValueError:
+            raise MeasureError(f"temperature {temperature!r} is not a number")
+    kelvin = number(temperature, "temperature") + 273.15
+    if kelvin <= 0:
+        raise MeasureError(f"temperature {temperature} C lies below absolute zero")
+    return THERMAL_VOLTAGE_PER_KELVIN * kelvin
+
+
+def copy_slots(copy):
+    slots = need(copy, "slots", "copy")
+    if not isinstance(slots, list) or len(slots) < 2:
+        raise MeasureError("copy: 'slots' must list two or more [start, end] intervals")
+    spans = [window(slot, "copy slot") for slot in slots]
+    if any(later[0] <= earlier[1] for earlier, later in zip(spans, spans[1:])):
+        raise MeasureError("copy: slots must follow one another without overlap")
+    return spans
+
+
+def worst(values):
+    """The value of largest magnitude; the first of equal ones."""
+    return max(values, key=abs)
+
+
+def copy_figures(waves, schedule, cases, widths_in, temperature):
+    """The ratio I_n / I_p from equal dump and removal widths on C_INT, and how C_M settles and holds.
+
+    A change of the sink's gate voltage dV moves its current by at most dV / U_T, since gm / I_D of a MOS device
+    never exceeds 1 / U_T, so the settling and the drift are bounds on the current's change in %.
+    """
+    state = text(need(schedule, "state", "schedule"), "state")
+    copy = need(schedule, "copy", "schedule")
+    memory = text(need(copy, "memory", "copy"), "memory")
+    period = number(need(copy, "period", "copy"), "copy period")
+    if period <= 0:
+        raise MeasureError(f"copy: period {period} s is not positive")
+    slots = copy_slots(copy)
+    thermal = thermal_voltage(temperature)
+
+    steps = state_steps(waves, state, cases, ("p25", "p75", "n25", "n75"))
+    rate_p = slope(steps["p75"] - steps["p25"], widths_in["p75"] - widths_in["p25"], "cases p25 and p75")
+    rate_n = slope(steps["n75"] - steps["n25"], widths_in["n75"] - widths_in["n25"], "cases n25 and n75")
+    copy_ratio = ratio(rate_n, rate_p)
+
+    def span_mean(start, end, shares, what):
+        length = end - start
+        return average(waves, memory, end - shares[0] * length, end - shares[1] * length, what)
+
+    settling = []
+    for start, end in slots:
+        what = f"copy slot at {start:.9g} s"
+        settling.append(span_mean(start, end, SETTLED_SPAN, what) - span_mean(start, end, EARLIER_SPAN, what))
+
+    drifts = []
+    for (start, end), (following, _) in zip(slots, slots[1:]):
+        length = end - start
+        after_span = (end + HELD_AFTER[0] * length, end + HELD_AFTER[1] * length)
+        before_span = (following - HELD_BEFORE[0] * length, following - HELD_BEFORE[1] * length)
+        if before_span[0] <= after_span[1]:
+            raise MeasureError(f"copy slots at {start:.9g} and {following:.9g} s leave no held interval between them")
+        what = f"held C_M after the slot at {start:.9g} s"
+        after = average(waves, memory, *after_span, what)
+        before = average(waves, memory, *before_span, what)
+        held = (sum(before_span) - sum(after_span)) / 2
+        drifts.append((before - after) * period / held)
+
+    return [
+        ("copy_ratio", copy_ratio),
+        ("copy_ratio_pct", None if copy_ratio is None else 100 * (copy_ratio - 1)),
+        ("copy_settle_pct", 100 * worst(settling) / thermal),
+        ("copy_drift_pct", 100 * worst(drifts) / thermal),
+        ("copy_held_mv", 1000 * average(waves, memory, slots[0][1] + HELD_AFTER[0] * (slots[0][1] - slots[0][0]),
+                                        slots[0][1] + HELD_AFTER[1] * (slots[0][1] - slots[0][0]), "held C_M")),
+    ]
 
 
 # PWM
@@ -540,13 +656,11 @@ def measure_charge(waves, schedule):
     fs = full_scale(waves, schedule)
     cases = named_cases(schedule, CHARGE_CASES)
 
-    widths, steps = {}, {}
+    widths = {}
     for name in CHARGE_CASES:
         (signal, span), = inputs(cases[name], name, 1)
         widths[name] = input_width(waves, supply, signal, span, f"case {name} input")
-        before, after = window(need(cases[name], "state_at", f"case {name}"), f"case {name} state_at")
-        steps[name] = abs(waves.value(state, after, f"case {name} state_at")
-                          - waves.value(state, before, f"case {name} state_at"))
+    steps = state_steps(waves, state, cases, CHARGE_CASES)
 
     figures = [("fs_us", fs)]
     for sign in "pn":
@@ -689,7 +803,7 @@ BENCHES = {
 }
 
 
-def measure(schedule_path, run_folder):
+def measure(schedule_path, run_folder, temperature=None):
     try:
         with open(schedule_path) as file:
             schedule = json.load(file)
@@ -706,6 +820,8 @@ def measure(schedule_path, run_folder):
         raise MeasureError(f"data must be a file name in the run folder, got {data!r}")
     waves = Waveforms(os.path.join(run_folder, data))
     check_bounds(waves, schedule)
+    if BENCHES[bench] is measure_kgain:
+        return measure_kgain(waves, schedule, temperature)
     return BENCHES[bench](waves, schedule)
 
 
@@ -726,7 +842,7 @@ def main(argv=None):
         run_folder = os.environ.get("SIGNOFF_DIR")
         if not run_folder:
             raise MeasureError("SIGNOFF_DIR is not set")
-        figures = measure(argv[0], run_folder)
+        figures = measure(argv[0], run_folder, os.environ.get("SIGNOFF_TEMP"))
     except MeasureError as error:
         print(f"error: {error}")
         return 1

@@ -249,13 +249,11 @@ def _copy(build):
     group = "copy"
     size = lambda key: build.size("copy", key)
 
-    # COPY SWITCH, IN TWO HALVES, AND A HALF-SIZE DUMMY
-    # Between copies the middle node CMID is held on LN, which the buffer keeps within its offset of C_M, so the
-    # swing of COM neither couples into C_M nor leaks into it.
-    build.n("SCP", "COM", "COPY", "CMID", size("switch"), group)
-    build.n("SCM", "CMID", "COPY", "CM", size("switch"), group)
+    # COPY SWITCH AND ITS DUMMY
+    # Two thirds of the switch's channel charge goes to C_M as it opens, because COM is a few fF at high
+    # impedance, so the dummy has two thirds of the switch's channel rather than half.
+    build.n("SCP", "COM", "COPY", "CM", size("switch"), group)
     build.n("SCD", "CM", "COPYB", "CM", size("dummy"), group)
-    build.n("SCH", "CMID", "COPYB", "LN", size("hold"), group)
 
     # SLOT
     # The copy starts a while after RUN falls, so a CONV that falls with the S edge at the start of an integrating
@@ -269,19 +267,20 @@ def _copy(build):
 
     # PRECHARGE AT POWER-UP
     # A replica of the sink, fed by a copy of the source, sets C_M until the bias current has risen: a mirror of
-    # the reference then pulls DET below a weak pull-up, slowly on its capacitor, and PCM falls.
+    # the reference then pulls DET below a weak pull-up, and PCM falls once a second weak pull-up has charged
+    # PCMB, about a microsecond later.
     build.p("RPS", "RPM", "LP", "VDD", build.size("source", "source"), group)
     build.p("RPC", "REP", "CP", "RPM", build.size("source", "cascode_p"), group)
     build.n("RNC", "REP", "CN", "RNM", build.size("source", "cascode_n"), group)
     build.n("RND", "RNM", "REP", "VSS", build.size("source", "sink"), group)
     build.n("SPR", "REP", "PCM", "CM", size("precharge"), group)
-    build.p("DTP1", "DTM1", "VSS", "VDD", size("detect_pull"), "logic.copy")
-    build.p("DTP2", "DTM2", "VSS", "DTM1", size("detect_pull"), "logic.copy")
-    build.p("DTP3", "DET", "VSS", "DTM2", size("detect_pull"), "logic.copy")
+    build.p("DTP1", "DTM", "VSS", "VDD", size("detect_pull"), "logic.copy")
+    build.p("DTP2", "DET", "VSS", "DTM", size("detect_pull"), "logic.copy")
     build.n("DTN", "DET", "BG", "VSS", size("detect_sense"), "logic.copy")
-    build.n("DTK", "VSS", "DET", "VSS", size("detect_cap"), "logic.copy")
-    build.inv("IDT1", "DET", "PCMB", "logic.copy")
-    build.inv("IDT2", "PCMB", "PCM", "logic.copy")
+    build.n("DTI", "PCMB", "DET", "VSS", build.size("logic", "n"), "logic.copy")
+    build.p("DTL", "PCMB", "DET", "VDD", size("detect_pull"), "logic.copy")
+    build.n("DTK", "VSS", "PCMB", "VSS", size("detect_cap"), "logic.copy")
+    build.inv("IDT", "PCMB", "PCM", "logic.copy")
 
 
 def _line_buffer_n(build, name, line_in, line_out):
