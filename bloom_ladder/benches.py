@@ -360,9 +360,10 @@ def kgain_schedule(timing, k, name="kgain"):
 
     end = start_of(last + 1) + t.boundary / 8
     reset = reset_plan(t, [(0, "fs")] + [(out, case) for case, *_, out in KGAIN_PLAN])
-    # the sink copies the source in the boundary interval of every converting half
+    # The sink copies the source in the boundary interval of every converting half. The first half starts from the
+    # operating point, whose C_M has not been set by a copy of the running cell, so its slot is left out.
     copy = {"memory": MEMORY, "period": t.period,
-            "slots": [[start_of(index), start_of(index) + t.boundary] for index in converting]}
+            "slots": [[start_of(index), start_of(index) + t.boundary] for index in converting if start_of(index) > 0]}
     schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)", "state": "v(vc)",
                 "k_programmed": k, "bounded": list(BOUNDED), "fs": {"out": fs_window}, "cases": cases,
                 "reset": reset, "copy": copy}

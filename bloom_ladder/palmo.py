@@ -47,8 +47,8 @@ class Builder:
         entry = dict(self.sizing[block][key])
         return {"w": float(entry["w"]), "l": float(entry["l"]), "mult": int(entry.get("mult", 1))}
 
-    def mos(self, name, model, d, g, s, size, group):
-        bulk = "VSS" if model.startswith("nfet") else "VDD"
+    def mos(self, name, model, d, g, s, size, group, bulk=None):
+        bulk = bulk or ("VSS" if model.startswith("nfet") else "VDD")
         self.circuit.add(name, model, (d, g, s, bulk), group=group, **size)
 
     def n(self, name, d, g, s, size, group):
@@ -188,10 +188,10 @@ def _source(build):
     build.p("LPC", "LPX", "CP", "LPM", size("line_p_cascode"), group)
     build.p("LPD", "LPM", "LP", "VDD", size("line_p_diode"), group)
     build.n("LPK", "VSS", "LPX", "VSS", size("line_p_compensation"), group)
-    _line_buffer_n(build, "BP", "LPX", "LP")
+    _line_buffer(build, "BP", "LPX", "LP")
 
     # SINK LINE, SET FROM THE MEMORY CAPACITOR
-    _line_buffer_p(build, "BN", "CM", "LN")
+    _line_buffer(build, "BN", "CM", "LN")
 
     # CASCODE GATES
     build.p_mirror("CNF", "CN", "VDD", size("cascode_n_feed"), group)
@@ -208,7 +208,9 @@ def _source(build):
     build.n("SNKC", "COM", "CN", "SN", size("cascode_n"), group)
 
     # GATE SWITCHES
+    # a p pass device alone barely conducts at LP's level at ss, 1.62 V and -40 C
     build.p("GPP", "LP", "PPASSB", "GP", size("gate_pass_p"), group)
+    build.n("GPN", "LP", "PPASS", "GP", size("gate_pass"), group)
     build.p("GPR", "GP", "PRAIL", "VDD", size("gate_rail_p"), group)
     build.n("GNP", "LN", "NPASS", "GN", size("gate_pass"), group)
     build.n("GNR", "GN", "NRAIL", "VSS", size("gate_rail_n"), group)
@@ -249,11 +251,15 @@ def _copy(build):
     group = "copy"
     size = lambda key: build.size("copy", key)
 
-    # COPY SWITCH AND ITS DUMMY
-    # Two thirds of the switch's channel charge goes to C_M as it opens, because COM is a few fF at high
-    # impedance, so the dummy has two thirds of the switch's channel rather than half.
-    build.n("SCP", "COM", "COPY", "CM", size("switch"), group)
-    build.n("SCD", "CM", "COPYB", "CM", size("dummy"), group)
+    # COPY SWITCH, IN TWO HALVES, AND A HALF-SIZE DUMMY
+    # Only p diffusions in an n-well held on LN touch C_M. LN follows C_M within the buffer's offset, so their
+    # junctions leak next to nothing, where an n diffusion on the substrate drains C_M by about 0.3 pA at ss and
+    # 85 C. Between copies the middle node CMID is held on LN, so neither COM's swing nor its switch reaches C_M.
+    # The p half conducts weakly near an n V_GS, which the loop allows: it only carries the error current.
+    build.n("SCP", "COM", "COPY", "CMID", size("switch_n"), group)
+    build.mos("SCM", "pfet_01v8_lvt", "CMID", "JOINB", "CM", size("switch_p"), group, bulk="LN")
+    build.mos("SCD", "pfet_01v8_lvt", "CM", "JOIN", "CM", size("dummy"), group, bulk="LN")
+    build.n("SCH", "CMID", "JOINB", "LN", size("hold"), group)
 
     # SLOT
     # The copy starts a while after RUN falls, so a CONV that falls with the S edge at the start of an integrating
@@ -263,43 +269,44 @@ def _copy(build):
     build.n("RLK", "VSS", "RLB", "VSS", size("delay_cap"), "logic.copy")
     build.inv("IRL", "RLB", "RUNL", "logic.copy")
     build.nor("NCP", ["CONVB", "RUNL", "RAMPN"], "COPY", "logic.copy")
-    build.inv("ICP", "COPY", "COPYB", "logic.copy")
+
+    # C_M JOINS A WHILE AFTER COPY
+    # In between, COM is on CMID, which the hold switch still keeps on LN, so the charge COM brings from V_C or the
+    # ramp goes into the line buffer and not into C_M. COPYD follows COPY up only after the weak pull-down has
+    # discharged CDB, and down at once.
+    build.n("CDN", "CDB", "COPY", "VSS", size("delay_n"), "logic.copy")
+    build.p("CDP", "CDB", "COPY", "VDD", build.size("logic", "p"), "logic.copy")
+    build.n("CDK", "VSS", "CDB", "VSS", size("delay_cap"), "logic.copy")
+    build.inv("ICD", "CDB", "COPYD", "logic.copy")
+    build.aoi("AJN", [["COPY", "COPYD"], ["PCM"]], "JOINB", "logic.copy")
+    build.inv("IJN", "JOINB", "JOIN", "logic.copy")
 
     # PRECHARGE AT POWER-UP
     # A replica of the sink, fed by a copy of the source, sets C_M until the bias current has risen: a mirror of
     # the reference then pulls DET below a weak pull-up, and PCM falls once a second weak pull-up has charged
-    # PCMB, about a microsecond later.
+    # PCMB, a few microseconds later.
     build.p("RPS", "RPM", "LP", "VDD", build.size("source", "source"), group)
     build.p("RPC", "REP", "CP", "RPM", build.size("source", "cascode_p"), group)
     build.n("RNC", "REP", "CN", "RNM", build.size("source", "cascode_n"), group)
     build.n("RND", "RNM", "REP", "VSS", build.size("source", "sink"), group)
-    build.n("SPR", "REP", "PCM", "CM", size("precharge"), group)
+    build.n("SPR", "REP", "PCM", "CMID", size("precharge"), group)
     build.p("DTP1", "DTM", "VSS", "VDD", size("detect_pull"), "logic.copy")
     build.p("DTP2", "DET", "VSS", "DTM", size("detect_pull"), "logic.copy")
     build.n("DTN", "DET", "BG", "VSS", size("detect_sense"), "logic.copy")
     build.n("DTI", "PCMB", "DET", "VSS", build.size("logic", "n"), "logic.copy")
-    build.p("DTL", "PCMB", "DET", "VDD", size("detect_pull"), "logic.copy")
+    build.p("DTL1", "DTLM", "DET", "VDD", size("detect_pull"), "logic.copy")
+    build.p("DTL2", "PCMB", "DET", "DTLM", size("detect_pull"), "logic.copy")
     build.n("DTK", "VSS", "PCMB", "VSS", size("detect_cap"), "logic.copy")
     build.inv("IDT", "PCMB", "PCM", "logic.copy")
 
 
-def _line_buffer_n(build, name, line_in, line_out):
-    """Unity-gain buffer with an n input pair, for the source's line near VDD minus a p V_GS."""
+def _line_buffer(build, name, line_in, line_out):
+    """Unity-gain buffer of a gate line. The low-threshold p input pair keeps its tail in saturation from the
+    source's line at ss, 1.62 V and -40 C (about 0.55 V) to the same line at ff and 1.98 V (about 1.3 V)."""
     group = "linebuf"
-    size = lambda key: build.size("line_buffer_n", key)
-    build.mos(f"{name}1", "nfet_01v8_lvt", f"{name}_D", line_in, f"{name}_T", size("pair"), group)
-    build.mos(f"{name}2", "nfet_01v8_lvt", line_out, line_out, f"{name}_T", size("pair"), group)
-    build.mos(f"{name}L1", "pfet_01v8_lvt", f"{name}_D", f"{name}_D", "VDD", size("load"), group)
-    build.mos(f"{name}L2", "pfet_01v8_lvt", line_out, f"{name}_D", "VDD", size("load"), group)
-    build.n(f"{name}T", f"{name}_T", "BG", "VSS", size("tail"), group)
-
-
-def _line_buffer_p(build, name, line_in, line_out):
-    """Unity-gain buffer with a p input pair, for the sink's line near an n V_GS."""
-    group = "linebuf"
-    size = lambda key: build.size("line_buffer_p", key)
-    build.p(f"{name}1", f"{name}_D", line_in, f"{name}_T", size("pair"), group)
-    build.p(f"{name}2", line_out, line_out, f"{name}_T", size("pair"), group)
+    size = lambda key: build.size("line_buffer", key)
+    build.mos(f"{name}1", "pfet_01v8_lvt", f"{name}_D", line_in, f"{name}_T", size("pair"), group)
+    build.mos(f"{name}2", "pfet_01v8_lvt", line_out, line_out, f"{name}_T", size("pair"), group)
     build.mos(f"{name}L1", "nfet_01v8_lvt", f"{name}_D", f"{name}_D", "VSS", size("load"), group)
     build.mos(f"{name}L2", "nfet_01v8_lvt", line_out, f"{name}_D", "VSS", size("load"), group)
     build.p_mirror(f"{name}T", f"{name}_T", "VDD", size("tail"), group)
