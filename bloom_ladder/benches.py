@@ -16,8 +16,7 @@ PWM_LEVELS = tuple(level / 10 for level in range(-5, 6)) + (-1e-3, 1e-3)
 IDLE_LEVELS = (0.4, -0.4, 0.0)  # volts from VREF, held in turn
 IDLE_SAMPLES = 2  # samples at each idle level
 STARTUP_RAMP = 10e-6
-STARTUP_LEVEL = 0.25  # volts above VREF converted after start-up
-STARTUP_DELAY = 40e-6  # from t = 0 to the converting sample
+STARTUP_DELAY = 40e-6  # from t = 0 to the first sample
 MIRROR_DEVICE = "MIRD"  # the bias mirror's diode
 # nodes that a run must keep inside the supply, or the post script voids it
 BOUNDED = ("v(vc)", "v(xdut.ramp)", "v(xdut.vh)", "v(xdut.vl)")
@@ -238,15 +237,15 @@ def measured_fs_lines(fs_window, pause, tran, inputs, end):
     """Runs tran up to pause, measures FS in fs_window and sets the inputs from it, then resumes.
 
     A missing FS pulse leaves the guessed widths, as the post script then has no FS and fails the figures that
-    need it.
+    need it. The supply level is the largest VDD so far, because the start-up bench ramps VDD from 0 V.
     """
     fs_start, _ = fs_window
     rewrites = [line for wave in inputs for line in wave.rewrite(end)]
     return [
         f"stop when time > {time_text(pause)}",
         tran,
-        "let half = v(vdd)[0]/2",
-        "let vdd_level = v(vdd)[0]",
+        "let vdd_level = vecmax(v(vdd))",
+        "let half = vdd_level/2",
         "let fs_first = 0",
         f"meas tran fs_first trig v(out) val=$&half rise=1 td={time_text(fs_start)} "
         f"targ v(out) val=$&half fall=1 td={time_text(fs_start)}",
@@ -258,10 +257,11 @@ def measured_fs_lines(fs_window, pause, tran, inputs, end):
     ]
 
 
-def preset_level(fs_stop, end):
-    """VREF + 0.5 V for the FS conversion, VREF after it."""
+def preset_level(fs_stop, end, ramp=0.0):
+    """VREF + 0.5 V for the FS conversion, VREF after it. A ramp brings the level up from 0 V with the supply."""
     full = f"{{vdd/2+{FULL_SCALE:g}}}"
-    return pwl_text([(0.0, full), (fs_stop, full), (fs_stop + EDGE, "{vdd/2}"), (end, "{vdd/2}")])
+    start = [(0.0, "0"), (ramp, full)] if ramp else [(0.0, full)]
+    return pwl_text(start + [(fs_stop, full), (fs_stop + EDGE, "{vdd/2}"), (end, "{vdd/2}")])
 
 
 def preset_switch(level):
@@ -313,8 +313,12 @@ KGAIN_PLAN = (
 KGAIN_SUPPLY_HALVES = (1, 5)  # p25 and p75: two integrations and two conversions
 
 
-def kgain_schedule(timing, k, name="kgain"):
-    """Sources and windows of the gain bench. Input widths are fractions of the FS that half 0 converts."""
+def planned_run(timing, plan):
+    """Clocks, bench preset, inputs, run end and case entries of a plan whose half 0 converts FS.
+
+    Halves count from timing.start. V_C is preset to VREF + 0.5 V from t = 0 up to half 0, and input widths are
+    fractions of the FS that half 0 converts.
+    """
     t = timing
 
     def start_of(index):
@@ -323,20 +327,17 @@ def kgain_schedule(timing, k, name="kgain"):
     def window_of(index):
         return list(t.window(*t.nth(index)))
 
-    converting = [0] + [out for *_, out in KGAIN_PLAN]
+    converting = [0] + [out for *_, out in plan]
     last = max(converting)
     # one idle half past the last conversion, so that the sources outlast the run
     clocks = Clocks(t, last + 2, converting=converting)
     preset = Wave("preset")
     xip, xin = MeasuredPulses("xip"), MeasuredPulses("xin")
     waves = {"xip": xip, "xin": xin}
-
-    # full scale: V_C preset to VREF + 0.5 V from t = 0, converted in half 0
     preset.pulse(0.0, start_of(0) + t.boundary / 4)
-    fs_window = window_of(0)
 
     cases = []
-    for case, positive, inputs, out in KGAIN_PLAN:
+    for case, positive, inputs, out in plan:
         if t.nth(out)[2] != positive:
             raise ValueError(f"case {case} converts in a half whose S has the other sign")
         if inputs[-1][0] + 1 != out:
@@ -359,10 +360,19 @@ def kgain_schedule(timing, k, name="kgain"):
         cases.append(entry)
 
     end = start_of(last + 1) + t.boundary / 8
+    return clocks, preset, xip, xin, end, cases
+
+
+def kgain_schedule(timing, k, name="kgain"):
+    """Sources and windows of the gain bench."""
+    t = timing
+    clocks, preset, xip, xin, end, cases = planned_run(t, KGAIN_PLAN)
+    fs_window = list(t.window(*t.nth(0)))
+    converting = [0] + [out for *_, out in KGAIN_PLAN]
     reset = reset_plan(t, [(0, "fs")] + [(out, case) for case, *_, out in KGAIN_PLAN])
     # the sink copies the source in the boundary interval of every converting half
-    copy = {"memory": MEMORY, "period": t.period,
-            "slots": [[start_of(index), start_of(index) + t.boundary] for index in converting]}
+    starts = [t.half_start(*t.nth(index)) for index in converting]
+    copy = {"memory": MEMORY, "period": t.period, "slots": [[start, start + t.boundary] for start in starts]}
     schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)", "state": "v(vc)",
                 "k_programmed": k, "bounded": list(BOUNDED), "fs": {"out": fs_window}, "cases": cases,
                 "reset": reset, "copy": copy}
@@ -658,46 +668,53 @@ def probe_guard(vector, what):
             f"echo error: no probe of {what}", "quit 1", "end"]
 
 
-def startup_schedule(timing, current, name="startup", level=STARTUP_LEVEL, ramp=STARTUP_RAMP):
-    """VDD, VREF and the preset level ramp from 0 V; one sample converts V_C = VREF + level in phase A."""
+# (case, sign of the state, integrating halves with input and fraction of FS, converting half) as in KGAIN_PLAN,
+# halves counted from the first sample. CONV stays low from half 1 to half 3, so the mix removal in half 3 follows
+# the single copy of half 0's boundary interval, the first after power-up.
+STARTUP_PLAN = (
+    ("mix", True, [(2, "xip", 0.75), (3, "xin", 0.5)], 4),
+    ("p25", True, [(5, "xip", 0.25)], 6),
+)
+
+
+def startup_schedule(timing, current, name="startup", ramp=STARTUP_RAMP):
+    """VDD, VREF and the preset level ramp from 0 V; from the first sample on, FS, mix and p25 as in kgain."""
     t = timing
     if t.start < ramp:
-        raise ValueError(f"the converting sample starts at {t.start} s, inside the {ramp} s supply ramp")
-    clocks = Clocks(t, 4, converting=phase_a([0]))
-    preset = Wave("preset")
-    preset.pulse(0.0, t.half_start(0, "A", True) + t.boundary / 4)
-    end = t.window(0, "A", False)[1] + t.boundary / 8
+        raise ValueError(f"the first sample starts at {t.start} s, inside the {ramp} s supply ramp")
+    clocks, preset, xip, xin, end, cases = planned_run(t, STARTUP_PLAN)
     schedule = {"bench": "startup_bias", "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)",
                 "bounded": list(BOUNDED), "bias": "v(xdut.bg)", "current": current, "settled_at": t.start,
-                "level": level, "out": {"pos": list(t.window(0, "A", True)), "neg": list(t.window(0, "A", False))}}
-    return clocks, preset, end, schedule
+                "fs": {"out": list(t.window(*t.nth(0)))}, "cases": cases}
+    return clocks, preset, xip, xin, end, schedule
 
 
-def startup_deck(cell, k, timing=Timing(start=STARTUP_DELAY), name="startup", rate=False, level=STARTUP_LEVEL,
-                 ramp=STARTUP_RAMP, current=None):
+def startup_deck(cell, k, timing=Timing(start=STARTUP_DELAY), name="startup", rate=False, ramp=STARTUP_RAMP,
+                 current=None):
     current = mirror_current(cell) if current is None else current
-    clocks, preset, end, schedule = startup_schedule(timing, current, name, level, ramp)
+    clocks, preset, xip, xin, end, schedule = startup_schedule(timing, current, name, ramp)
+    fs_window = schedule["fs"]["out"]
 
     def ramped(value):
         return pwl_text([(0.0, "0"), (ramp, value), (clocks.end, value)])
 
     sources = clocks.sources() + [
-        ("VXIP", "XIP", "0", "0"),
-        ("VXIN", "XIN", "0", "0"),
+        xip.source(timing, clocks.end),
+        xin.source(timing, clocks.end),
         ("VPRE", "PRE", "0", preset.pwl(clocks.end)),
         ("VDD", "VDD", "0", ramped("{vdd}")),
         ("VREF", "VREF", "0", ramped("{vdd/2}")),
         ("VRATE", "RATE", "0", ramped("{vdd}") if rate else "0"),
-        ("VSET", "VSET", "0", ramped(f"{{vdd/2{level:+g}}}")),
+        ("VSET", "VSET", "0", preset_level(fs_window[1], clocks.end, ramp)),
     ]
     lines = [
         *preset_switch("VSET"),
         ".control",
         # the reference current is a device probe, so this bench runs on the schematic only
         f"save all {current}",
-        f"tran {time_text(timing.step)} {time_text(end)}",
+        *integrating_run(timing, fs_window, end, clocks, xip, xin),
         *probe_guard(current, "the drain current of the mirror diode"),
-        *data_lines(name, ["v(vdd)", "v(xdut.bg)", "v(out)", current]),
+        *data_lines(name, ["v(vdd)", "v(xdut.bg)", "v(out)", "v(xip)", "v(xin)", current]),
         ".endc",
     ]
     return sources, lines, schedule

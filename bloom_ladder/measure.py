@@ -13,6 +13,7 @@ CASE_NAME = re.compile(r"[A-Za-z0-9_]+")
 VOLTAGE = re.compile(r"v\(([^,()]+)\)")
 
 KGAIN_CASES = ("p25", "p75", "n25", "n75", "mix")
+STARTUP_CASES = ("mix", "p25")
 CHARGE_CASES = ("p05", "p25", "p75", "n05", "n25", "n75")
 STATE_FULL_SCALE = 0.5                  # volts, V_C - VREF at full scale
 SUPPLY_UP = 0.9                         # share of the final supply that starts the settling time
@@ -251,6 +252,38 @@ def full_scale(waves, schedule):
     return output_width(waves, output, supply, span, "fs")
 
 
+def output_widths(waves, output, supply, cases, names):
+    """Output width in us of each named case, in its out window."""
+    widths = {}
+    for name in names:
+        span = window(need(cases[name], "out", f"case {name}"), f"case {name} out window")
+        widths[name] = output_width(waves, output, supply, span, f"case {name} out")
+    return widths
+
+
+def mix_widths(waves, supply, case, positive, negative=None):
+    """Dump and removal widths in us of case mix.
+
+    A swapped dump and removal would pass every width check, so the dump must be on the positive input and the
+    removal on the negative one, or on any other input when negative is None.
+    """
+    (dump_signal, dump_span), (remove_signal, remove_span) = inputs(case, "mix", 2)
+    dump = input_width(waves, supply, dump_signal, dump_span, "case mix dump")
+    remove = input_width(waves, supply, remove_signal, remove_span, "case mix remove")
+    removed_on = column_key(remove_signal)
+    if column_key(dump_signal) != positive or removed_on == positive or negative not in (None, removed_on):
+        raise MeasureError("case mix must dump on the p input and then remove on the n input")
+    if dump <= remove:
+        raise MeasureError(f"case mix: the dump ({dump:.6f} us) is not wider than the removal ({remove:.6f} us)")
+    return dump, remove
+
+
+def sign_balance(widths_in, widths_out):
+    """100 (K of mix / K of p25 - 1) in %, mix dumping and removing, p25 dumping alone; None if either is undefined."""
+    balance = ratio(ratio(widths_out["mix"], widths_in["mix"]), ratio(widths_out["p25"], widths_in["p25"]))
+    return None if balance is None else 100 * (balance - 1)
+
+
 def slope(rise, run, what):
     if abs(run) < EQUAL_WIDTHS:
         raise MeasureError(f"{what}: the 25% and 75% inputs have equal widths")
@@ -345,28 +378,18 @@ def measure_kgain(waves, schedule, temperature=None):
     cases = named_cases(schedule, KGAIN_CASES)
     reset = reset_figures(waves, schedule)
 
-    widths_in, widths_out, signals = {}, {}, {}
+    widths_in, signals = {}, {}
     for name in ("p25", "p75", "n25", "n75"):
         (signal, span), = inputs(cases[name], name, 1)
         signals[name] = signal
         widths_in[name] = input_width(waves, supply, signal, span, f"case {name} input")
-    (dump_signal, dump_span), (remove_signal, remove_span) = inputs(cases["mix"], "mix", 2)
-    dump = input_width(waves, supply, dump_signal, dump_span, "case mix dump")
-    remove = input_width(waves, supply, remove_signal, remove_span, "case mix remove")
-    for name in KGAIN_CASES:
-        span = window(need(cases[name], "out", f"case {name}"), f"case {name} out window")
-        widths_out[name] = output_width(waves, output, supply, span, f"case {name} out")
-
-    # a swapped dump and removal would pass every width check
     positive = {column_key(signals["p25"]), column_key(signals["p75"])}
     negative = {column_key(signals["n25"]), column_key(signals["n75"])}
     if len(positive) != 1 or len(negative) != 1 or positive == negative:
         raise MeasureError("p cases must share one input signal and n cases another")
-    if {column_key(dump_signal)} != positive or {column_key(remove_signal)} != negative:
-        raise MeasureError("case mix must dump on the p input and then remove on the n input")
+    dump, remove = mix_widths(waves, supply, cases["mix"], *positive, *negative)
     widths_in["mix"] = dump - remove
-    if widths_in["mix"] <= 0:
-        raise MeasureError(f"case mix: the dump ({dump:.6f} us) is not wider than the removal ({remove:.6f} us)")
+    widths_out = output_widths(waves, output, supply, cases, KGAIN_CASES)
 
     def gain_of(low, high):
         return slope(difference(widths_out[high], widths_out[low]), widths_in[high] - widths_in[low],
@@ -381,9 +404,7 @@ def measure_kgain(waves, schedule, temperature=None):
 
     copy = copy_figures(waves, schedule, cases, widths_in, temperature)
 
-    mix_ratio = ratio(widths_out["mix"], widths_in["mix"])
-    balance = ratio(mix_ratio, ratio(widths_out["p25"], widths_in["p25"]))
-    balance = None if balance is None else 100 * (balance - 1)
+    balance = sign_balance(widths_in, widths_out)
     parts = [k_pos, k_neg, balance]
     error = None if None in parts else 100 * max(abs(k_pos / gain - 1), abs(k_neg / gain - 1), abs(balance) / 100)
 
@@ -745,10 +766,10 @@ def measure_startup(waves, schedule):
     bias = text(need(schedule, "bias", "schedule"), "bias")
     current = text(need(schedule, "current", "schedule"), "current")
     quiet = number(need(schedule, "settled_at", "schedule"), "settled_at")
-    halves = need(schedule, "out", "schedule")
-    spans = {half: window(need(halves, half, "out"), f"out {half} window") for half in ("pos", "neg")}
-    if quiet > spans["pos"][0]:
-        raise MeasureError(f"settled_at {quiet:.9g} s lies after the conversion starts")
+    first = window(need(need(schedule, "fs", "schedule"), "out", "fs"), "fs window")
+    cases = named_cases(schedule, STARTUP_CASES)
+    if quiet > first[0]:
+        raise MeasureError(f"settled_at {quiet:.9g} s lies after the FS conversion starts")
 
     # SUPPLY UP
     final_supply = waves.value(supply, quiet, "settled_at")
@@ -775,20 +796,31 @@ def measure_startup(waves, schedule):
         raise MeasureError(f"{bias} settles at {settled:.9g} s, in the second half of the quiet interval "
                            f"[{supply_up:.9g}, {quiet:.9g}] s")
 
-    # CONVERSION
-    converting = (waves.time >= spans["pos"][0]) & (waves.time <= spans["neg"][1])
+    # CONVERSIONS
+    fs = full_scale(waves, schedule)
+    (signal, span), = inputs(cases["p25"], "p25", 1)
+    widths_in = {"p25": input_width(waves, supply, signal, span, "case p25 input")}
+    dump, remove = mix_widths(waves, supply, cases["mix"], column_key(signal))
+    widths_in["mix"] = dump - remove
+    widths_out = output_widths(waves, output, supply, cases, STARTUP_CASES)
+
+    # the bias kick is read from the FS conversion to the end of the last one
+    end = max(window(need(cases[name], "out", f"case {name}"), f"case {name} out window")[1]
+              for name in STARTUP_CASES)
+    converting = (waves.time >= first[0]) & (waves.time <= end)
     if not np.any(converting):
-        raise MeasureError("no samples in the conversion")
+        raise MeasureError("no samples in the conversions")
     kick = float(np.max(np.abs(waves.column(bias)[converting] - final)))
-    widths = {half: output_width(waves, output, supply, spans[half], f"out {half}") for half in spans}
 
     return [
         ("ref_settle_us", (settled - supply_up) * 1e6),
         ("iref_na", abs(waves.value(current, quiet, "settled_at")) * 1e9),
         ("bias_v", final),
         ("bias_kick_pct", 100 * kick / final),
-        ("w_out_pos_us", widths["pos"]),
-        ("w_out_neg_us", widths["neg"])]
+        ("fs_us", fs),
+        ("sign_balance_pct", sign_balance(widths_in, widths_out)),
+        ("w_in_mix_dump_us", dump), ("w_in_mix_remove_us", remove), ("w_out_mix_us", widths_out["mix"]),
+        ("w_in_p25_us", widths_in["p25"]), ("w_out_p25_us", widths_out["p25"])]
 
 
 # COMMAND LINE

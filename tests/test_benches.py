@@ -342,7 +342,7 @@ def test_kgain_runs_are_short(name, period):
     assert f"from={benches.time_text(t.half)} to={benches.time_text(5 * t.half)}" in meas
 
 
-@pytest.mark.parametrize("bench", ["kgain", "kgain50", "charge"])
+@pytest.mark.parametrize("bench", ["kgain", "kgain50", "charge", "startup"])
 def test_one_run_pauses_between_the_fs_conversion_and_the_first_input(bench):
     sources, lines, schedule = DECKS[bench]()
     control = lines[lines.index(".control") + 1:]
@@ -586,23 +586,57 @@ def test_idle_wrong_levels_fail(levels, samples, words):
 
 # STARTUP
 
-def test_startup_converts_after_the_supply_ramp():
+@pytest.mark.parametrize("fs", [5e-6, 20e-6])
+def test_startup_runs_fs_mix_and_p25_after_the_supply_ramp(fs):
     deck = DECKS["startup"]()
-    source = waves(deck)
+    source = waves(deck, fs)
     schedule = deck[2]
+    t = Timing(start=benches.STARTUP_DELAY)
     assert level(source["VDD"], 0.0) == 0 and level(source["VDD"], benches.STARTUP_RAMP) == VDD
     assert level(source["VREF"], benches.STARTUP_RAMP) == VDD / 2
-    assert schedule["settled_at"] >= benches.STARTUP_RAMP
-    for node in ("S", "RUN", "CONV"):
+    assert schedule["settled_at"] == t.start >= benches.STARTUP_RAMP
+    for node in ("S", "RUN", "CONV", "XIP", "XIN"):
         assert low_over(source[node], 0.0, schedule["settled_at"]), node
-    pos, neg = schedule["out"]["pos"], schedule["out"]["neg"]
-    assert high_over(source["S"], *pos) and low_over(source["S"], *neg)
-    assert high_over(source["CONV"], *pos) and high_over(source["CONV"], *neg)
-    assert low_over(source["PRE"], pos[0] - Timing().boundary / 2, neg[1])
-    assert level(source["VSET"], pos[0]) == pytest.approx(VDD / 2 + schedule["level"])
-    assert tran_end(deck[1]) > neg[1]
+
+    # full scale from the preset, which ramps with the supply
+    halves = [list(t.window(*t.nth(index))) for index in range(7)]
+    start, end = schedule["fs"]["out"]
+    assert [start, end] == halves[0]
+    assert high_over(source["S"], start, end) and high_over(source["CONV"], start, end)
+    assert low_over(source["PRE"], start, end)
+    assert level(source["VSET"], 0.0) == 0
+    for moment in (benches.STARTUP_RAMP, end - EDGE):
+        assert level(source["VSET"], moment) == pytest.approx(VDD / 2 + 0.5), moment
+    assert level(source["VSET"], end + 2 * EDGE) == pytest.approx(VDD / 2)
+
+    # CONV stays low from half 1 to the mix conversion, so the removal follows the one copy of half 0
+    for index, span in enumerate(halves):
+        assert (high_over if index in (0, 4, 6) else low_over)(source["CONV"], *span), index
+        assert (high_over if index % 2 == 0 else low_over)(source["S"], *span), index
+    assert low_over(source["CONV"], t.half_start(*t.nth(1)), t.half_start(*t.nth(4)))
+
+    cases = {case["name"]: case for case in schedule["cases"]}
+    assert list(cases) == ["mix", "p25"]
+    expected = {"mix": [("v(xip)", 2, 0.75), ("v(xin)", 3, 0.5)], "p25": [("v(xip)", 5, 0.25)]}
+    for name, case in cases.items():
+        assert case["out"] == halves[expected[name][-1][1] + 1], name
+        for each, (signal, index, fraction) in zip(case["inputs"], expected[name], strict=True):
+            assert each["signal"] == signal and each["window"] == halves[index], name
+            node = signal[2:-1].upper()
+            pulse = [moment for moment, value in source[node] if halves[index][0] <= moment <= halves[index][1]
+                     and value > LOW]
+            assert max(pulse) - min(pulse) == pytest.approx(fraction * fs - EDGE, abs=2 * EDGE), name
+        # V_C back to VREF in the boundary interval before the first integrating half, and left alone after it
+        first = expected[name][0][1]
+        assert level(source["PRE"], t.half_start(*t.nth(first)) + t.boundary / 2) == VDD, name
+        assert low_over(source["PRE"], halves[first][0], case["out"][1]), name
+    assert tran_end(deck[1]) > cases["p25"]["out"][1]
+
+
+def test_startup_keeps_its_probe_of_the_mirror_diode():
+    deck = DECKS["startup"]()
     probe = benches.mirror_current("palmo_cell")
-    assert schedule["current"] == probe
+    assert deck[2]["current"] == probe
     assert any(line == f"save all {probe}" for line in deck[1])
     assert any(line.startswith("let probe_points = length(") and probe in line for line in deck[1])
 
@@ -666,29 +700,40 @@ def test_startup_inside_the_ramp_fails():
 # STARTUP MEASURE
 
 CURRENT = "@m.xdut.xmmird.msky130_fd_pr__pfet_01v8[id]"
+# pulses of a start-up run: FS 10 us, mix 7.5 us less 5 us in and 2.55 us out, p25 2.5 us in and out
+STARTUP_PULSES = {"v(out)": [(46e-6, 56e-6), (146e-6, 148.55e-6), (196e-6, 198.5e-6)],
+                  "v(xip)": [(96e-6, 103.5e-6), (171e-6, 173.5e-6)], "v(xin)": [(121e-6, 126e-6)]}
+STARTUP_END = 215e-6
 
 
 def startup_schedule(**changes):
+    cases = [
+        {"name": "mix", "inputs": [{"signal": "v(xip)", "window": [95e-6, 115e-6]},
+                                   {"signal": "v(xin)", "window": [120e-6, 140e-6]}], "out": [145e-6, 160e-6]},
+        {"name": "p25", "inputs": [{"signal": "v(xip)", "window": [170e-6, 190e-6]}], "out": [195e-6, 210e-6]}]
     schedule = {"bench": "startup_bias", "data": "startup.dat", "supply": "v(vdd)", "output": "v(out)",
                 "bounded": list(benches.BOUNDED), "bias": "v(xdut.bg)", "current": CURRENT, "settled_at": 40e-6,
-                "level": 0.25,
-                "out": {"pos": [42e-6, 65e-6], "neg": [67e-6, 90e-6]}}
+                "fs": {"out": [45e-6, 60e-6]}, "cases": cases}
     schedule.update(changes)
     return schedule
 
 
-def write_startup(folder, bias=(), current=270e-9, out=((45e-6, 50e-6),), supply=None, end=92e-6):
+def write_startup(folder, bias=(), current=270e-9, pulses=None, supply=None, end=STARTUP_END):
     """Supply ramp to VDD in 10 us; bias 0.5 V from 8 us with the extra (time, volts) points given."""
-    grid = np.unique(np.concatenate([np.linspace(0, end, 921), [moment for moment, _ in bias],
-                                     [edge + delta for span in out for edge in span for delta in (-1e-9, 1e-9)]]))
+    pulses = {**STARTUP_PULSES, **(pulses or {})}
+    edges = [edge + delta for spans in pulses.values() for span in spans for edge in span for delta in (-1e-9, 1e-9)]
+    grid = np.unique(np.concatenate([np.linspace(0, end, 2151), [moment for moment, _ in bias], edges]))
     supply = np.interp(grid, *zip(*(supply or [(0, 0), (10e-6, VDD), (end, VDD)])))
     base = [(0, 0), (8e-6, 0.5), (end, 0.5)]
     points = sorted(base + list(bias))
     bias_values = np.interp(grid, *zip(*points))
-    output = np.zeros_like(grid)
-    for start, stop in out:
-        output[(grid >= start) & (grid <= stop)] = VDD
-    columns = {"time": grid, "v(vdd)": supply, "v(xdut.bg)": bias_values, "v(out)": output,
+    logic = {}
+    for name, spans in pulses.items():
+        corners = [(0, 0)] + [(edge + delta, level) for start, stop in spans
+                              for edge, delta, level in ((start, -1e-9, 0), (start, 1e-9, VDD), (stop, -1e-9, VDD),
+                                                         (stop, 1e-9, 0))] + [(end, 0)]
+        logic[name] = np.interp(grid, *zip(*corners))
+    columns = {"time": grid, "v(vdd)": supply, "v(xdut.bg)": bias_values, **logic,
                CURRENT: np.full_like(grid, current), **{node: supply / 2 for node in benches.BOUNDED}}
     with open(folder / "startup.dat", "w") as file:
         file.write(" ".join(columns) + "\n")
@@ -715,11 +760,10 @@ def test_startup_figures(tmp_path, monkeypatch, capsys):
     status, out, found = run_measure(tmp_path, startup_schedule(), monkeypatch, capsys)
     assert status == 0, out
     # 0.52 V at 9.5 us falls to 0.505 V, the band edge, at 9.5 + 2.5 * 0.75 = 11.375 us; VDD is up at 9 us
-    assert found["ref_settle_us"] == pytest.approx(2.375, abs=1e-6)
-    assert found["iref_na"] == pytest.approx(270, abs=1e-6)
-    assert found["bias_v"] == pytest.approx(0.5)
-    assert found["w_out_pos_us"] == pytest.approx(5.0, abs=1e-3)
-    assert found["w_out_neg_us"] == 0
+    assert found == pytest.approx({
+        "ref_settle_us": 2.375, "iref_na": 270, "bias_v": 0.5, "bias_kick_pct": 0, "fs_us": 10,
+        "sign_balance_pct": 2.0, "w_in_mix_dump_us": 7.5, "w_in_mix_remove_us": 5, "w_out_mix_us": 2.55,
+        "w_in_p25_us": 2.5, "w_out_p25_us": 2.5}, abs=1e-5)
 
 
 @pytest.mark.parametrize("peak, counted", [(0.50505, True), (0.50495, False)])
@@ -738,10 +782,10 @@ def spikes(*peaks):
 
 
 @pytest.mark.parametrize("kicks, worst", [
-    (spikes((50e-6, 0.506), (70e-6, 0.49)), 2.0),
-    (spikes((50e-6, 0.49), (70e-6, 0.506)), 2.0),
-    (spikes((50e-6, 0.512), (70e-6, 0.495)), 2.4),
-    (spikes((50e-6, 0.495), (70e-6, 0.512)), 2.4),
+    (spikes((50e-6, 0.506), (205e-6, 0.49)), 2.0),
+    (spikes((50e-6, 0.49), (205e-6, 0.506)), 2.0),
+    (spikes((50e-6, 0.512), (205e-6, 0.495)), 2.4),
+    (spikes((50e-6, 0.495), (205e-6, 0.512)), 2.4),
 ])
 def test_startup_kick_is_the_worst_of_both_signs(tmp_path, monkeypatch, capsys, kicks, worst):
     write_startup(tmp_path, bias=kicks)
@@ -750,13 +794,28 @@ def test_startup_kick_is_the_worst_of_both_signs(tmp_path, monkeypatch, capsys, 
     assert found["bias_kick_pct"] == pytest.approx(worst, abs=1e-6)
 
 
+@pytest.mark.parametrize("moment, counted", [(209.85e-6, True), (210.15e-6, False)])
+def test_startup_kick_ends_with_the_last_conversion(tmp_path, monkeypatch, capsys, moment, counted):
+    write_startup(tmp_path, bias=spikes((moment, 0.51)))
+    status, out, found = run_measure(tmp_path, startup_schedule(), monkeypatch, capsys)
+    assert status == 0, out
+    assert found["bias_kick_pct"] == pytest.approx(2.0 if counted else 0, abs=1e-6)
+
+
+@pytest.mark.parametrize("settled_at, words", [(45e-6, None), (45.001e-6, "after the FS conversion starts")])
+def test_startup_quiet_interval_just_past_the_fs_conversion_fails(tmp_path, monkeypatch, capsys, settled_at, words):
+    write_startup(tmp_path)
+    status, out, _ = run_measure(tmp_path, startup_schedule(settled_at=settled_at), monkeypatch, capsys)
+    assert (status == 0) == (words is None), out
+    assert words is None or words in out, out
+
+
 @pytest.mark.parametrize("bias, changes, words", [
     ([(8e-6, 0.0), (40e-6, 0.0), (41e-6, 0.5)], {}, "has not started"),
     (spikes((30e-6, 0.52)), {}, "second half"),
     ([(39.9e-6, 0.5), (40e-6, 0.6), (40.1e-6, 0.5)], {}, "second half"),
-    ([], {"settled_at": 43e-6}, "after the conversion"),
     ([], {"current": "@m.xdut.nothing[id]"}, "no column"),
-    ([], {"out": {"pos": [42e-6, 65e-6]}}, "missing field 'neg'"),
+    ([], {"fs": {}}, "missing field 'out'"),
     ([], {"settled_at": "40u"}, "expected a number"),
 ])
 def test_startup_bad_cases_fail(tmp_path, monkeypatch, capsys, bias, changes, words):
@@ -767,7 +826,7 @@ def test_startup_bad_cases_fail(tmp_path, monkeypatch, capsys, bias, changes, wo
 
 
 def test_startup_supply_that_never_rises_fails(tmp_path, monkeypatch, capsys):
-    write_startup(tmp_path, supply=[(0, VDD), (92e-6, VDD)])
+    write_startup(tmp_path, supply=[(0, VDD), (STARTUP_END, VDD)])
     status, out, _ = run_measure(tmp_path, startup_schedule(), monkeypatch, capsys)
     assert status != 0 and "does not rise" in out, out
 
@@ -782,11 +841,30 @@ def test_startup_garbled_data_fails(tmp_path, monkeypatch, capsys):
     assert status != 0 and "not a line of numbers" in out, out
 
 
+@pytest.mark.parametrize("stop, clipped", [(209.85e-6, 0), (209.999e-6, 1)])
+def test_startup_post_counts_a_clipped_conversion(tmp_path, monkeypatch, stop, clipped):
+    from bloom_ladder import crossings
+
+    write_startup(tmp_path, pulses={"v(out)": [(46e-6, 56e-6), (146e-6, 148.55e-6), (196e-6, stop)]})
+    path = tmp_path / "startup.json"
+    path.write_text(json.dumps(startup_schedule()))
+    figures, notes = crossings.post_figures(path, tmp_path)
+    found = dict(figures)
+    assert found["clipped_pulses"] == clipped
+    assert (found["w_out_p25_us"] is None) == bool(clipped)
+    assert (found["sign_balance_pct"] is None) == bool(clipped)
+    assert notes == (["note: p25 out: the pulse ends with RUN, with no comparator edge"] if clipped else [])
+
+
 def test_startup_deck_writes_every_column_the_schedule_reads():
     sources, lines, schedule = DECKS["startup"]()
     (written,) = [line for line in lines if line.startswith("wrdata")]
+    columns = written.split()[2:]
     for key in ("supply", "bias", "output", "current"):
-        assert schedule[key] in written.split()[2:], key
+        assert schedule[key] in columns, key
+    for case in schedule["cases"]:
+        for each in case["inputs"]:
+            assert each["signal"] in columns, case["name"]
 
 
 # ONE SHORT NGSPICE RUN

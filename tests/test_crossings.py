@@ -10,8 +10,8 @@ import pytest
 
 from bloom_ladder import benches, measure
 from bloom_ladder.crossings import (DEAD_BAND_LEVELS, TOP_LEVELS, VARIANTS, CrossingError, clipped, dead_band_figures,
-                                    level_figures, main, post_figures, printed_figures, run_figures, startup_verdicts,
-                                    write_decks)
+                                    level_figures, main, output_windows, post_figures, printed_figures, run_figures,
+                                    startup_verdicts, write_decks)
 from bloom_ladder.flow import bench_builders, build_cell
 from bloom_ladder.palmo import build_circuit, load_sizing
 
@@ -387,6 +387,11 @@ def test_a_run_without_a_post_log_fails(tmp_path):
 
 
 # START-UP VERDICT
+
+def test_startup_clipped_pulses_cover_every_conversion():
+    _, _, schedule = benches.startup_deck("palmo_cell", 1.0)
+    assert [label for label, _ in output_windows(schedule)] == ["fs", "mix out", "p25 out"]
+
 
 def test_startup_just_past_half_of_nominal():
     verdicts = dict((name, passes) for name, _, passes in

@@ -932,34 +932,114 @@ def test_idle_missing_reference_column_fails(tmp_path, monkeypatch, capsys):
 
 # STARTUP
 
-def startup_bench(folder, supply=((0, 0), (10, VDD), (92, VDD)), current=270e-9, bias=(), drawn=None):
-    """VDD ramps up, the bias reaches 0.5 V at 8 us with the extra (us, V) points given, one pulse in the pos half.
+STARTUP_END = 215
+STARTUP_SLOTS = {                       # us: the case's input windows, then its output window
+    "mix": [(95, 115), (120, 140), (145, 160)],
+    "p25": [(170, 190), (195, 210)],
+}
 
-    The bounded nodes ramp up with VDD unless drawn replaces them.
+
+def startup_bench(folder, supply=((0, 0), (10, VDD), (STARTUP_END, VDD)), current=270e-9, bias=(), drawn=None,
+                  mix=(7.5, 5, 2.55), p25=(2.5, 2.5), signals=("v(xip)", "v(xin)", "v(xip)")):
+    """VDD ramps up, the bias reaches 0.5 V at 8 us with the extra (us, V) points given, FS is 10 us.
+
+    mix holds the dump, removal and output widths (us), p25 the input and output widths, each pulse 1 us into its
+    window; a width of 0 leaves no pulse. signals are the inputs of the mix dump, the mix removal and p25. The
+    bounded nodes ramp up with VDD unless drawn replaces them.
     """
-    ramped = {name: [(0, 0), (10, points[0][1]), (92, points[0][1])] for name, points in RESTING.items()}
-    write_waves(folder / "startup.dat", 92, {
-        **ramped, "v(out)": pulses((45, 50)), "v(xdut.bg)": sorted([(0, 0), (8, 0.5), (92, 0.5), *bias]),
-        "@m.xdut.xmmird[id]": [(0, current)], **(drawn or {})}, supply=list(supply))
+    traces = {"v(xip)": [], "v(xin)": [], "v(out)": [(46, 56)]}
+    cases = []
+    for name, widths, inputs in (("mix", mix, signals[:2]), ("p25", p25, signals[2:])):
+        *spans, out = STARTUP_SLOTS[name]
+        for signal, span, width in zip(inputs + ("v(out)",), spans + [out], widths, strict=True):
+            if width:
+                traces[signal].append((span[0] + 1, span[0] + 1 + width))
+        cases.append({"name": name, "inputs": [{"signal": signal, "window": seconds(span)}
+                                               for signal, span in zip(inputs, spans)], "out": seconds(out)})
+    ramped = {name: [(0, 0), (10, points[0][1]), (STARTUP_END, points[0][1])] for name, points in RESTING.items()}
+    write_waves(folder / "startup.dat", STARTUP_END, {
+        **ramped, **{name: pulses(*sorted(spans)) for name, spans in traces.items()},
+        "v(xdut.bg)": sorted([(0, 0), (8, 0.5), (STARTUP_END, 0.5), *bias]), "@m.xdut.xmmird[id]": [(0, current)],
+        **(drawn or {})}, supply=list(supply))
     return {"bench": "startup_bias", "data": "startup.dat", "supply": "v(vdd)", "output": "v(out)",
             "bounded": BOUNDED, "bias": "v(xdut.bg)", "current": "@m.xdut.xmmird[id]", "settled_at": 40e-6,
-            "level": 0.25, "out": {"pos": seconds((42, 65)), "neg": seconds((67, 90))}}
+            "fs": {"out": seconds((45, 60))}, "cases": cases}
 
 
 @pytest.mark.parametrize("current", [270e-9, -270e-9])
 def test_startup_reference_current_of_either_sign(tmp_path, monkeypatch, capsys, current):
     found = figures(tmp_path, startup_bench(tmp_path, current=current), monkeypatch, capsys)
     assert found["iref_na"] == pytest.approx(270, abs=1e-6)
-    assert found["w_out_pos_us"] == pytest.approx(5, abs=1e-5)
+    assert found["fs_us"] == pytest.approx(10, abs=1e-5)
 
 
 def test_startup_supply_sample_on_the_threshold_then_a_dip(tmp_path, monkeypatch, capsys):
     # 0.9 of 1.8 V is 1.62 V to the last bit, so the sample at 9 us lies on the threshold itself
-    supply = [(0, 0), (9, 0.9 * VDD), (9.5, 1.5), (10, VDD), (92, VDD)]
+    supply = [(0, 0), (9, 0.9 * VDD), (9.5, 1.5), (10, VDD), (STARTUP_END, VDD)]
     bias = [(11, 0.5), (11.5, 0.52), (12.5, 0.5)]
     found = figures(tmp_path, startup_bench(tmp_path, supply=supply, bias=bias), monkeypatch, capsys)
     # the bias leaves the 5 mV band for the last time at 11.5 + 0.75 us
     assert found["ref_settle_us"] == pytest.approx(12.25 - 9, abs=1e-6)
+
+
+@pytest.mark.parametrize("mix, p25, balance", [
+    ((7.5, 5, 2.55), (2.5, 2.5), 2.0),
+    # the widths of test_kgain_sign_balance_is_worst, which give the same -5%
+    ((7.5, 4.5, 2.3028), (3, 2.424), -5.0),
+    ((7.5, 5, 0), (2.5, 2.5), -100.0),
+])
+def test_startup_sign_balance(tmp_path, monkeypatch, capsys, mix, p25, balance):
+    found = figures(tmp_path, startup_bench(tmp_path, mix=mix, p25=p25), monkeypatch, capsys)
+    assert found["sign_balance_pct"] == pytest.approx(balance, abs=1e-5)
+    assert [found[name] for name in ("w_in_mix_dump_us", "w_in_mix_remove_us", "w_out_mix_us")] == \
+        pytest.approx(list(mix), abs=1e-5)
+    assert [found["w_in_p25_us"], found["w_out_p25_us"]] == pytest.approx(list(p25), abs=1e-5)
+
+
+def test_startup_dump_just_wider_than_the_removal_gives_a_balance(tmp_path, monkeypatch, capsys):
+    found = figures(tmp_path, startup_bench(tmp_path, mix=(5.002, 5, 2.5)), monkeypatch, capsys)
+    assert found["sign_balance_pct"] == pytest.approx(100 * (2.5 / 0.002 - 1), rel=1e-3)
+
+
+@pytest.mark.parametrize("mix, p25, words", [
+    ((5, 5, 2.5), (2.5, 2.5), "not wider"),
+    ((5, 7.5, 2.5), (2.5, 2.5), "not wider"),
+    ((7.5, 0, 2.5), (2.5, 2.5), "case mix remove: no input pulse"),
+    ((7.5, 5, 2.5), (0, 2.5), "case p25 input: no input pulse"),
+])
+def test_startup_bad_inputs_fail(tmp_path, monkeypatch, capsys, mix, p25, words):
+    fails(tmp_path, startup_bench(tmp_path, mix=mix, p25=p25), monkeypatch, capsys, words)
+
+
+@pytest.mark.parametrize("signals", [("v(xin)", "v(xip)", "v(xip)"), ("v(xip)", "v(xip)", "v(xip)"),
+                                     ("v(xip)", "v(xin)", "v(xin)")])
+def test_startup_mix_off_the_p_then_n_inputs_fails(tmp_path, monkeypatch, capsys, signals):
+    fails(tmp_path, startup_bench(tmp_path, signals=signals), monkeypatch, capsys, "case mix must dump on the p input")
+
+
+@pytest.mark.parametrize("case, failed", [("mix", "w_out_mix_us"), ("p25", "w_out_p25_us")])
+def test_startup_output_ending_as_run_falls_is_a_failed_balance(tmp_path, monkeypatch, capsys, case, failed):
+    end = STARTUP_SLOTS[case][-1][1]
+    mix, p25 = (7.5, 5, end - 146 - 0.01), (2.5, 2.5)
+    if case == "p25":
+        mix, p25 = (7.5, 5, 2.55), (2.5, end - 196 - 0.01)
+    found = figures(tmp_path, startup_bench(tmp_path, mix=mix, p25=p25), monkeypatch, capsys)
+    assert found[failed] == "failed" and found["sign_balance_pct"] == "failed"
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda schedule: schedule["cases"].pop(0), "missing case mix"),
+    (lambda schedule: schedule["cases"].append({**schedule["cases"][1], "name": "n25"}), "case n25 is not one of"),
+    (lambda schedule: schedule["cases"][0]["inputs"].pop(), "case mix: expected 2 input(s)"),
+    (lambda schedule: schedule["cases"][1].pop("out"), "missing field 'out'"),
+    (lambda schedule: schedule.update(cases={"mix": {}}), "'cases' must be a list"),
+    (lambda schedule: schedule.update(fs={"out": [60e-6, 45e-6]}), "is empty"),
+    (lambda schedule: schedule["cases"][0]["inputs"][1].update(signal="v(xim)"), "no column 'v(xim)'"),
+])
+def test_startup_garbled_schedule_fails(tmp_path, monkeypatch, capsys, change, words):
+    schedule = startup_bench(tmp_path)
+    change(schedule)
+    fails(tmp_path, schedule, monkeypatch, capsys, words)
 
 
 # BOUNDED NODES
@@ -993,7 +1073,8 @@ def test_bounded_node_just_outside_fails(tmp_path, monkeypatch, capsys, node, va
 @pytest.mark.parametrize("value, inside", [(0.4799, True), (0.4801, False)])
 def test_bound_follows_a_ramping_supply(tmp_path, monkeypatch, capsys, value, inside):
     # VDD is 0.18 V at 1 us, so the bound there is 0.48 V although VDD ends at 1.8 V
-    schedule = startup_bench(tmp_path, drawn={"v(xdut.ramp)": [(0, 0), (1, value), (2, 0), (10, VREF), (92, VREF)]})
+    drawn = {"v(xdut.ramp)": [(0, 0), (1, value), (2, 0), (10, VREF), (STARTUP_END, VREF)]}
+    schedule = startup_bench(tmp_path, drawn=drawn)
     status, out = run(tmp_path, schedule, monkeypatch, capsys)
     if inside:
         assert status == 0, out
