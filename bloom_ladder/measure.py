@@ -398,7 +398,8 @@ def measure_kgain(waves, schedule, temperature=None):
     def dead_zone(name, k):
         return percent_fs(difference(widths_in[name], ratio(widths_out[name], k)), fs)
 
-    k_pos, k_neg = gain_of("p25", "p75"), gain_of("n25", "n75")
+    # K is the slope between inputs of 25% and 75% FS, so a full-scale conversion that RUN cut short leaves no K
+    k_pos, k_neg = (None, None) if fs is None else (gain_of("p25", "p75"), gain_of("n25", "n75"))
     dead_pos, dead_neg = dead_zone("p25", k_pos), dead_zone("n25", k_neg)
     dead = None if dead_pos is None or dead_neg is None else max(dead_pos, dead_neg, key=abs)
 
