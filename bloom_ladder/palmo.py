@@ -251,11 +251,13 @@ def _copy(build):
     group = "copy"
     size = lambda key: build.size("copy", key)
 
-    # COPY SWITCH, IN TWO HALVES, AND A HALF-SIZE DUMMY
+    # COPY SWITCH, IN TWO HALVES, AND A DUMMY
     # Only p diffusions in an n-well held on LN touch C_M. LN follows C_M within the buffer's offset, so their
     # junctions leak next to nothing, where an n diffusion on the substrate drains C_M by about 0.3 pA at ss and
     # 85 C. Between copies the middle node CMID is held on LN, so neither COM's swing nor its switch reaches C_M.
-    # The p half conducts weakly near an n V_GS, which the loop allows: it only carries the error current.
+    # The p half conducts weakly near an n V_GS, which the loop allows: it only carries the error current. The
+    # dummy is the least width the kit draws, and the switch is sized against it so that the step C_M keeps as
+    # the switch opens is small at every corner.
     build.n("SCP", "COM", "COPY", "CMID", size("switch_n"), group)
     build.mos("SCM", "pfet_01v8_lvt", "CMID", "JOINB", "CM", size("switch_p"), group, bulk="LN")
     build.mos("SCD", "pfet_01v8_lvt", "CM", "JOIN", "CM", size("dummy"), group, bulk="LN")
