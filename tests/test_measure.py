@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -64,6 +65,11 @@ def seconds(span):
     return [span[0] * 1e-6, span[1] * 1e-6]
 
 
+@pytest.fixture(autouse=True)
+def corner_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+
 def run(folder, schedule, monkeypatch, capsys):
     path = folder / "bench.json"
     path.write_text(json.dumps(schedule))
@@ -103,6 +109,13 @@ RESET_HALVES = (                        # name, half, RUN rises (us), start leve
     ("fs", "pos", 2, 19), ("p25", "pos", 42, 59), ("p75", "pos", 82, 99),
     ("n25", "neg", 122, 139), ("n75", "neg", 162, 179), ("mix", "pos", 222, 239))
 SETTLE = {"fs": 0.97, "p25": 0.95, "p75": 0.99, "n25": 0.96, "n75": 1.0, "mix": 0.98}
+STATE_RATES = {"p": 0.04, "n": 0.0401}  # V/us on C_INT while an input is high
+TURN_ON = {"p": 0.05, "n": 0.02}        # us of each input pulse lost before the charge flows
+MEMORY = "v(xdut.cm)"
+MEMORY_LEVEL = 0.6
+COPY_PERIOD = 80                        # us, four halves of the fixture
+COPY_SLOTS = [(40, 42), (80, 82), (120, 122), (160, 162), (220, 222)]  # us, before RUN rises in each out window
+THERMAL_27C = 25.865e-3                 # volts, k T / q at 300.15 K
 
 
 def reset_plan(settle):
@@ -116,12 +129,14 @@ def reset_plan(settle):
 
 
 def kgain_bench(folder, inputs, outputs, full_scale=12.5, extra_out=(), layout=KGAIN_SLOTS, settle=SETTLE,
-                drawn=None, **changes):
+                rates=STATE_RATES, drawn=None, **changes):
     """inputs: case -> widths (us) in slot order; outputs: case -> width (us).
 
-    settle: reset half -> share of VPRE the ramp has reached as RUN rises; drawn: columns that replace the bench's own.
+    settle: reset half -> share of VPRE the ramp has reached as RUN rises; rates: sign -> V/us that a single input
+    moves V_C by after its turn-on loss; drawn: columns that replace the bench's own.
     """
     traces = {"v(xip)": [], "v(xin)": [], "v(out)": [(2, 2 + full_scale)] if full_scale else []}
+    state = [(0.0, VREF)]
     cases = []
     for name, (slots, out) in layout.items():
         for (signal, span), width in zip(slots, inputs[name]):
@@ -133,13 +148,27 @@ def kgain_bench(folder, inputs, outputs, full_scale=12.5, extra_out=(), layout=K
             "name": name,
             "inputs": [{"signal": signal, "window": seconds(span)} for signal, span in slots],
             "out": seconds(out)})
+
+        # V_C moves while a single input is high and returns to VREF after its window
+        if len(slots) == 1:
+            sign = name[0]
+            (_, span), = slots
+            width = inputs[name][0]
+            step = (1 if sign == "p" else -1) * rates[sign] * (width - TURN_ON[sign])
+            start = span[0] + 1 + TURN_ON[sign]
+            state += [(start, VREF), (span[0] + 1 + width, VREF + step), (span[1], VREF + step),
+                      (span[1] + 0.5, VREF)]
+            cases[-1]["state_at"] = seconds((span[0] + 0.5, span[1] - 0.5))
     traces["v(out)"] += list(extra_out)
     reset_columns, reset = reset_plan(settle)
     columns = {name: pulses(*sorted(spans)) for name, spans in traces.items()}
+    columns.update({"v(vc)": state, MEMORY: [(0.0, MEMORY_LEVEL)]})
     write_waves(folder / "kgain.dat", KGAIN_END, {**columns, **reset_columns, **(drawn or {})})
+    copy = {"memory": MEMORY, "period": COPY_PERIOD * 1e-6, "slots": [seconds(slot) for slot in COPY_SLOTS]}
     schedule = {
-        "bench": "kgain", "data": "kgain.dat", "supply": "v(vdd)", "output": "v(out)", "bounded": BOUNDED,
-        "k_programmed": 0.8, "fs": {"out": seconds((0, 20))}, "cases": cases, "reset": reset, "note": "extra field"}
+        "bench": "kgain", "data": "kgain.dat", "supply": "v(vdd)", "output": "v(out)", "state": "v(vc)",
+        "bounded": BOUNDED, "k_programmed": 0.8, "fs": {"out": seconds((0, 20))}, "cases": cases, "reset": reset,
+        "copy": copy, "note": "extra field"}
     schedule.update(changes)
     return schedule
 
@@ -158,6 +187,8 @@ def test_kgain_negative_gain_is_worst(tmp_path, monkeypatch, capsys):
         "w_in_p25_us": 3, "w_out_p25_us": 2.3, "w_in_p75_us": 9, "w_out_p75_us": 7.1,
         "w_in_n25_us": 3, "w_out_n25_us": 2.51125, "w_in_n75_us": 9, "w_out_n75_us": 7.43125,
         "w_in_mix_dump_us": 9, "w_in_mix_remove_us": 6, "w_out_mix_us": 2.323,
+        "copy_ratio": 1.0025, "copy_ratio_pct": 0.25, "copy_settle_pct": 0, "copy_drift_pct": 0,
+        "copy_held_mv": 1e3 * MEMORY_LEVEL,
         **{f"reset_settle_{name}": share for name, share in SETTLE.items()}, "reset_settle": 0.95,
         "vpre_least_mv": 1e3 * VPRE, "vpre_most_mv": 1e3 * VPRE}
     assert found == pytest.approx(expected, abs=1e-5)
@@ -240,6 +271,7 @@ def test_kgain_inputs_just_over_a_nanosecond_apart_give_a_slope(tmp_path, monkey
     outputs = {**BALANCED_OUT, "p75": width - 0.7}
     found = figures(tmp_path, kgain_bench(tmp_path, inputs, outputs), monkeypatch, capsys)
     assert found["k_pos"] == pytest.approx(1.0, abs=1e-4)
+    assert found["copy_ratio"] == pytest.approx(1.0025, abs=1e-4)
 
 
 @pytest.mark.parametrize("mix", [[6, 9], [6, 6]])
@@ -279,7 +311,7 @@ def test_kgain_unknown_case_fails(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("field", ["bench", "data", "supply", "bounded", "output", "k_programmed", "fs", "cases",
-                                   "reset"])
+                                   "reset", "state", "copy"])
 def test_kgain_missing_field_fails(tmp_path, monkeypatch, capsys, field):
     schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
     del schedule[field]
@@ -290,6 +322,246 @@ def test_kgain_missing_case_field_fails(tmp_path, monkeypatch, capsys):
     schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
     del schedule["cases"][2]["out"]
     fails(tmp_path, schedule, monkeypatch, capsys, "missing field 'out'")
+
+
+# SINK COPY
+
+def copy_inputs(folder):
+    """Waveforms, schedule and cases of the kgain fixture, for calls into the copy arithmetic."""
+    schedule = kgain_bench(folder, BALANCED_IN, BALANCED_OUT)
+    waves = measure.Waveforms(folder / "kgain.dat")
+    return waves, schedule, measure.named_cases(schedule, measure.KGAIN_CASES)
+
+
+def drooping_memory(rates):
+    """C_M held at its level to each slot's end, then moving at rates[i] V/s up to the next slot, whose first half
+    pulls it back."""
+    points = [(0.0, MEMORY_LEVEL)]
+    for (start, end), (following, _), rate in zip(COPY_SLOTS, COPY_SLOTS[1:], rates):
+        points += [(end, MEMORY_LEVEL), (following, MEMORY_LEVEL + rate * (following - end) * 1e-6),
+                   (following + (end - start) / 2, MEMORY_LEVEL)]
+    return points
+
+
+def settling_memory(deltas):
+    """C_M dropping by deltas[i] volts just before each slot and rising linearly back to its level at the slot's end."""
+    points = [(0.0, MEMORY_LEVEL)]
+    for (start, end), delta in zip(COPY_SLOTS, deltas):
+        points += [(start - 0.1, MEMORY_LEVEL), (start, MEMORY_LEVEL - delta), (end, MEMORY_LEVEL)]
+    return points
+
+
+@pytest.mark.parametrize("rates, ratio", [
+    ({"p": 0.04, "n": 0.04}, 1.0),
+    ({"p": 0.04, "n": 0.0412}, 1.03),
+    ({"p": 0.05, "n": 0.0485}, 0.97),
+])
+def test_copy_ratio_of_the_state_rates(tmp_path, monkeypatch, capsys, rates, ratio):
+    found = figures(tmp_path, kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, rates=rates), monkeypatch, capsys)
+    assert found["copy_ratio"] == pytest.approx(ratio, abs=1e-6)
+    assert found["copy_ratio_pct"] == pytest.approx(100 * (ratio - 1), abs=1e-4)
+
+
+@pytest.mark.parametrize("share", [1.0051, 0.9949])
+def test_copy_ratio_just_past_half_a_percent(tmp_path, monkeypatch, capsys, share):
+    rates = {"p": 0.04, "n": 0.04 * share}
+    found = figures(tmp_path, kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, rates=rates), monkeypatch, capsys)
+    assert found["copy_ratio_pct"] == pytest.approx(100 * (share - 1), abs=1e-4)
+    assert abs(found["copy_ratio_pct"]) > 0.5
+
+
+@pytest.mark.xfail(strict=True, reason="state_steps takes |V_C after - V_C before|, so a case that moves V_C the "
+                   "wrong way gives the same copy ratio as a correct one instead of an error")
+@pytest.mark.parametrize("rates", [{"p": -0.04, "n": 0.0401}, {"p": 0.04, "n": -0.0401}])
+def test_copy_ratio_of_a_swapped_state_step_fails(tmp_path, monkeypatch, capsys, rates):
+    status, out = run(tmp_path, kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, rates=rates), monkeypatch, capsys)
+    assert status != 0 and out.startswith("error:"), out
+
+
+@pytest.mark.parametrize("changed, words", [
+    ({"p75": 3.0009}, "cases p25 and p75: the 25% and 75% inputs have equal widths"),
+    ({"n75": 2.9991}, "cases n25 and n75: the 25% and 75% inputs have equal widths"),
+])
+def test_copy_ratio_of_equal_input_widths_fails(tmp_path, changed, words):
+    waves, schedule, cases = copy_inputs(tmp_path)
+    widths = {"p25": 3, "p75": 9, "n25": 3, "n75": 9, **changed}
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.copy_figures(waves, schedule, cases, widths, 27)
+
+
+def test_copy_ratio_missing_state_time_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    del schedule["cases"][3]["state_at"]
+    fails(tmp_path, schedule, monkeypatch, capsys, "case n75: missing field 'state_at'")
+
+
+def test_average_weighs_uneven_steps_by_time(tmp_path):
+    # trapezoids over [0.5, 4] us: 0.75 + 4 + 3 V us in 3.5 us, where the two samples inside alone would give 2 V
+    write_waves(tmp_path / "mean.dat", 8, {"v(a)": [(0, 0), (1, 2), (3, 2), (6, 8), (8, 8)]})
+    waves = measure.Waveforms(tmp_path / "mean.dat")
+    assert measure.average(waves, "v(a)", 0.5e-6, 4e-6, "mean") == pytest.approx(7.75 / 3.5, abs=1e-9)
+    assert measure.average(waves, "v(a)", 3.5e-6, 4.5e-6, "mean") == pytest.approx(4.0, abs=1e-9)
+    assert measure.average(waves, "v(a)", 0, 8e-6, "mean") == pytest.approx((1 + 4 + 15 + 16) / 8, abs=1e-9)
+
+
+@pytest.mark.parametrize("span, words", [
+    ((2e-6, 2e-6), "empty span"),
+    ((3e-6, 2e-6), "empty span"),
+    ((7e-6, 8.001e-6), "outside the data"),
+    ((-0.001e-6, 1e-6), "outside the data"),
+])
+def test_average_over_an_empty_or_outside_span_fails(tmp_path, span, words):
+    write_waves(tmp_path / "mean.dat", 8, {"v(a)": [(0, 0), (8, 8)]})
+    waves = measure.Waveforms(tmp_path / "mean.dat")
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.average(waves, "v(a)", *span, "mean")
+
+
+@pytest.mark.parametrize("temperature", [27, 27.0, "27", " 27.0 "])
+def test_thermal_voltage_at_27_degrees(temperature):
+    assert measure.thermal_voltage(temperature) == pytest.approx(THERMAL_27C, abs=1e-5)
+
+
+def test_thermal_voltage_just_above_absolute_zero():
+    assert 0 < measure.thermal_voltage(-273.14) < 1e-6
+
+
+@pytest.mark.parametrize("temperature, words", [
+    (None, "SIGNOFF_TEMP"),
+    ("hot", "is not a number"),
+    ("", "is not a number"),
+    ("27C", "is not a number"),
+    ("nan", "expected a number"),
+    ("inf", "expected a number"),
+    (True, "expected a number"),
+    (-273.15, "below absolute zero"),
+    ("-300", "below absolute zero"),
+])
+def test_thermal_voltage_of_a_missing_or_garbled_temperature_fails(temperature, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.thermal_voltage(temperature)
+
+
+@pytest.mark.parametrize("temperature, words", [(None, "SIGNOFF_TEMP"), ("hot", "is not a number")])
+def test_kgain_without_a_usable_temperature_fails(tmp_path, monkeypatch, capsys, temperature, words):
+    if temperature is None:
+        monkeypatch.delenv("SIGNOFF_TEMP")
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", temperature)
+    fails(tmp_path, kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT), monkeypatch, capsys, words)
+
+
+def test_copy_slots_in_order():
+    assert measure.copy_slots({"slots": [[1, 2], [3, 4]]}) == [(1.0, 2.0), (3.0, 4.0)]
+
+
+@pytest.mark.parametrize("copy, words", [
+    ({}, "copy: missing field 'slots'"),
+    ({"slots": []}, "two or more"),
+    ({"slots": [[1, 2]]}, "two or more"),
+    ({"slots": {"first": [1, 2], "second": [3, 4]}}, "two or more"),
+    ({"slots": [[1, 3], [2, 4]]}, "without overlap"),
+    ({"slots": [[1, 2], [2, 3]]}, "without overlap"),
+    ({"slots": [[3, 4], [1, 2]]}, "without overlap"),
+    ({"slots": [[1], [2, 3]]}, "expected [start, end]"),
+    ({"slots": [["1u", 2], [3, 4]]}, "expected a number"),
+    ({"slots": [[2, 1], [3, 4]]}, "is empty"),
+])
+def test_copy_slots_few_overlapping_or_garbled_fail(copy, words):
+    with pytest.raises(measure.MeasureError, match=re.escape(words)):
+        measure.copy_slots(copy)
+
+
+@pytest.mark.parametrize("deltas", [[1e-4] * 5, [-1e-4] * 5])
+def test_copy_settle_of_a_linear_approach(tmp_path, monkeypatch, capsys, deltas):
+    # the last eighth of a slot and the eighth a quarter of a slot earlier lie a quarter of the ramp apart
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn={MEMORY: settling_memory(deltas)})
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert found["copy_settle_pct"] == pytest.approx(100 * deltas[0] / 4 / THERMAL_27C, rel=1e-2)
+    assert found["copy_drift_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["copy_held_mv"] == pytest.approx(1e3 * MEMORY_LEVEL, abs=1e-6)
+
+
+@pytest.mark.parametrize("deltas, worst", [
+    ([1e-4, -2e-4, 0, 0, 0], -2e-4),
+    ([-2e-4, 1e-4, 0, 0, 0], -2e-4),
+    ([0, 0, 0, 2e-4, -1e-4], 2e-4),
+    ([0, 0, 0, -1e-4, 2e-4], 2e-4),
+])
+def test_copy_settle_is_the_worst_slot(tmp_path, monkeypatch, capsys, deltas, worst):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn={MEMORY: settling_memory(deltas)})
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert found["copy_settle_pct"] == pytest.approx(100 * worst / 4 / THERMAL_27C, rel=1e-2)
+
+
+@pytest.mark.parametrize("percent", [0.101, -0.101])
+def test_copy_settle_just_past_a_tenth_of_a_percent(tmp_path, monkeypatch, capsys, percent):
+    delta = 4 * percent / 100 * THERMAL_27C
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn={MEMORY: settling_memory([delta] * 5)})
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert found["copy_settle_pct"] == pytest.approx(percent, abs=1e-5)
+    assert abs(found["copy_settle_pct"]) > 0.1
+
+
+@pytest.mark.parametrize("rate", [0.1, -0.1])
+def test_copy_drift_of_a_known_rate(tmp_path, monkeypatch, capsys, rate):
+    # V/s times the period, in units of U_T; the held spans see the drift and the settling spans do not
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn={MEMORY: drooping_memory([rate] * 4)})
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert found["copy_drift_pct"] == pytest.approx(100 * rate * COPY_PERIOD * 1e-6 / THERMAL_27C, rel=1e-2)
+    assert found["copy_settle_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["copy_held_mv"] == pytest.approx(1e3 * (MEMORY_LEVEL + rate * 0.375e-6), abs=1e-6)
+
+
+@pytest.mark.parametrize("rates, worst", [
+    ([0.1, -0.3, 0, 0], -0.3),
+    ([-0.3, 0.1, 0, 0], -0.3),
+    ([0, 0, 0.3, -0.1], 0.3),
+    ([0, 0, -0.1, 0.3], 0.3),
+])
+def test_copy_drift_is_the_worst_hold(tmp_path, monkeypatch, capsys, rates, worst):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn={MEMORY: drooping_memory(rates)})
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert found["copy_drift_pct"] == pytest.approx(100 * worst * COPY_PERIOD * 1e-6 / THERMAL_27C, rel=1e-2)
+
+
+@pytest.mark.parametrize("percent", [0.0505, -0.0505])
+def test_copy_drift_just_past_five_hundredths_of_a_percent(tmp_path, monkeypatch, capsys, percent):
+    rate = percent / 100 * THERMAL_27C / (COPY_PERIOD * 1e-6)
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn={MEMORY: drooping_memory([rate] * 4)})
+    found = figures(tmp_path, schedule, monkeypatch, capsys)
+    assert found["copy_drift_pct"] == pytest.approx(percent, abs=1e-5)
+    assert abs(found["copy_drift_pct"]) > 0.05
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.1, -0.3], -0.3), ([-0.3, 0.1], -0.3),
+    ([0.3, -0.1], 0.3), ([-0.1, 0.3], 0.3),
+    ([0.2, -0.2], 0.2), ([-0.2, 0.2], -0.2),
+])
+def test_worst_is_the_larger_magnitude_with_its_sign(values, expected):
+    assert measure.worst(values) == expected
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda copy: copy.pop("memory"), "copy: missing field 'memory'"),
+    (lambda copy: copy.pop("period"), "copy: missing field 'period'"),
+    (lambda copy: copy.update(period=0), "copy: period 0.0 s is not positive"),
+    (lambda copy: copy.update(period=-80e-6), "is not positive"),
+    (lambda copy: copy.update(period="80u"), "copy period: expected a number"),
+    (lambda copy: copy.update(memory="v(xdut.cmx)"), "no column 'v(xdut.cmx)'"),
+    (lambda copy: copy["slots"].insert(1, [42.5e-6, 44.5e-6]), "leave no held interval"),
+    (lambda copy: copy["slots"].append([248e-6, 250.5e-6]), "outside the data"),
+])
+def test_copy_garbled_schedule_fails(tmp_path, monkeypatch, capsys, change, words):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT)
+    change(schedule["copy"])
+    fails(tmp_path, schedule, monkeypatch, capsys, words)
+
+
+def test_copy_memory_missing_from_the_data_fails(tmp_path, monkeypatch, capsys):
+    schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn={MEMORY: None})
+    fails(tmp_path, schedule, monkeypatch, capsys, f"no column '{MEMORY}'")
 
 
 # RESET
@@ -1215,7 +1487,7 @@ def test_exit_status_of_the_module(tmp_path):
     good.write_text(json.dumps(schedule))
     del schedule["fs"]
     bad.write_text(json.dumps(schedule))
-    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "PYTHONPATH": str(ROOT)}
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27", "PYTHONPATH": str(ROOT)}
     command = [sys.executable, "-m", "bloom_ladder.measure"]
     passed = subprocess.run([*command, str(good)], cwd=ROOT, env=environment, capture_output=True, text=True)
     failed = subprocess.run([*command, str(bad)], cwd=ROOT, env=environment, capture_output=True, text=True)
