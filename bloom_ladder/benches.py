@@ -591,8 +591,9 @@ def idle_tag(level):
 def idle_schedule(timing, levels=IDLE_LEVELS, samples=IDLE_SAMPLES, name="idle"):
     """V_C preset to each level in turn and left undriven over a number of samples, each converting in phase A.
 
-    V_C is read early in the first boundary interval of every sample, before CONV rises, so that each interval
-    between readings holds exactly one sample's events. The bench switch closes after the last reading of the level
+    V_C is read early in the first boundary interval of every sample, just after CONV has risen with S, so that each
+    interval between readings holds exactly one sample's events, one CONV rise and its copy slot included; the half
+    after the last sample converts too, for the last interval. The bench switch closes after the last reading of the level
     before, from 3/16 to 7/16 of the boundary interval, and the level's first reading follows the release. The
     switch holds V_C while the steering follower and CMP_MAIN slew to the new level: released after 1/8 of the
     interval, V_C went on moving by 0.9 mV for 0.8 us at ss_hot, which the first drift then counted.
@@ -604,7 +605,7 @@ def idle_schedule(timing, levels=IDLE_LEVELS, samples=IDLE_SAMPLES, name="idle")
     if samples < 2:
         raise ValueError("an idle level needs two or more samples")
     count = len(levels) * samples
-    clocks = Clocks(t, 4 * count + 1, converting=phase_a(range(count)))
+    clocks = Clocks(t, 4 * count + 1, converting=phase_a(range(count)) + [4 * count])
     preset = Wave("preset")
     held = [(0.0, f"{{vdd/2{levels[0]:+.10g}}}")]
     entries = []

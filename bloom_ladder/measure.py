@@ -425,12 +425,16 @@ def measure_kgain(waves, schedule, temperature=None):
 # SINK COPY
 
 def state_steps(waves, state, cases, names):
-    """|V_C after - V_C before| of each case's input, at the case's two state_at times."""
+    """|V_C after - V_C before| of each case's input, at the case's two state_at times. A p case must raise V_C
+    and an n case lower it, or the inputs were swapped."""
     steps = {}
     for name in names:
         before, after = window(need(cases[name], "state_at", f"case {name}"), f"case {name} state_at")
-        steps[name] = abs(waves.value(state, after, f"case {name} state_at")
-                          - waves.value(state, before, f"case {name} state_at"))
+        step = waves.value(state, after, f"case {name} state_at") - waves.value(state, before, f"case {name} state_at")
+        if step * (1 if name.startswith("p") else -1) <= 0:
+            raise MeasureError(f"case {name}: V_C moves by {step * 1e3:.6g} mV, the wrong way for a "
+                               f"{'dump' if name.startswith('p') else 'removal'}")
+        steps[name] = abs(step)
     return steps
 
 

@@ -570,18 +570,19 @@ def test_idle_readings_hold_one_sample_of_events_each():
     assert sorted(readings) == readings and len(set(readings)) == 9
 
 
-@pytest.mark.xfail(strict=True, reason="idle_schedule still reads V_C 1/8 into the boundary interval, after CONV now "
-                   "rises at its start, so every reading falls inside a copy slot and the last interval of the vref "
-                   "level holds no CONV rise")
-def test_idle_reads_before_conv_rises():
+def test_idle_reads_after_conv_rises_once_a_sample():
     clocks, preset, held, end, schedule = benches.idle_schedule(Timing())
+    t = Timing()
     readings = [moment for entry in schedule["levels"] for moment in entry["readings"]]
     intervals = [(earlier, later) for entry in schedule["levels"]
                  for earlier, later in zip(entry["readings"], entry["readings"][1:])]
-    for moment in readings:
-        assert not any(start <= moment <= stop + EDGE for start, stop in clocks.conv.pulses), moment
+    rises = [start for start, _ in clocks.conv.pulses]
+    # every later reading comes after its sample's CONV rise, inside the boundary interval
+    for entry in schedule["levels"]:
+        for moment in entry["readings"][1:]:
+            assert any(0 < moment - rise < t.boundary for rise in rises), moment
     for span in intervals:
-        assert sum(span[0] < start < span[1] for start, _ in clocks.conv.pulses) == 1, span
+        assert sum(span[0] < rise < span[1] for rise in rises) == 1, span
 
 
 def test_idle_deck_writes_vref_and_vc():

@@ -370,12 +370,10 @@ def test_copy_ratio_just_past_half_a_percent(tmp_path, monkeypatch, capsys, shar
     assert abs(found["copy_ratio_pct"]) > 0.5
 
 
-@pytest.mark.xfail(strict=True, reason="state_steps takes |V_C after - V_C before|, so a case that moves V_C the "
-                   "wrong way gives the same copy ratio as a correct one instead of an error")
 @pytest.mark.parametrize("rates", [{"p": -0.04, "n": 0.0401}, {"p": 0.04, "n": -0.0401}])
 def test_copy_ratio_of_a_swapped_state_step_fails(tmp_path, monkeypatch, capsys, rates):
     status, out = run(tmp_path, kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, rates=rates), monkeypatch, capsys)
-    assert status != 0 and out.startswith("error:"), out
+    assert status != 0 and "the wrong way" in out, out
 
 
 @pytest.mark.parametrize("changed, words", [
