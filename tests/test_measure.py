@@ -709,9 +709,11 @@ def test_full_scale_ending_as_run_falls_is_a_failed_figure(tmp_path, monkeypatch
     if read:
         assert found["fs_us"] == pytest.approx(12.5, abs=1e-5)
         assert found["dead_zone_pct_fs"] == pytest.approx(1.0, abs=1e-5)
-    else:
-        assert found["fs_us"] == "failed" and found["dead_zone_pct_fs"] == "failed"
         assert found["k_error_pct"] == pytest.approx(2.5, abs=1e-5)
+    else:
+        # the inputs are fractions of an FS the run could not measure, so there is no K either
+        for name in ("fs_us", "dead_zone_pct_fs", "k_pos", "k_neg", "k_error_pct"):
+            assert found[name] == "failed", name
 
 
 @pytest.mark.parametrize("case, failed", [
