@@ -264,18 +264,13 @@ def _copy(build):
     build.n("SCH", "CMID", "JOINB", "LN", size("hold"), group)
 
     # SLOT
-    # The copy starts a while after RUN falls, so a CONV that falls with the S edge at the start of an integrating
-    # half opens no slot. RUNL follows RUN up at once and down only after the weak pull-up has charged RLB.
-    build.n("RLN", "RLB", "RUN", "VSS", build.size("logic", "n"), "logic.copy")
-    build.p("RLP", "RLB", "RUN", "VDD", size("delay_p"), "logic.copy")
-    build.n("RLK", "VSS", "RLB", "VSS", size("delay_cap"), "logic.copy")
-    build.inv("IRL", "RLB", "RUNL", "logic.copy")
-    build.nor("NCP", ["CONVB", "RUNL", "RAMPN"], "COPY", "logic.copy")
+    build.nor("NCP", ["CONVB", "RUN", "RAMPN"], "COPY", "logic.copy")
 
     # C_M JOINS A WHILE AFTER COPY
     # In between, COM is on CMID, which the hold switch still keeps on LN, so the charge COM brings from V_C or the
     # ramp goes into the line buffer and not into C_M. COPYD follows COPY up only after the weak pull-down has
-    # discharged CDB, and down at once.
+    # discharged CDB, and down at once. The delay also keeps C_M out of the few nanoseconds of COPY between RUN
+    # falling and CONV falling with S at the start of an integrating half.
     build.n("CDN", "CDB", "COPY", "VSS", size("delay_n"), "logic.copy")
     build.p("CDP", "CDB", "COPY", "VDD", build.size("logic", "p"), "logic.copy")
     build.n("CDK", "VSS", "CDB", "VSS", size("delay_cap"), "logic.copy")
