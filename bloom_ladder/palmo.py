@@ -279,22 +279,24 @@ def _copy(build):
     build.inv("IJN", "JOINB", "JOIN", "logic.copy")
 
     # PRECHARGE AT POWER-UP
-    # A replica of the sink, fed by a copy of the source, sets C_M until some time after the bias current has
-    # risen: a mirror of the reference then pulls DET below a weak pull-up, and PCM falls once a small copy of the
-    # bias current has charged PCMB, about 10 us later at 10 kHz. A copy that comes first takes over from it.
+    # A replica of the sink, fed by a copy of the source, sets C_M through the p half of the copy switch until
+    # the first copy, or until long after the bias current has risen: a mirror of the reference then pulls DET
+    # below a weak pull-up, and PCM falls once a small copy of the bias current has charged PCMB, about 20 us later
+    # at 10 kHz. The p half conducts weakly at ss and -40 C, so C_M needs that long to reach the replica's level.
+    # A copy ends the precharge as soon as its join delay has run, through DTC.
     build.p("RPS", "RPM", "LP", "VDD", build.size("source", "source"), group)
     build.p("RPC", "REP", "CP", "RPM", build.size("source", "cascode_p"), group)
     build.n("RNC", "REP", "CN", "RNM", build.size("source", "cascode_n"), group)
     build.n("RND", "RNM", "REP", "VSS", build.size("source", "sink"), group)
-    build.n("SPR", "REP", "PCE", "CMID", size("precharge"), group)
+    build.n("SPR", "REP", "PCM", "CMID", size("precharge"), group)
     build.p("DTP1", "DTM", "VSS", "VDD", size("detect_pull"), "logic.copy")
     build.p("DTP2", "DET", "VSS", "DTM", size("detect_pull"), "logic.copy")
     build.n("DTN", "DET", "BG", "VSS", size("detect_sense"), "logic.copy")
     build.n("DTI", "PCMB", "DET", "VSS", build.size("logic", "n"), "logic.copy")
     build.p_mirror("DTL", "PCMB", "VDD", size("detect_delay"), "logic.copy")
     build.n("DTK", "VSS", "PCMB", "VSS", size("detect_cap"), "logic.copy")
+    build.p("DTC", "PCMB", "CDB", "VDD", build.size("logic", "p"), "logic.copy")
     build.inv("IDT", "PCMB", "PCM", "logic.copy")
-    build.nor("NPE", ["PCMB", "COPY"], "PCE", "logic.copy")
 
 
 def _line_buffer(build, name, line_in, line_out):
