@@ -46,10 +46,11 @@ test: venv
 	$(VENV_PYTHON) -m pytest -q
 
 # four comparator input pairs, five groups of low-threshold pfet mirrors, the two comparators' low-threshold
-# nfet loads, the ramp's low-threshold reset and RATE switches and the steering follower's low-threshold n and p
-# devices, each in its own ring
+# nfet loads, the ramp's low-threshold reset and RATE switches, the steering follower's low-threshold n and p
+# devices, and the line buffers' low-threshold n pair and loads and their low-threshold p loads and tail mirror,
+# each in its own ring
 check-guard: venv
-	$(VENV_PYTHON) -m bloom_ladder.guard build/gds/$(CELL).gds --cell $(CELL) --rings 14
+	$(VENV_PYTHON) -m bloom_ladder.guard build/gds/$(CELL).gds --cell $(CELL) --rings 16
 
 signoff: venv
 	signoff run signoff/$(CELL).toml

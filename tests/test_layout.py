@@ -95,6 +95,9 @@ def test_mim_limits(key, good, bad):
     (small_plan(probes="T"), "probes"),
     (small_plan(probes=["T", 1]), "probes"),
     (small_plan(probes=["T", "T"]), "names \\['T'\\] more than once"),
+    (small_plan(moves=["IN"]), "moves must be a table"),
+    (small_plan(moves={"IN": 1}), "moves must be a table"),
+    (small_plan(moves={"IN": "absent"}), "in no row"),
 ])
 def test_floorplan_garbled(table, phrase):
     with pytest.raises(FloorplanError, match=phrase):
@@ -125,6 +128,20 @@ def test_empty_floorplan_needs_the_cell_file(tmp_path):
 def test_device_in_no_row_fails():
     plan = Floorplan.from_table({"rows": [["misc"]]})
     with pytest.raises(LayoutError, match="N1 \\(pair\\)"):
+        expand(small_cell(), plan)
+
+
+def test_moved_device_leaves_its_group():
+    plan = Floorplan.from_table(small_plan(rows=[["pair", "misc"], ["inverter"]], moves={"IP": "inverter"}))
+    placed = expand(small_cell(), plan)
+    assert {unit.device for unit in placed["inverter"]} == {"IP"}
+    assert "IP" not in {unit.device for unit in placed["misc"]}
+    assert "IN" in {unit.device for unit in placed["misc"]}
+
+
+def test_move_of_an_unknown_device_fails():
+    plan = Floorplan.from_table(small_plan(moves={"IX": "misc"}))
+    with pytest.raises(LayoutError, match="IX"):
         expand(small_cell(), plan)
 
 
@@ -256,6 +273,20 @@ def test_array_keeps_counts_and_centroid(first, second):
         assert abs(sum(row for row, _ in slots) / len(slots) - 2.0) < 0.25
         assert abs(sum(column for _, column in slots) / len(slots) - 1.5) < 0.25
     assert set(built.landings) == {"VC", "RAMP", "VSS"}
+
+
+@pytest.mark.parametrize("columns", [1, 2])
+def test_array_bottom_plate_via_lies_in_met3_clear_of_capm(columns):
+    cell = Circuit("caps", [Port("VSS", "inout", "supply")])
+    cell.add("MEM", "cap_mim_m3_1", ["CM", "VSS"], w=10.0, l=10.0, mult=columns)
+    built = mim.build_array(MimArray(["CM"], columns, "none"), cell.devices, GEOMETRY, (0, 5000), "VSS")
+    vias = [box for layer, box, net in built.shapes if layer == "via2" and net == "VSS"]
+    plates = [box for layer, box, net in built.shapes if layer == "m3" and net == "VSS"]
+    assert len(vias) == 1
+    assert any(plate.x1 <= vias[0].x1 - 13 and vias[0].x2 + 13 <= plate.x2 and plate.y1 <= vias[0].y1 - 13
+               and vias[0].y2 + 13 <= plate.y2 for plate in plates)
+    assert all(vias[0].gap(GEOMETRY.capm.shift(x, y)) >= 20 for _, _, _, x, y in built.units)
+    assert built.landings["VSS"].gap(vias[0]) <= 0
 
 
 def test_array_dummies():

@@ -148,10 +148,13 @@ def expand(circuit, plan):
     entries = [entry for row in plan.rows for entry in row]
     members = {entry: [] for entry in entries}
     unplaced = []
+    devices = {device.name for device in circuit.devices if device.family != "cap"}
+    if absent := sorted(set(plan.moves) - devices):
+        raise LayoutError(f"layout.moves names {absent}, which are no MOS or resistor of {circuit.name}")
     for device in circuit.devices:
         if device.family == "cap":
             continue
-        entry = group_entry(device.group, entries)
+        entry = plan.moves.get(device.name) or group_entry(device.group, entries)
         if entry is None:
             unplaced.append(f"{device.name} ({device.group or 'no group'})")
         else:

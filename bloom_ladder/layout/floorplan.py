@@ -30,6 +30,7 @@ class Floorplan:
     quiet_nets: list = dataclasses.field(default_factory=list)  # kept apart from digital nets, with the MIM nets
     probes: list = dataclasses.field(default_factory=list)  # internal nets labelled in the top cell for the benches
     digital_nets: list = dataclasses.field(default_factory=list)  # treated as digital besides the digital ports
+    moves: dict = dataclasses.field(default_factory=dict)  # device -> row entry, in place of its group's
     ground: str = "VSS"
     supply: str = "VDD"
 
@@ -84,6 +85,10 @@ class Floorplan:
                 raise FloorplanError(f"layout.{name} must be a list of net names")
         if repeated := sorted({net for net in self.probes if self.probes.count(net) > 1}):
             raise FloorplanError(f"layout.probes names {repeated} more than once")
+        if not isinstance(self.moves, dict) or not all(isinstance(value, str) for value in self.moves.values()):
+            raise FloorplanError("layout.moves must be a table of device names and row entries")
+        if astray := sorted(device for device, entry in self.moves.items() if entry not in groups):
+            raise FloorplanError(f"layout.moves sends {astray} to entries that are in no row")
         nets = [net for array in self.mim for net in array.nets]
         if repeated := sorted({net for net in nets if nets.count(net) > 1}):
             raise FloorplanError(f"MIM nets {repeated} are in more than one array")

@@ -192,12 +192,18 @@ def build_array(spec, capacitors, geometry, origin, ground, trims=()):
 
     # bottom plate reaches met2 between the two middle units of the lowest row
     middle = total_columns // 2
-    x_left, y_low = place(0, middle - 1)
-    x_right, _ = place(0, middle)
-    gap_x = (geometry.capm.shift(x_left, 0).x2 + geometry.capm.shift(x_right, 0).x1) // 2
-    tap_column = round(gap_x / PITCH)
-    tap_row = round((y_low + geometry.capm.center[1]) / PITCH)
-    x, y = tap_column * PITCH, tap_row * PITCH
+    if total_columns > 1:
+        x_left, y_low = place(0, middle - 1)
+        x_right, _ = place(0, middle)
+        gap_x = (geometry.capm.shift(x_left, 0).x2 + geometry.capm.shift(x_right, 0).x1) // 2
+        x = round(gap_x / PITCH) * PITCH
+        y = round((y_low + geometry.capm.center[1]) / PITCH) * PITCH
+    else:
+        # A lone column has no gap between units, so the via stands on a met3 tab below the sheet.
+        x_unit, _ = place(0, 0)
+        x = round(geometry.capm.shift(x_unit, 0).center[0] / PITCH) * PITCH
+        y = math.floor((sheet.y1 - 60) / PITCH) * PITCH
+        shapes.append(("m3", Box(x - 60, y - 60, x + 60, sheet.y1), ground))
     shapes.append(("m2", Box.around(x, y, 28, 38), ground))
     shapes.append(("via2", Box.around(x, y, 28, 28), ground))
     landings[ground] = Box.around(x, y, 28, 38)
