@@ -13,6 +13,7 @@ CASE_NAME = re.compile(r"[A-Za-z0-9_]+")
 VOLTAGE = re.compile(r"v\(([^,()]+)\)")
 
 KGAIN_CASES = ("p25", "p75", "n25", "n75", "mix")
+STARTUP_CASES = ("mix", "p25")
 CHARGE_CASES = ("p05", "p25", "p75", "n05", "n25", "n75")
 STATE_FULL_SCALE = 0.5                  # volts, V_C - VREF at full scale
 SUPPLY_UP = 0.9                         # share of the final supply that starts the settling time
@@ -25,6 +26,14 @@ LEAST_VPRE = 5e-3                       # volts; a smaller settled start level i
 RAMP_FIT = (0.2, 0.8)                   # shares of the ramp's travel from its start level to V_C fitted for t_on
 WINDOW_USE = 0.9                        # share of the conversion window that a full-scale conversion may take
 PRESET_TOLERANCE = 10e-3                # volts; an idle level read further from its preset is a failed preset
+THERMAL_VOLTAGE_PER_KELVIN = 8.617333e-5  # k/q, volts per kelvin
+# Shares of a copy slot, counted back from its end, over which C_M is averaged: the settled level and the level a
+# quarter of the slot earlier. The simulator leaves tens of microvolts of step-to-step scatter on C_M.
+SETTLED_SPAN = (0.125, 0.0)
+EARLIER_SPAN = (0.375, 0.25)
+# shares of a copy slot after one slot's end and before the next one's start, over which the held C_M is averaged
+HELD_AFTER = (0.125, 0.25)
+HELD_BEFORE = (0.25, 0.125)
 
 
 class MeasureError(Exception):
@@ -243,6 +252,38 @@ def full_scale(waves, schedule):
     return output_width(waves, output, supply, span, "fs")
 
 
+def output_widths(waves, output, supply, cases, names):
+    """Output width in us of each named case, in its out window."""
+    widths = {}
+    for name in names:
+        span = window(need(cases[name], "out", f"case {name}"), f"case {name} out window")
+        widths[name] = output_width(waves, output, supply, span, f"case {name} out")
+    return widths
+
+
+def mix_widths(waves, supply, case, positive, negative=None):
+    """Dump and removal widths in us of case mix.
+
+    A swapped dump and removal would pass every width check, so the dump must be on the positive input and the
+    removal on the negative one, or on any other input when negative is None.
+    """
+    (dump_signal, dump_span), (remove_signal, remove_span) = inputs(case, "mix", 2)
+    dump = input_width(waves, supply, dump_signal, dump_span, "case mix dump")
+    remove = input_width(waves, supply, remove_signal, remove_span, "case mix remove")
+    removed_on = column_key(remove_signal)
+    if column_key(dump_signal) != positive or removed_on == positive or negative not in (None, removed_on):
+        raise MeasureError("case mix must dump on the p input and then remove on the n input")
+    if dump <= remove:
+        raise MeasureError(f"case mix: the dump ({dump:.6f} us) is not wider than the removal ({remove:.6f} us)")
+    return dump, remove
+
+
+def sign_balance(widths_in, widths_out):
+    """100 (K of mix / K of p25 - 1) in %, mix dumping and removing, p25 dumping alone; None if either is undefined."""
+    balance = ratio(ratio(widths_out["mix"], widths_in["mix"]), ratio(widths_out["p25"], widths_in["p25"]))
+    return None if balance is None else 100 * (balance - 1)
+
+
 def slope(rise, run, what):
     if abs(run) < EQUAL_WIDTHS:
         raise MeasureError(f"{what}: the 25% and 75% inputs have equal widths")
@@ -327,7 +368,7 @@ def reset_figures(waves, schedule):
 
 # KGAIN AND KGAIN50
 
-def measure_kgain(waves, schedule):
+def measure_kgain(waves, schedule, temperature=None):
     gain = number(need(schedule, "k_programmed", "schedule"), "k_programmed")
     if gain <= 0:
         raise MeasureError(f"k_programmed must be positive, got {gain}")
@@ -337,28 +378,18 @@ def measure_kgain(waves, schedule):
     cases = named_cases(schedule, KGAIN_CASES)
     reset = reset_figures(waves, schedule)
 
-    widths_in, widths_out, signals = {}, {}, {}
+    widths_in, signals = {}, {}
     for name in ("p25", "p75", "n25", "n75"):
         (signal, span), = inputs(cases[name], name, 1)
         signals[name] = signal
         widths_in[name] = input_width(waves, supply, signal, span, f"case {name} input")
-    (dump_signal, dump_span), (remove_signal, remove_span) = inputs(cases["mix"], "mix", 2)
-    dump = input_width(waves, supply, dump_signal, dump_span, "case mix dump")
-    remove = input_width(waves, supply, remove_signal, remove_span, "case mix remove")
-    for name in KGAIN_CASES:
-        span = window(need(cases[name], "out", f"case {name}"), f"case {name} out window")
-        widths_out[name] = output_width(waves, output, supply, span, f"case {name} out")
-
-    # a swapped dump and removal would pass every width check
     positive = {column_key(signals["p25"]), column_key(signals["p75"])}
     negative = {column_key(signals["n25"]), column_key(signals["n75"])}
     if len(positive) != 1 or len(negative) != 1 or positive == negative:
         raise MeasureError("p cases must share one input signal and n cases another")
-    if {column_key(dump_signal)} != positive or {column_key(remove_signal)} != negative:
-        raise MeasureError("case mix must dump on the p input and then remove on the n input")
+    dump, remove = mix_widths(waves, supply, cases["mix"], *positive, *negative)
     widths_in["mix"] = dump - remove
-    if widths_in["mix"] <= 0:
-        raise MeasureError(f"case mix: the dump ({dump:.6f} us) is not wider than the removal ({remove:.6f} us)")
+    widths_out = output_widths(waves, output, supply, cases, KGAIN_CASES)
 
     def gain_of(low, high):
         return slope(difference(widths_out[high], widths_out[low]), widths_in[high] - widths_in[low],
@@ -367,13 +398,14 @@ def measure_kgain(waves, schedule):
     def dead_zone(name, k):
         return percent_fs(difference(widths_in[name], ratio(widths_out[name], k)), fs)
 
-    k_pos, k_neg = gain_of("p25", "p75"), gain_of("n25", "n75")
+    # K is the slope between inputs of 25% and 75% FS, so a full-scale conversion that RUN cut short leaves no K
+    k_pos, k_neg = (None, None) if fs is None else (gain_of("p25", "p75"), gain_of("n25", "n75"))
     dead_pos, dead_neg = dead_zone("p25", k_pos), dead_zone("n25", k_neg)
     dead = None if dead_pos is None or dead_neg is None else max(dead_pos, dead_neg, key=abs)
 
-    mix_ratio = ratio(widths_out["mix"], widths_in["mix"])
-    balance = ratio(mix_ratio, ratio(widths_out["p25"], widths_in["p25"]))
-    balance = None if balance is None else 100 * (balance - 1)
+    copy = copy_figures(waves, schedule, cases, widths_in, temperature)
+
+    balance = sign_balance(widths_in, widths_out)
     parts = [k_pos, k_neg, balance]
     error = None if None in parts else 100 * max(abs(k_pos / gain - 1), abs(k_neg / gain - 1), abs(balance) / 100)
 
@@ -387,7 +419,113 @@ def measure_kgain(waves, schedule):
         else:
             figures.append((f"w_in_{name}_us", widths_in[name]))
         figures.append((f"w_out_{name}_us", widths_out[name]))
-    return figures + reset
+    return figures + copy + reset
+
+
+# SINK COPY
+
+def state_steps(waves, state, cases, names):
+    """|V_C after - V_C before| of each case's input, at the case's two state_at times."""
+    steps = {}
+    for name in names:
+        before, after = window(need(cases[name], "state_at", f"case {name}"), f"case {name} state_at")
+        steps[name] = abs(waves.value(state, after, f"case {name} state_at")
+                          - waves.value(state, before, f"case {name} state_at"))
+    return steps
+
+
+def average(waves, name, start, end, what):
+    """Time-weighted mean of a column over [start, end]."""
+    if end <= start:
+        raise MeasureError(f"{what}: empty span [{start:.9g}, {end:.9g}] s")
+    waves.check_span(start, end, what)
+    column = waves.column(name)
+    inside = (waves.time > start) & (waves.time < end)
+    times = np.concatenate(([start], waves.time[inside], [end]))
+    values = np.concatenate(([np.interp(start, waves.time, column)], column[inside],
+                             [np.interp(end, waves.time, column)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start))
+
+
+def thermal_voltage(temperature):
+    if temperature is None:
+        raise MeasureError("the copy figures need the corner's temperature (SIGNOFF_TEMP)")
+    if isinstance(temperature, str):
+        try:
+            temperature = float(temperature)
+        except ValueError:
+            raise MeasureError(f"temperature {temperature!r} is not a number")
+    kelvin = number(temperature, "temperature") + 273.15
+    if kelvin <= 0:
+        raise MeasureError(f"temperature {temperature} C lies below absolute zero")
+    return THERMAL_VOLTAGE_PER_KELVIN * kelvin
+
+
+def copy_slots(copy):
+    slots = need(copy, "slots", "copy")
+    if not isinstance(slots, list) or len(slots) < 2:
+        raise MeasureError("copy: 'slots' must list two or more [start, end] intervals")
+    spans = [window(slot, "copy slot") for slot in slots]
+    if any(later[0] <= earlier[1] for earlier, later in zip(spans, spans[1:])):
+        raise MeasureError("copy: slots must follow one another without overlap")
+    return spans
+
+
+def worst(values):
+    """The value of largest magnitude; the first of equal ones."""
+    return max(values, key=abs)
+
+
+def copy_figures(waves, schedule, cases, widths_in, temperature):
+    """The ratio I_n / I_p from equal dump and removal widths on C_INT, and how C_M settles and holds.
+
+    A change of the sink's gate voltage dV moves its current by at most dV / U_T, since gm / I_D of a MOS device
+    never exceeds 1 / U_T, so the settling and the drift are bounds on the current's change in %.
+    """
+    state = text(need(schedule, "state", "schedule"), "state")
+    copy = need(schedule, "copy", "schedule")
+    memory = text(need(copy, "memory", "copy"), "memory")
+    period = number(need(copy, "period", "copy"), "copy period")
+    if period <= 0:
+        raise MeasureError(f"copy: period {period} s is not positive")
+    slots = copy_slots(copy)
+    thermal = thermal_voltage(temperature)
+
+    steps = state_steps(waves, state, cases, ("p25", "p75", "n25", "n75"))
+    rate_p = slope(steps["p75"] - steps["p25"], widths_in["p75"] - widths_in["p25"], "cases p25 and p75")
+    rate_n = slope(steps["n75"] - steps["n25"], widths_in["n75"] - widths_in["n25"], "cases n25 and n75")
+    copy_ratio = ratio(rate_n, rate_p)
+
+    def span_mean(start, end, shares, what):
+        length = end - start
+        return average(waves, memory, end - shares[0] * length, end - shares[1] * length, what)
+
+    settling = []
+    for start, end in slots:
+        what = f"copy slot at {start:.9g} s"
+        settling.append(span_mean(start, end, SETTLED_SPAN, what) - span_mean(start, end, EARLIER_SPAN, what))
+
+    drifts = []
+    for (start, end), (following, _) in zip(slots, slots[1:]):
+        length = end - start
+        after_span = (end + HELD_AFTER[0] * length, end + HELD_AFTER[1] * length)
+        before_span = (following - HELD_BEFORE[0] * length, following - HELD_BEFORE[1] * length)
+        if before_span[0] <= after_span[1]:
+            raise MeasureError(f"copy slots at {start:.9g} and {following:.9g} s leave no held interval between them")
+        what = f"held C_M after the slot at {start:.9g} s"
+        after = average(waves, memory, *after_span, what)
+        before = average(waves, memory, *before_span, what)
+        held = (sum(before_span) - sum(after_span)) / 2
+        drifts.append((before - after) * period / held)
+
+    return [
+        ("copy_ratio", copy_ratio),
+        ("copy_ratio_pct", None if copy_ratio is None else 100 * (copy_ratio - 1)),
+        ("copy_settle_pct", 100 * worst(settling) / thermal),
+        ("copy_drift_pct", 100 * worst(drifts) / thermal),
+        ("copy_held_mv", 1000 * average(waves, memory, slots[0][1] + HELD_AFTER[0] * (slots[0][1] - slots[0][0]),
+                                        slots[0][1] + HELD_AFTER[1] * (slots[0][1] - slots[0][0]), "held C_M")),
+    ]
 
 
 # PWM
@@ -540,13 +678,11 @@ def measure_charge(waves, schedule):
     fs = full_scale(waves, schedule)
     cases = named_cases(schedule, CHARGE_CASES)
 
-    widths, steps = {}, {}
+    widths = {}
     for name in CHARGE_CASES:
         (signal, span), = inputs(cases[name], name, 1)
         widths[name] = input_width(waves, supply, signal, span, f"case {name} input")
-        before, after = window(need(cases[name], "state_at", f"case {name}"), f"case {name} state_at")
-        steps[name] = abs(waves.value(state, after, f"case {name} state_at")
-                          - waves.value(state, before, f"case {name} state_at"))
+    steps = state_steps(waves, state, cases, CHARGE_CASES)
 
     figures = [("fs_us", fs)]
     for sign in "pn":
@@ -631,10 +767,10 @@ def measure_startup(waves, schedule):
     bias = text(need(schedule, "bias", "schedule"), "bias")
     current = text(need(schedule, "current", "schedule"), "current")
     quiet = number(need(schedule, "settled_at", "schedule"), "settled_at")
-    halves = need(schedule, "out", "schedule")
-    spans = {half: window(need(halves, half, "out"), f"out {half} window") for half in ("pos", "neg")}
-    if quiet > spans["pos"][0]:
-        raise MeasureError(f"settled_at {quiet:.9g} s lies after the conversion starts")
+    first = window(need(need(schedule, "fs", "schedule"), "out", "fs"), "fs window")
+    cases = named_cases(schedule, STARTUP_CASES)
+    if quiet > first[0]:
+        raise MeasureError(f"settled_at {quiet:.9g} s lies after the FS conversion starts")
 
     # SUPPLY UP
     final_supply = waves.value(supply, quiet, "settled_at")
@@ -661,20 +797,31 @@ def measure_startup(waves, schedule):
         raise MeasureError(f"{bias} settles at {settled:.9g} s, in the second half of the quiet interval "
                            f"[{supply_up:.9g}, {quiet:.9g}] s")
 
-    # CONVERSION
-    converting = (waves.time >= spans["pos"][0]) & (waves.time <= spans["neg"][1])
+    # CONVERSIONS
+    fs = full_scale(waves, schedule)
+    (signal, span), = inputs(cases["p25"], "p25", 1)
+    widths_in = {"p25": input_width(waves, supply, signal, span, "case p25 input")}
+    dump, remove = mix_widths(waves, supply, cases["mix"], column_key(signal))
+    widths_in["mix"] = dump - remove
+    widths_out = output_widths(waves, output, supply, cases, STARTUP_CASES)
+
+    # the bias kick is read from the FS conversion to the end of the last one
+    end = max(window(need(cases[name], "out", f"case {name}"), f"case {name} out window")[1]
+              for name in STARTUP_CASES)
+    converting = (waves.time >= first[0]) & (waves.time <= end)
     if not np.any(converting):
-        raise MeasureError("no samples in the conversion")
+        raise MeasureError("no samples in the conversions")
     kick = float(np.max(np.abs(waves.column(bias)[converting] - final)))
-    widths = {half: output_width(waves, output, supply, spans[half], f"out {half}") for half in spans}
 
     return [
         ("ref_settle_us", (settled - supply_up) * 1e6),
         ("iref_na", abs(waves.value(current, quiet, "settled_at")) * 1e9),
         ("bias_v", final),
         ("bias_kick_pct", 100 * kick / final),
-        ("w_out_pos_us", widths["pos"]),
-        ("w_out_neg_us", widths["neg"])]
+        ("fs_us", fs),
+        ("sign_balance_pct", sign_balance(widths_in, widths_out)),
+        ("w_in_mix_dump_us", dump), ("w_in_mix_remove_us", remove), ("w_out_mix_us", widths_out["mix"]),
+        ("w_in_p25_us", widths_in["p25"]), ("w_out_p25_us", widths_out["p25"])]
 
 
 # COMMAND LINE
@@ -689,7 +836,7 @@ BENCHES = {
 }
 
 
-def measure(schedule_path, run_folder):
+def measure(schedule_path, run_folder, temperature=None):
     try:
         with open(schedule_path) as file:
             schedule = json.load(file)
@@ -706,6 +853,8 @@ def measure(schedule_path, run_folder):
         raise MeasureError(f"data must be a file name in the run folder, got {data!r}")
     waves = Waveforms(os.path.join(run_folder, data))
     check_bounds(waves, schedule)
+    if BENCHES[bench] is measure_kgain:
+        return measure_kgain(waves, schedule, temperature)
     return BENCHES[bench](waves, schedule)
 
 
@@ -726,7 +875,7 @@ def main(argv=None):
         run_folder = os.environ.get("SIGNOFF_DIR")
         if not run_folder:
             raise MeasureError("SIGNOFF_DIR is not set")
-        figures = measure(argv[0], run_folder)
+        figures = measure(argv[0], run_folder, os.environ.get("SIGNOFF_TEMP"))
     except MeasureError as error:
         print(f"error: {error}")
         return 1
