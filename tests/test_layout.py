@@ -11,7 +11,7 @@ from bloom_ladder.layout.build import LayoutError, array_unit, check_circuit, de
 from bloom_ladder.layout.floorplan import Floorplan, FloorplanError, MimArray, floorplan_path
 from bloom_ladder.layout.geometry import Box, merge_components
 from bloom_ladder.layout.magic import DONE, FIXED_DATE, MagicError, fix_dates, run_magic
-from bloom_ladder.layout.probe import parse_mag
+from bloom_ladder.layout.probe import CellShape, parse_mag
 from bloom_ladder.layout.route import BLOCKED, Grid, Router
 from bloom_ladder.palmo import build_circuit, load_sizing
 
@@ -152,6 +152,48 @@ def test_bulk_off_the_rail_fails():
         check_circuit(cell, Floorplan.from_table(small_plan()))
 
 
+def well_cell(first="Y", second="Y"):
+    cell = small_cell()
+    cell.add("SW1", "pfet_01v8_lvt", ["D1", "A", "D2", first], w=1.0, l=0.35, group="switch")
+    cell.add("SW2", "pfet_01v8_lvt", ["D2", "A", "D2", second], w=0.42, l=0.35, group="switch")
+    cell.add("SWN", "nfet_01v8", ["D1", "A", "D2", "VSS"], w=0.42, l=0.15, group="switch")
+    return cell
+
+
+def well_plan(order=("pair", "misc", "switch"), **changes):
+    return small_plan(rows=[list(order)], **changes)
+
+
+def test_entry_on_its_own_bulk_gets_a_well():
+    plan = Floorplan.from_table(well_plan())
+    check_circuit(well_cell(), plan)
+    assert build.well_nets(well_cell(), plan) == {"switch": "Y"}
+    assert build.well_nets(small_cell(), Floorplan.from_table(small_plan())) == {}
+
+
+@pytest.mark.parametrize("first, second, phrase", [
+    ("Y", "VDD", "switch: pfet bulks differ \\(SW2 on VDD; SW1 on Y\\)"),
+    ("VDD", "Y", "switch: pfet bulks differ \\(SW1 on VDD; SW2 on Y\\)"),
+    ("Y", "D2", "switch: pfet bulks differ \\(SW2 on D2; SW1 on Y\\)"),
+    ("VSS", "VSS", "pfet bulk on the ground VSS"),
+    ("FLOAT", "FLOAT", "FLOAT, which reaches no terminal but bulks"),
+    ("", "Y", "SW1: bulk net '' is missing or garbled"),
+    (None, "Y", "SW1: bulk net None is missing or garbled"),
+])
+def test_own_well_refuses_mixed_or_garbled_bulks(first, second, phrase):
+    with pytest.raises(LayoutError, match=phrase):
+        check_circuit(well_cell(first, second), Floorplan.from_table(well_plan()))
+
+
+def test_own_well_takes_no_nfet_and_no_moved_supply_pfet():
+    cell = well_cell()
+    cell.device("SWN").nets["b"] = "Y"
+    with pytest.raises(LayoutError, match="SWN: bulk on Y, the row taps give VSS"):
+        check_circuit(cell, Floorplan.from_table(well_plan()))
+    with pytest.raises(LayoutError, match="switch: pfet bulks differ \\(IP on VDD; SW1, SW2 on Y\\)"):
+        check_circuit(well_cell(), Floorplan.from_table(well_plan(moves={"IP": "switch"})))
+
+
 def test_fingers():
     plan = Floorplan.from_table(small_plan())
     cell = Circuit("fingers", [Port("VSS", "inout", "supply")])
@@ -165,6 +207,18 @@ def test_fingers():
     narrow = cell.add("T", "nfet_01v8", ["a", "b", "VSS", "VSS"], w=0.82, l=0.15, nf=2)
     with pytest.raises(LayoutError, match="under the 0.42 um minimum"):
         device_units(narrow, plan, paired=False)
+
+
+@pytest.mark.parametrize("implant_gap, moved", [(74, False), (75, True), (76, False)])
+def test_placement_skips_the_implant_gap_magic_leaves_open(implant_gap, moved):
+    diffusion = Box(-100, -50, 100, 50)
+    builder = build.RowBuilder({"cell": CellShape({"pdiff": [diffusion]}, diffusion)},
+                               Floorplan.from_table(small_plan()))
+    free = build.Unit("FREE", "cell", {}, "r", "FREE")
+    builder.place_x(free, 0)
+    unit = build.Unit("U", "cell", {}, "r", "U")
+    builder.place_x(unit, 0, after=free.x + diffusion.x1 - 2 * build.IMPLANT_OVER - implant_gap)
+    assert unit.x == free.x + (build.PITCH if moved else 0)
 
 
 def test_pair_interleaves_and_refuses_unequal_devices():
@@ -639,6 +693,33 @@ def extract_flat(folder, cell):
                                  "quit -noprompt"]) + "\n")
     run_magic(script, expect=[spice])
     return spice.read_text()
+
+
+@needs_magic
+@pytest.mark.parametrize("order", [("pair", "misc", "switch"), ("switch", "pair", "misc"), ("pair", "switch", "misc")])
+def test_small_cell_draws_an_own_well_on_its_net(tmp_path, order):
+    from bloom_ladder.layout import build_gds
+
+    gds = tmp_path / "guard_cell.gds"
+    layout = build_gds(well_cell(), well_plan(order), tmp_path / "guard_cell.tcl", gds, workdir=tmp_path)
+    wells = [(box, net) for layer, box, net in layout.shapes if layer == "nwell"]
+    assert {net for _, net in wells} == {"VDD", "Y"}
+    for index, (box, net) in enumerate(wells):
+        for other, other_net in wells[index + 1:]:
+            assert other_net == net or box.gap(other) >= build.NWELL_SPACE
+    islands = [box for box, net in wells if net == "Y"]
+    supply_taps = [box for layer, box, net in layout.shapes if layer == "nsd" and net == "VDD"]
+    assert all(tap.gap(island) > 0 for tap in supply_taps for island in islands)
+    lines, problems = guard.check(str(gds), "guard_cell", 3)
+    assert problems == []
+
+    netlist = extract_flat(tmp_path, "guard_cell")
+    transistors = [line.split() for line in netlist.splitlines() if re.search(r" sky130_fd_pr__pfet", line)]
+    bulks = {"A": set(), "other": set()}
+    for _, drain, gate, source, bulk, *_ in transistors:
+        bulks["A" if gate == "A" else "other"].add(bulk)
+    assert bulks == {"A": {"Y"}, "other": {"VDD"}}
+    assert len(transistors) == 5
 
 
 @needs_magic

@@ -13,8 +13,15 @@ TAP_HALF = 41  # tap band 0.41 um wide, licon enclosed by 0.12 um across it
 CONTACT_HALF = 17
 M1_HALF = 34
 NWELL_OVER_TAP = 36
+NWELL_SPACE = 254  # 1.27 um between wells on different nets
+NWELL_WIDTH = 168
 CLEAR = 60  # device to tap band
 SPACE = 60  # device to device
+IMPLANT_OVER = 25  # n+ and p+ implant past its diffusion
+# Magic fills a gap under 0.375 um between the implants of two device cells, and the kit's rule asks for 0.38 um
+IMPLANT_FILLED = 75
+IMPLANT_SPACE = 76
+DIFFUSION = ("ndiff", "pdiff", "ndiffc", "pdiffc", "nmos", "pmos", "nmoslvt", "pmoslvt")
 POLY_TO_TAP = 20
 LICON_TO_TAP = 50  # poly licon to tap of the other implant, 0.235 um and a margin
 RESISTOR_SPACE = 100
@@ -85,12 +92,21 @@ def snap(value, step=0.01):
 
 def check_circuit(circuit, plan):
     problems = []
+    entries = [entry for row in plan.rows for entry in row]
+    wells = {}
     for device in circuit.devices:
         nets = device.nets
         if device.family == "mos":
-            bulk = plan.ground if polarity(device.model) == "n" else plan.supply
-            if nets["b"] != bulk:
-                problems.append(f"{device.name}: bulk on {nets['b']}, the row taps give {bulk}")
+            bulk = nets["b"]
+            entry = entry_of(device, plan, entries)
+            if not isinstance(bulk, str) or not bulk:
+                problems.append(f"{device.name}: bulk net {bulk!r} is missing or garbled")
+            elif polarity(device.model) == "n" or entry is None:
+                rail = plan.ground if polarity(device.model) == "n" else plan.supply
+                if bulk != rail:
+                    problems.append(f"{device.name}: bulk on {bulk}, the row taps give {rail}")
+            else:
+                wells.setdefault(entry, {}).setdefault(bulk, []).append(device.name)
         elif device.family == "res":
             if nets["b"] != plan.ground:
                 problems.append(f"{device.name}: resistor body on {nets['b']}, the substrate is {plan.ground}")
@@ -103,6 +119,18 @@ def check_circuit(circuit, plan):
             problems.append(f"{device.name}: bottom plate on {nets['c1']}, the MIM arrays put it on {plan.ground}")
     nets = circuit.nets()
     ports = {port.name for port in circuit.ports}
+    for entry, bulks in wells.items():
+        if len(bulks) > 1:
+            listed = "; ".join(f"{', '.join(names)} on {net}" for net, names in sorted(bulks.items()))
+            problems.append(f"{entry}: pfet bulks differ ({listed}), and an entry's pfets share one n-well")
+            continue
+        (net, names), = bulks.items()
+        if net == plan.ground:
+            problems.append(f"{entry}: pfet bulk on the ground {net}, which no n-well may take")
+        elif net != plan.supply and net not in ports and all(
+                terminal == "b" for device in circuit.devices if device.name in nets[net]
+                for terminal, other in device.nets.items() if other == net):
+            problems.append(f"{entry}: pfet bulk on {net}, which reaches no terminal but bulks, so its well floats")
     for net in plan.probes:
         if net in ports:
             problems.append(f"probe {net} is a port, which carries its own label")
@@ -143,6 +171,20 @@ def group_entry(group, entries):
     return max(matches, key=len) if matches else None
 
 
+def entry_of(device, plan, entries):
+    return plan.moves.get(device.name) or group_entry(device.group, entries)
+
+
+def well_nets(circuit, plan):
+    """Row entries whose pfets sit in a well of their own, with the net that well is tied to."""
+    entries = [entry for row in plan.rows for entry in row]
+    wells = {}
+    for device in circuit.devices:
+        if device.family == "mos" and polarity(device.model) == "p" and device.nets["b"] != plan.supply:
+            wells[entry_of(device, plan, entries)] = device.nets["b"]
+    return wells
+
+
 def expand(circuit, plan):
     """Cuts every MOS into single fingers and every resistor into straight pieces."""
     entries = [entry for row in plan.rows for entry in row]
@@ -154,7 +196,7 @@ def expand(circuit, plan):
     for device in circuit.devices:
         if device.family == "cap":
             continue
-        entry = plan.moves.get(device.name) or group_entry(device.group, entries)
+        entry = entry_of(device, plan, entries)
         if entry is None:
             unplaced.append(f"{device.name} ({device.group or 'no group'})")
         else:
@@ -231,9 +273,10 @@ class Subrow:
 
 
 class RowBuilder:
-    def __init__(self, shapes, plan):
+    def __init__(self, shapes, plan, wells=None):
         self.shapes = shapes  # variant -> CellShape
         self.plan = plan
+        self.wells = wells or {}  # row entry -> net of its own n-well
         self.cores = {}
         self.m1_pieces = {}
         self.gates = {}
@@ -260,10 +303,21 @@ class RowBuilder:
             return self.gate(unit).center[0]
         return self.core(unit).center[0]
 
-    def place_x(self, unit, cursor):
+    def diffusion(self, unit):
+        boxes = self.shapes[unit.variant].boxes(*DIFFUSION)
+        return bounding(boxes) if boxes else None
+
+    def place_x(self, unit, cursor, after=None):
+        """Places the unit at the first grid column east of cursor; after is the east edge of the previous
+        unit's diffusion in the same row, whose implant must not end a gap that Magic leaves open and the
+        kit refuses."""
         core = self.core(unit)
         anchor = self.anchor(unit)
         column = math.ceil((cursor - core.x1 + anchor) / PITCH)
+        diffusion = self.diffusion(unit)
+        while (after is not None and diffusion is not None
+               and IMPLANT_FILLED <= column * PITCH - anchor + diffusion.x1 - after - 2 * IMPLANT_OVER < IMPLANT_SPACE):
+            column += 1
         unit.x = column * PITCH - anchor
         return unit.x + core.x2
 
@@ -271,6 +325,15 @@ class RowBuilder:
         if kind == "r":
             return self.resistor_row(entries, base, x0, width)
         return self.mos_row(kind, entries, base, x0, width)
+
+    def well_margin(self, unit):
+        """How far the unit's own n-well reaches west of its core."""
+        core = self.core(unit)
+        return max([0] + [core.x1 - box.x1 for box in self.shapes[unit.variant].boxes("nwell")])
+
+    def well_right(self, unit):
+        boxes = self.shapes[unit.variant].boxes("nwell")
+        return max((unit.x + box.x2 for box in boxes), default=unit.x + self.core(unit).x2)
 
     def mos_row(self, kind, entries, base, x0, width):
         units = [unit for _, group in entries for unit in group]
@@ -285,22 +348,50 @@ class RowBuilder:
             unit.y = gate_row * PITCH - gates[id(unit)]
         cursor = x0
         rings = []
+        edge = None  # east end of the last unit's diffusion
+
+        def place(unit, cursor):
+            nonlocal edge
+            right = self.place_x(unit, cursor, edge)
+            if (diffusion := self.diffusion(unit)) is not None:
+                edge = unit.x + diffusion.x2
+            return right
+        supply_right = None  # east edge of the supply's wells so far
+        fence = None  # west limit of the next supply well, east of an own well
         for entry, group in entries:
+            own = self.wells.get(entry) if kind == "p" else None
             # Low-threshold devices outside the pairs share one ring in their group, standing in for the
             # per-device ring that the kit's lvt generators draw and that is switched off here.
-            guarded = group if entry in self.plan.pairs else [unit for unit in group if low_threshold(unit)]
+            if own or entry in self.plan.pairs:
+                guarded = group
+            else:
+                guarded = [unit for unit in group if low_threshold(unit)]
             if guarded:
-                left = math.ceil((cursor + TAP_HALF) / PITCH)
+                walls = [] if fence is None else [fence]
+                if own and supply_right is not None:
+                    walls.append(supply_right + NWELL_SPACE)
+                start = max([cursor] + [wall + NWELL_OVER_TAP for wall in walls])
+                left = math.ceil((start + TAP_HALF) / PITCH)
                 cursor = left * PITCH + TAP_HALF + CLEAR
                 for unit in guarded:
-                    cursor = self.place_x(unit, cursor) + SPACE
+                    cursor = place(unit, cursor) + SPACE
                 right = math.ceil((cursor - SPACE + CLEAR + TAP_HALF) / PITCH)
-                rings.append((entry, left, right, guarded))
+                rings.append((entry, left, right, guarded, own))
                 cursor = right * PITCH + TAP_HALF + SPACE
+                edge = right * PITCH + TAP_HALF + NWELL_OVER_TAP
+                if own:
+                    fence = max(edge, max(self.well_right(unit) for unit in guarded)) + NWELL_SPACE
+                elif kind == "p":
+                    supply_right = edge
             inside = {id(unit) for unit in guarded}
             for unit in group:
                 if id(unit) not in inside:
-                    cursor = self.place_x(unit, cursor) + SPACE
+                    if kind == "p" and fence is not None:
+                        cursor = max(cursor, fence + self.well_margin(unit))
+                    cursor = place(unit, cursor) + SPACE
+                    if kind == "p":
+                        supply_right = max(supply_right or 0, self.well_right(unit))
+        own_units = {id(unit) for *_, group, own in rings if own for unit in group}
         tops = [unit.y + self.core(unit).y2 for unit in units]
         bottoms = [unit.y + self.core(unit).y1 for unit in units]
         metal_tops = [unit.y + self.gate(unit).y2 for unit in units]
@@ -312,7 +403,9 @@ class RowBuilder:
                                       max(metal_tops) + SPACING + M1_HALF,
                                       max(box.y2 for box in licons) + LICON_TO_TAP + TAP_HALF) / PITCH)
         else:
-            rail_row = math.ceil((max(tops) + CLEAR + TAP_HALF) / PITCH)
+            # A ring of its own well closes a track below the supply rail, which runs over it in met1 only.
+            rail_row = max(math.ceil((unit.y + self.core(unit).y2 + CLEAR + TAP_HALF) / PITCH)
+                           + (id(unit) in own_units) for unit in units)
             ring_edge = math.floor(min(min(bottoms) - POLY_TO_TAP - TAP_HALF,
                                        min(metal_bottoms) - SPACING - M1_HALF,
                                        min(box.y1 for box in licons) - LICON_TO_TAP - TAP_HALF) / PITCH)
@@ -320,22 +413,52 @@ class RowBuilder:
         tap = "psd" if kind == "n" else "nsd"
         right_edge = max(cursor - SPACE, x0)
         span = (x0 - HALF, max(x0 + width, right_edge + HALF))
-        shapes, rail = tap_band(tap, Box(span[0], rail_row * PITCH, span[1], rail_row * PITCH), net)
         ring_list = []
-        for entry, left, right, group in rings:
-            low, high = sorted((rail_row, ring_edge))
-            ring_list.append(Ring(entry, tap, Box(left * PITCH, low * PITCH, right * PITCH, high * PITCH), net))
+        for entry, left, right, group, own in rings:
+            low, high = sorted((rail_row - bool(own), ring_edge))
+            ring_list.append(Ring(entry, tap, Box(left * PITCH, low * PITCH, right * PITCH, high * PITCH),
+                                  own or net))
+        islands = []
+        for ring, (*_, group, own) in zip(ring_list, rings):
+            if own:
+                wells = [box.shift(unit.x, unit.y) for unit in group
+                         for box in self.shapes[unit.variant].boxes("nwell")]
+                islands.append((bounding(wells + [ring.box.grow(TAP_HALF + NWELL_OVER_TAP)]), own))
+        rail_line = Box(span[0], rail_row * PITCH, span[1], rail_row * PITCH)
+        if islands:
+            taps = []
+            low = span[0]
+            for well, _ in sorted(islands, key=lambda item: item[0].x1):
+                taps.append((low, well.x1 - NWELL_SPACE - NWELL_OVER_TAP - TAP_HALF))
+                low = well.x2 + NWELL_SPACE + NWELL_OVER_TAP + TAP_HALF
+            taps.append((low, span[1]))
+            shapes = []
+            for x1, x2 in taps:
+                if x2 - x1 >= 2 * TAP_HALF:
+                    shapes += [shape for shape in tap_band(tap, Box(x1, rail_line.y1, x2, rail_line.y2), net)[0]
+                               if shape[0] != "m1"]
+            rail = Box(span[0], rail_line.y1 - M1_HALF, span[1], rail_line.y2 + M1_HALF)
+            shapes.append(("m1", rail, net))
+        else:
+            shapes, rail = tap_band(tap, rail_line, net)
         drawn_top = max(tops + [rail_row * PITCH + TAP_HALF] + [ring.box.y2 + TAP_HALF for ring in ring_list])
         drawn_bottom = min(bottoms + [rail_row * PITCH - TAP_HALF] + [ring.box.y1 - TAP_HALF for ring in ring_list])
         if kind == "p":
-            wells = [unit_box.shift(unit.x, unit.y) for unit in units
+            wells = [unit_box.shift(unit.x, unit.y) for unit in units if id(unit) not in own_units
                      for unit_box in self.shapes[unit.variant].boxes("nwell")]
             wells.append(Box(span[0], drawn_top, span[1], drawn_top).grow(NWELL_OVER_TAP))
             wells += [ring.box.grow(TAP_HALF + NWELL_OVER_TAP) for ring in ring_list]
             well = bounding(wells)
             well = Box(min(well.x1, span[0] - TAP_HALF - NWELL_OVER_TAP), well.y1,
                        max(well.x2, span[1] + TAP_HALF + NWELL_OVER_TAP), well.y2)
-            shapes.append(("nwell", well, net))
+            pieces = [(well.x1, well.x2)]
+            for island, own in sorted(islands, key=lambda item: item[0].x1):
+                shapes.append(("nwell", island, own))
+                x1, x2 = pieces.pop()
+                pieces += [(x1, island.x1 - NWELL_SPACE), (island.x2 + NWELL_SPACE, x2)]
+            for x1, x2 in pieces:
+                if x2 - x1 >= NWELL_WIDTH:
+                    shapes.append(("nwell", Box(x1, well.y1, x2, well.y2), net))
             drawn_top, drawn_bottom = well.y2, min(drawn_bottom, well.y1)
             top_row = rail_row
         else:
@@ -505,7 +628,7 @@ def plan_once(circuit, plan, workdir):
     variants = {unit.variant for units_list in placed.values() for unit in units_list} | set(array_variants)
     variants |= {variant for trims in trim_variants for variant in trims.values()}
     shapes_of = probe(variants, workdir)
-    builder = RowBuilder(shapes_of, plan)
+    builder = RowBuilder(shapes_of, plan, well_nets(circuit, plan))
 
     # ROWS
     x0 = MARGIN_COLUMNS * PITCH
