@@ -11,7 +11,7 @@ from bloom_ladder.layout.build import LayoutError, array_unit, check_circuit, de
 from bloom_ladder.layout.floorplan import Floorplan, FloorplanError, MimArray, floorplan_path
 from bloom_ladder.layout.geometry import Box, merge_components
 from bloom_ladder.layout.magic import DONE, FIXED_DATE, MagicError, fix_dates, run_magic
-from bloom_ladder.layout.probe import parse_mag
+from bloom_ladder.layout.probe import CellShape, parse_mag
 from bloom_ladder.layout.route import BLOCKED, Grid, Router
 from bloom_ladder.palmo import build_circuit, load_sizing
 
@@ -95,6 +95,9 @@ def test_mim_limits(key, good, bad):
     (small_plan(probes="T"), "probes"),
     (small_plan(probes=["T", 1]), "probes"),
     (small_plan(probes=["T", "T"]), "names \\['T'\\] more than once"),
+    (small_plan(moves=["IN"]), "moves must be a table"),
+    (small_plan(moves={"IN": 1}), "moves must be a table"),
+    (small_plan(moves={"IN": "absent"}), "in no row"),
 ])
 def test_floorplan_garbled(table, phrase):
     with pytest.raises(FloorplanError, match=phrase):
@@ -128,11 +131,67 @@ def test_device_in_no_row_fails():
         expand(small_cell(), plan)
 
 
+def test_moved_device_leaves_its_group():
+    plan = Floorplan.from_table(small_plan(rows=[["pair", "misc"], ["inverter"]], moves={"IP": "inverter"}))
+    placed = expand(small_cell(), plan)
+    assert {unit.device for unit in placed["inverter"]} == {"IP"}
+    assert "IP" not in {unit.device for unit in placed["misc"]}
+    assert "IN" in {unit.device for unit in placed["misc"]}
+
+
+def test_move_of_an_unknown_device_fails():
+    plan = Floorplan.from_table(small_plan(moves={"IX": "misc"}))
+    with pytest.raises(LayoutError, match="IX"):
+        expand(small_cell(), plan)
+
+
 def test_bulk_off_the_rail_fails():
     cell = small_cell()
     cell.device("TAIL").nets["b"] = "T"
     with pytest.raises(LayoutError, match="TAIL: bulk on T"):
         check_circuit(cell, Floorplan.from_table(small_plan()))
+
+
+def well_cell(first="Y", second="Y"):
+    cell = small_cell()
+    cell.add("SW1", "pfet_01v8_lvt", ["D1", "A", "D2", first], w=1.0, l=0.35, group="switch")
+    cell.add("SW2", "pfet_01v8_lvt", ["D2", "A", "D2", second], w=0.42, l=0.35, group="switch")
+    cell.add("SWN", "nfet_01v8", ["D1", "A", "D2", "VSS"], w=0.42, l=0.15, group="switch")
+    return cell
+
+
+def well_plan(order=("pair", "misc", "switch"), **changes):
+    return small_plan(rows=[list(order)], **changes)
+
+
+def test_entry_on_its_own_bulk_gets_a_well():
+    plan = Floorplan.from_table(well_plan())
+    check_circuit(well_cell(), plan)
+    assert build.well_nets(well_cell(), plan) == {"switch": "Y"}
+    assert build.well_nets(small_cell(), Floorplan.from_table(small_plan())) == {}
+
+
+@pytest.mark.parametrize("first, second, phrase", [
+    ("Y", "VDD", "switch: pfet bulks differ \\(SW2 on VDD; SW1 on Y\\)"),
+    ("VDD", "Y", "switch: pfet bulks differ \\(SW1 on VDD; SW2 on Y\\)"),
+    ("Y", "D2", "switch: pfet bulks differ \\(SW2 on D2; SW1 on Y\\)"),
+    ("VSS", "VSS", "pfet bulk on the ground VSS"),
+    ("FLOAT", "FLOAT", "FLOAT, which reaches no terminal but bulks"),
+    ("", "Y", "SW1: bulk net '' is missing or garbled"),
+    (None, "Y", "SW1: bulk net None is missing or garbled"),
+])
+def test_own_well_refuses_mixed_or_garbled_bulks(first, second, phrase):
+    with pytest.raises(LayoutError, match=phrase):
+        check_circuit(well_cell(first, second), Floorplan.from_table(well_plan()))
+
+
+def test_own_well_takes_no_nfet_and_no_moved_supply_pfet():
+    cell = well_cell()
+    cell.device("SWN").nets["b"] = "Y"
+    with pytest.raises(LayoutError, match="SWN: bulk on Y, the row taps give VSS"):
+        check_circuit(cell, Floorplan.from_table(well_plan()))
+    with pytest.raises(LayoutError, match="switch: pfet bulks differ \\(IP on VDD; SW1, SW2 on Y\\)"):
+        check_circuit(well_cell(), Floorplan.from_table(well_plan(moves={"IP": "switch"})))
 
 
 def test_fingers():
@@ -148,6 +207,18 @@ def test_fingers():
     narrow = cell.add("T", "nfet_01v8", ["a", "b", "VSS", "VSS"], w=0.82, l=0.15, nf=2)
     with pytest.raises(LayoutError, match="under the 0.42 um minimum"):
         device_units(narrow, plan, paired=False)
+
+
+@pytest.mark.parametrize("implant_gap, moved", [(74, False), (75, True), (76, False)])
+def test_placement_skips_the_implant_gap_magic_leaves_open(implant_gap, moved):
+    diffusion = Box(-100, -50, 100, 50)
+    builder = build.RowBuilder({"cell": CellShape({"pdiff": [diffusion]}, diffusion)},
+                               Floorplan.from_table(small_plan()))
+    free = build.Unit("FREE", "cell", {}, "r", "FREE")
+    builder.place_x(free, 0)
+    unit = build.Unit("U", "cell", {}, "r", "U")
+    builder.place_x(unit, 0, after=free.x + diffusion.x1 - 2 * build.IMPLANT_OVER - implant_gap)
+    assert unit.x == free.x + (build.PITCH if moved else 0)
 
 
 def test_pair_interleaves_and_refuses_unequal_devices():
@@ -256,6 +327,20 @@ def test_array_keeps_counts_and_centroid(first, second):
         assert abs(sum(row for row, _ in slots) / len(slots) - 2.0) < 0.25
         assert abs(sum(column for _, column in slots) / len(slots) - 1.5) < 0.25
     assert set(built.landings) == {"VC", "RAMP", "VSS"}
+
+
+@pytest.mark.parametrize("columns", [1, 2])
+def test_array_bottom_plate_via_lies_in_met3_clear_of_capm(columns):
+    cell = Circuit("caps", [Port("VSS", "inout", "supply")])
+    cell.add("MEM", "cap_mim_m3_1", ["CM", "VSS"], w=10.0, l=10.0, mult=columns)
+    built = mim.build_array(MimArray(["CM"], columns, "none"), cell.devices, GEOMETRY, (0, 5000), "VSS")
+    vias = [box for layer, box, net in built.shapes if layer == "via2" and net == "VSS"]
+    plates = [box for layer, box, net in built.shapes if layer == "m3" and net == "VSS"]
+    assert len(vias) == 1
+    assert any(plate.x1 <= vias[0].x1 - 13 and vias[0].x2 + 13 <= plate.x2 and plate.y1 <= vias[0].y1 - 13
+               and vias[0].y2 + 13 <= plate.y2 for plate in plates)
+    assert all(vias[0].gap(GEOMETRY.capm.shift(x, y)) >= 20 for _, _, _, x, y in built.units)
+    assert built.landings["VSS"].gap(vias[0]) <= 0
 
 
 def test_array_dummies():
@@ -608,6 +693,33 @@ def extract_flat(folder, cell):
                                  "quit -noprompt"]) + "\n")
     run_magic(script, expect=[spice])
     return spice.read_text()
+
+
+@needs_magic
+@pytest.mark.parametrize("order", [("pair", "misc", "switch"), ("switch", "pair", "misc"), ("pair", "switch", "misc")])
+def test_small_cell_draws_an_own_well_on_its_net(tmp_path, order):
+    from bloom_ladder.layout import build_gds
+
+    gds = tmp_path / "guard_cell.gds"
+    layout = build_gds(well_cell(), well_plan(order), tmp_path / "guard_cell.tcl", gds, workdir=tmp_path)
+    wells = [(box, net) for layer, box, net in layout.shapes if layer == "nwell"]
+    assert {net for _, net in wells} == {"VDD", "Y"}
+    for index, (box, net) in enumerate(wells):
+        for other, other_net in wells[index + 1:]:
+            assert other_net == net or box.gap(other) >= build.NWELL_SPACE
+    islands = [box for box, net in wells if net == "Y"]
+    supply_taps = [box for layer, box, net in layout.shapes if layer == "nsd" and net == "VDD"]
+    assert all(tap.gap(island) > 0 for tap in supply_taps for island in islands)
+    lines, problems = guard.check(str(gds), "guard_cell", 3)
+    assert problems == []
+
+    netlist = extract_flat(tmp_path, "guard_cell")
+    transistors = [line.split() for line in netlist.splitlines() if re.search(r" sky130_fd_pr__pfet", line)]
+    bulks = {"A": set(), "other": set()}
+    for _, drain, gate, source, bulk, *_ in transistors:
+        bulks["A" if gate == "A" else "other"].add(bulk)
+    assert bulks == {"A": {"Y"}, "other": {"VDD"}}
+    assert len(transistors) == 5
 
 
 @needs_magic
