@@ -258,13 +258,20 @@ def _copy(build):
     # The p half conducts weakly near an n V_GS, which the loop allows: it only carries the error current. The
     # dummy is the least width the kit draws, and the switch is sized against it so that the step C_M keeps as
     # the switch opens is small at every corner.
-    build.n("SCP", "COM", "COPY", "CMID", size("switch_n"), group)
+    build.n("SCP", "COM", "COPYS", "CMID", size("switch_n"), group)
     build.mos("SCM", "pfet_01v8_lvt", "CMID", "JOINB", "CM", size("switch_p"), group, bulk="LN")
     build.mos("SCD", "pfet_01v8_lvt", "CM", "JOIN", "CM", size("dummy"), group, bulk="LN")
     build.n("SCH", "CMID", "JOINB", "LN", size("hold"), group)
 
     # SLOT
     build.nor("NCP", ["CONVB", "RUN", "RAMPN"], "COPY", "logic.copy")
+
+    # The n half follows COPY up at once and down only after the p half has opened, through a weak pull-down, so
+    # its channel charge goes to LN through the hold switch and not into C_M: opened first, it put about -60 uV
+    # on C_M at tt and twice that at ff and -40 C.
+    build.inv("ICB", "COPY", "COPYB", "logic.copy")
+    build.n("ISN", "COPYS", "COPYB", "VSS", size("slow_n"), "logic.copy")
+    build.p("ISP", "COPYS", "COPYB", "VDD", build.size("logic", "p"), "logic.copy")
 
     # C_M JOINS A WHILE AFTER COPY
     # In between, COM is on CMID, which the hold switch still keeps on LN, so the charge COM brings from V_C or the
