@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -522,6 +523,58 @@ def test_box_gap_and_merge():
     assert a.gap(Box(5, 5, 20, 20)) < 0
     groups = merge_components([a, Box(10, 0, 20, 10), Box(30, 30, 40, 40)])
     assert [len(group) for group in groups] == [2, 1]
+
+
+@pytest.mark.parametrize("other, width", [
+    (Box(40, 90, 70, 300), 30),
+    (Box(90, 40, 300, 70), 30),
+    (Box(100, 0, 200, 100), 100),
+    (Box(96, 95, 300, 300), math.hypot(4, 5)),
+    (Box(80, 81, 300, 300), math.hypot(20, 19)),
+    (Box(80, 80, 300, 300), math.hypot(20, 20)),
+    (Box(100, 100, 200, 200), 0),
+    (Box(20, 20, 50, 50), math.inf),
+    (Box(-10, 40, 200, 60), math.inf),
+])
+def test_box_neck(other, width):
+    a = Box(0, 0, 100, 100)
+    assert a.neck(other) == pytest.approx(width)
+    assert other.neck(a) == pytest.approx(width)
+
+
+def test_box_neck_of_apart_boxes_fails():
+    with pytest.raises(ValueError, match="apart"):
+        Box(0, 0, 100, 100).neck(Box(101, 0, 200, 100))
+
+
+# A device's met1 strip whose south-west corner lies just inside the pad of grid point (2, 2); the pad reaches
+# x 159 to 225 and y 166 to 218
+@pytest.mark.parametrize("overlap, offered", [((4, 5), False), ((20, 19), False), ((20, 20), True)])
+def test_access_pad_meets_its_terminal_no_narrower_than_a_wire(overlap, offered):
+    grid = Grid(6, 10)
+    piece = Box(225 - overlap[0], 218 - overlap[1], 225 - overlap[0] + 46, 718 - overlap[1])
+    metal = build.Metal()
+    metal.add(piece, "a")
+    points = [(row, column) for *_, row, column, _ in build.access_options(grid, piece, "a", metal)]
+    assert ((2, 2) in points) == offered
+
+
+@pytest.mark.parametrize("overlap, legal", [((4, 5), False), ((20, 19), False), ((20, 20), True)])
+def test_metal_refuses_a_corner_joint_of_one_net(overlap, legal):
+    metal = build.Metal()
+    metal.add(Box(0, 0, 66, 52), "a")
+    joining = Box(66 - overlap[0], 52 - overlap[1], 66 - overlap[0] + 46, 552 - overlap[1])
+    assert metal.legal([joining], "a", None) == legal
+    assert not metal.legal([joining], "b", None)
+
+
+@pytest.mark.parametrize("overlap, held", [((4, 5), False), ((20, 19), False), ((20, 20), True)])
+def test_router_blocks_a_point_whose_pad_meets_its_net_at_a_corner(overlap, held):
+    grid = Grid(6, 10)
+    router = Router(grid, ["a"])
+    router.add_fixed("m1", Box(225 - overlap[0], 218 - overlap[1], 271 - overlap[0], 718 - overlap[1]), "a")
+    node = grid.node(0, 2, 2)
+    assert router.owner(node) == (router.index["a"] if held else BLOCKED)
 
 
 def test_router_crossing_nets():

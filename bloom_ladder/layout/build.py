@@ -536,18 +536,19 @@ class Metal:
             self.buckets.setdefault(key, []).append((box, net))
 
     def legal(self, boxes, net, own):
-        """Each new box keeps its spacing to other metal, or joins metal of its own net."""
+        """Each new box keeps its spacing to other metal, or joins metal of its own net no narrower than a wire;
+        own is the terminal the boxes reach, which they may approach closer than the spacing."""
         for box in boxes:
             seen = set()
             for key in self.keys(box.grow(SPACING)):
                 for other, other_net in self.buckets.get(key, []):
-                    if (other, other_net) in seen or other == own:
+                    if (other, other_net) in seen:
                         continue
                     seen.add((other, other_net))
                     gap = box.gap(other)
-                    if gap >= SPACING:
+                    if gap >= SPACING or gap > 0 and other == own:
                         continue
-                    if gap <= 0 and other_net == net and net is not None:
+                    if gap <= 0 and other_net == net and net is not None and box.neck(other) >= SPACING:
                         continue
                     return False
         return True

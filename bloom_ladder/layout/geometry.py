@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 UNIT = 0.005  # um per Magic internal unit under the kit's magscale 1 2
 
@@ -47,6 +48,25 @@ class Box:
     def gap(self, other):
         """Clearance in the axis that separates the boxes; negative when they overlap."""
         return max(other.x1 - self.x2, self.x1 - other.x2, other.y1 - self.y2, self.y1 - other.y2)
+
+    def neck(self, other):
+        """Narrowest width of metal where two touching or overlapping boxes join, as a width rule measures it.
+
+        Boxes that meet corner to corner join through the diagonal of their overlap, which a sliver of a few
+        nanometres makes far narrower than either box."""
+        across_x = min(self.x2, other.x2) - max(self.x1, other.x1)
+        across_y = min(self.y2, other.y2) - max(self.y1, other.y1)
+        if across_x < 0 or across_y < 0:
+            raise ValueError(f"boxes {self} and {other} are apart, so they have no joint")
+        within_x = self.x1 <= other.x1 <= other.x2 <= self.x2 or other.x1 <= self.x1 <= self.x2 <= other.x2
+        within_y = self.y1 <= other.y1 <= other.y2 <= self.y2 or other.y1 <= self.y1 <= self.y2 <= other.y2
+        if within_x and within_y:
+            return math.inf
+        if within_x:
+            return across_x
+        if within_y:
+            return across_y
+        return math.hypot(across_x, across_y)
 
 
 def bounding(boxes):

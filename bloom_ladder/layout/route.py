@@ -73,11 +73,13 @@ class Router:
         columns, rows = self.grid.span(box, reach)
         for row in rows:
             for column in columns:
-                gap = self.grid.pad(layer, column, row).gap(box)
+                pad = self.grid.pad(layer, column, row)
+                gap = pad.gap(box)
                 if gap >= SPACING:
                     continue
                 node = self.grid.node(layer, column, row)
-                if gap <= 0 and owner != BLOCKED and self.fixed[node] in (FREE, owner):
+                if (gap <= 0 and owner != BLOCKED and self.fixed[node] in (FREE, owner)
+                        and pad.neck(box) >= SPACING):
                     self.fixed[node] = owner
                 else:
                     self.fixed[node] = BLOCKED
