@@ -47,11 +47,11 @@ test: venv
 
 # four comparator input pairs, five groups of low-threshold pfet mirrors, the two comparators' low-threshold
 # nfet loads, the ramp's low-threshold reset and RATE switches, the steering follower's low-threshold n and p
-# devices, the line buffers' low-threshold n loads and their low-threshold p pairs and tail mirrors, the copy
+# devices, each line buffer's low-threshold n loads and its low-threshold p pair and tail mirror, the copy
 # detector's low-threshold mirror, and the copy switch's p half and dummy, whose ring ties their own n-well to LN,
 # each in its own ring
 check-guard: venv
-	$(VENV_PYTHON) -m bloom_ladder.guard build/gds/$(CELL).gds --cell $(CELL) --rings 18
+	$(VENV_PYTHON) -m bloom_ladder.guard build/gds/$(CELL).gds --cell $(CELL) --rings 20
 
 signoff: venv
 	signoff run signoff/$(CELL).toml

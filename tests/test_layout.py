@@ -99,6 +99,12 @@ def test_mim_limits(key, good, bad):
     (small_plan(moves=["IN"]), "moves must be a table"),
     (small_plan(moves={"IN": 1}), "moves must be a table"),
     (small_plan(moves={"IN": "absent"}), "in no row"),
+    (small_plan(shielded_nets="T"), "shielded_nets must be a list"),
+    (small_plan(shielded_nets=["T", 1]), "shielded_nets must be a list"),
+    (small_plan(shielded_nets=["T", "T"]), "shielded_nets names \\['T'\\] more than once"),
+    (small_plan(shielded_nets=["T", "VSS"]), "names the supplies \\['VSS'\\]"),
+    (small_plan(mim=[{"nets": ["VC"], "columns": 1, "shield": "yes"}]), "shield must be true or false"),
+    (small_plan(mim=[{"nets": ["VC"], "columns": 1, "shield": 1}]), "shield must be true or false"),
 ])
 def test_floorplan_garbled(table, phrase):
     with pytest.raises(FloorplanError, match=phrase):
@@ -278,6 +284,12 @@ def test_probe_must_be_an_internal_net(probe, phrase):
         check_circuit(small_cell(), Floorplan.from_table(small_plan(probes=["T", probe])))
 
 
+def test_shielded_net_must_be_a_net_of_the_cell():
+    check_circuit(small_cell(), Floorplan.from_table(small_plan(shielded_nets=["T", "INP"])))
+    with pytest.raises(LayoutError, match="shielded net ABSENT is no net of guard_cell"):
+        check_circuit(small_cell(), Floorplan.from_table(small_plan(shielded_nets=["T", "ABSENT"])))
+
+
 def fake_router(monkeypatch, routes_from):
     def plan_once(circuit, plan, workdir):
         if plan.channel_tracks < routes_from:
@@ -349,6 +361,31 @@ def test_array_dummies():
     built = mim.build_array(spec, array_cell(11, 9), GEOMETRY, (0, 5000), "VSS")
     assert sum(net is None for net, *_ in built.units) == 10
     assert built.counts == {"VC": 11, "RAMP": 9}
+
+
+@pytest.mark.parametrize("shielded", [True, False])
+def test_array_shield_lays_ground_under_and_beside_the_trunk(shielded):
+    cell = Circuit("caps", [Port("VSS", "inout", "supply")])
+    cell.add("MEM", "cap_mim_m3_1", ["CM", "VSS"], w=10.0, l=10.0, mult=1)
+    spec = MimArray(["CM"], 1, "none", shield=shielded)
+    built = mim.build_array(spec, cell.devices, GEOMETRY, (0, 5000), "VSS")
+    ground_m3 = [box for layer, box, net in built.shapes if layer == "m3" and net == "VSS"]
+    sheet_bottom = min(box.y1 for box in ground_m3 if box.height > 1000)
+    wiring = [box for layer, box, net in built.shapes if layer == "m4" and net == "CM"]
+    fences = [box for layer, box, net in built.shapes if layer == "m4" and net == "VSS"]
+    trunk = max(wiring, key=lambda box: box.height)
+    covered = all(any(box.x1 <= wire.x1 and box.y1 <= max(wire.y1, sheet_bottom) and wire.x2 <= box.x2
+                      and wire.y2 <= box.y2 for box in ground_m3) for wire in wiring)
+    assert covered == shielded
+    assert bool(fences) == shielded
+    assert spacing_faults(metal4(built, GEOMETRY) + [(box, "VSS") for box in fences], mim.WIDE_SPACE) == []
+    if shielded:
+        assert any(fence.x2 < trunk.x1 and fence.y1 <= sheet_bottom and fence.y2 >= trunk.y2 for fence in fences)
+        vias = [box for layer, box, net in built.shapes if layer == "via3" and net == "VSS"]
+        assert all(any(fence.x1 + 16 <= via.x1 and via.x2 <= fence.x2 - 16 for fence in fences) for via in vias)
+    landing_m3 = [box for layer, box, net in built.shapes if layer == "m3" and net == "CM"]
+    assert min(plate.gap(landing) for plate in ground_m3 if plate.height > 1000
+               for landing in landing_m3) >= mim.PLATE_SPACE
 
 
 def unit_members(sizes):
@@ -588,6 +625,59 @@ def test_router_crossing_nets():
     a = {node for path in router.paths["a"] for node in path}
     b = {node for path in router.paths["b"] for node in path}
     assert not a & b
+
+
+def shield_terminals(grid, row):
+    return {
+        "a": [{grid.node(0, 0, 5)}, {grid.node(0, 9, 5)}],
+        "b": [{grid.node(0, 0, row)}, {grid.node(0, 9, row)}],
+    }
+
+
+def routed_rows(router, grid, net):
+    return {grid.split(node)[2] for path in router.paths[net] for node in path}
+
+
+@pytest.mark.parametrize("row, clean", [(7, True), (6, False), (4, False)])
+def test_router_keeps_signals_off_the_tracks_beside_a_shielded_net(row, clean):
+    grid = Grid(10, 12)
+    router = Router(grid, ["a", "b"])
+    failures = router.negotiate(["a", "b"], shield_terminals(grid, row), shielded={"a"})
+    assert (failures == []) == clean
+    if not clean:
+        assert ("a", -3) in failures and ("b", -3) in failures
+    else:
+        assert routed_rows(router, grid, "a") == {5}
+
+
+def test_router_shield_is_off_unless_asked_and_spares_terminals():
+    grid = Grid(10, 12)
+    router = Router(grid, ["a", "b"])
+    assert router.negotiate(["a", "b"], shield_terminals(grid, 6)) == []
+    assert routed_rows(router, grid, "b") == {6}
+
+    grid = Grid(10, 12)
+    router = Router(grid, ["a", "b"])
+    terminals = shield_terminals(grid, 6)
+    spared = {node + layer * grid.rows * grid.columns for terminal in terminals["b"] for node in terminal
+              for layer in (0, 1)}
+    assert router.negotiate(["a", "b"], terminals, shielded={"a"}, spared=spared) == []
+    inner = {grid.split(node)[1:] for path in router.paths["b"] for node in path} - {(0, 6), (9, 6)}
+    assert all(row >= 7 or column in (0, 9) and row != 5 for column, row in inner)
+
+
+@pytest.mark.parametrize("free, clean", [(set(), False), ({"b"}, True)])
+def test_router_lets_only_a_supply_cross_a_shielded_net(free, clean):
+    grid = Grid(10, 10)
+    router = Router(grid, ["a", "b"])
+    terminals = {
+        "a": [{grid.node(0, 0, 5)}, {grid.node(0, 9, 5)}],
+        "b": [{grid.node(1, 5, 0)}, {grid.node(1, 5, 9)}],
+    }
+    failures = router.negotiate(["a", "b"], terminals, shielded={"a"}, free=free)
+    assert (failures == []) == clean
+    if not clean:
+        assert ("b", -3) in failures
 
 
 def test_router_reports_a_walled_terminal():

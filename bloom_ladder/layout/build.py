@@ -131,6 +131,9 @@ def check_circuit(circuit, plan):
                 terminal == "b" for device in circuit.devices if device.name in nets[net]
                 for terminal, other in device.nets.items() if other == net):
             problems.append(f"{entry}: pfet bulk on {net}, which reaches no terminal but bulks, so its well floats")
+    for net in plan.shielded_nets:
+        if net not in nets:
+            problems.append(f"shielded net {net} is no net of {circuit.name}")
     for net in plan.probes:
         if net in ports:
             problems.append(f"probe {net} is a port, which carries its own label")
@@ -805,10 +808,14 @@ def plan_once(circuit, plan, workdir):
             for node in terminal:
                 exempt.add(node)
                 exempt.add(node + grid.rows * grid.columns if node < grid.rows * grid.columns else node)
-    order = sorted(routable, key=lambda net: (net not in quiet, -len(routable[net]), net))
-    failures = router.negotiate(order, routable, quiet=quiet, digital=digital, exempt=exempt)
+    spared = {grid.node(layer, column, row) for row, column in chosen.values() for layer in (0, 1)}
+    order = sorted(routable, key=lambda net: (net not in plan.shielded_nets, net not in quiet,
+                                              -len(routable[net]), net))
+    failures = router.negotiate(order, routable, quiet=quiet, digital=digital, exempt=exempt,
+                                shielded=set(plan.shielded_nets), free={plan.ground, plan.supply}, spared=spared)
     if failures:
-        reasons = {-1: "shares points with another net", -2: "runs beside a quiet net"}
+        reasons = {-1: "shares points with another net", -2: "runs beside a quiet net",
+                   -3: "runs beside a shielded net"}
         detail = "; ".join(f"{net}: {terminals[net][index][2] if index >= 0 else reasons[index]}"
                            for net, index in failures)
         error = UnroutedError(f"routing left terminals unconnected ({detail})")

@@ -17,6 +17,7 @@ class MimArray:
     columns: int  # active units in a row
     dummies: str = "ring"  # ring: a dummy row and column on every edge; sides: a dummy column at each end; none
     offset: tuple = (0.0, 0.0)  # um from the south-west corner of the device rows
+    shield: bool = False  # ground met3 under the array's own met4 wiring and a ground met4 fence beside each trunk
 
 
 @dataclasses.dataclass
@@ -31,6 +32,7 @@ class Floorplan:
     probes: list = dataclasses.field(default_factory=list)  # internal nets labelled in the top cell for the benches
     digital_nets: list = dataclasses.field(default_factory=list)  # treated as digital besides the digital ports
     moves: dict = dataclasses.field(default_factory=dict)  # device -> row entry, in place of its group's
+    shielded_nets: list = dataclasses.field(default_factory=list)  # no other signal wire beside or across them
     ground: str = "VSS"
     supply: str = "VDD"
 
@@ -79,12 +81,16 @@ class Floorplan:
             raise FloorplanError("layout.channel_tracks must be a whole number from 3 to 40")
         if not isinstance(self.resistor_piece, (int, float)) or not 2.0 <= self.resistor_piece <= 100.0:
             raise FloorplanError("layout.resistor_piece must be from 2 to 100 um")
-        for name in ("quiet_nets", "digital_nets", "probes"):
+        for name in ("quiet_nets", "digital_nets", "probes", "shielded_nets"):
             value = getattr(self, name)
             if not isinstance(value, list) or not all(isinstance(net, str) for net in value):
                 raise FloorplanError(f"layout.{name} must be a list of net names")
         if repeated := sorted({net for net in self.probes if self.probes.count(net) > 1}):
             raise FloorplanError(f"layout.probes names {repeated} more than once")
+        if repeated := sorted({net for net in self.shielded_nets if self.shielded_nets.count(net) > 1}):
+            raise FloorplanError(f"layout.shielded_nets names {repeated} more than once")
+        if rails := sorted({self.ground, self.supply} & set(self.shielded_nets)):
+            raise FloorplanError(f"layout.shielded_nets names the supplies {rails}, which may pass any net")
         if not isinstance(self.moves, dict) or not all(isinstance(value, str) for value in self.moves.values()):
             raise FloorplanError("layout.moves must be a table of device names and row entries")
         if astray := sorted(device for device, entry in self.moves.items() if entry not in groups):
@@ -124,4 +130,7 @@ def mim_array(entry, index):
     if (not isinstance(offset, list) or len(offset) != 2
             or not all(isinstance(value, (int, float)) for value in offset)):
         raise FloorplanError(f"{where}.offset must be [x, y] in um")
-    return MimArray(list(nets), columns, dummies, (float(offset[0]), float(offset[1])))
+    shield = entry.get("shield", False)
+    if not isinstance(shield, bool):
+        raise FloorplanError(f"{where}.shield must be true or false")
+    return MimArray(list(nets), columns, dummies, (float(offset[0]), float(offset[1])), shield)

@@ -9,6 +9,8 @@ WIDE_SPACE = 80  # 0.4 um, met3 and met4 beside plates wider than 3 um
 PLATE_SPACE = 280  # 1.4 um from the bottom-plate met3 to other met3, 1.34 um from capm
 CAPM_SPACE = 168  # 0.84 um between capm of different capacitors
 TAB_HALF = 100
+FENCE_HALF = 48  # met4 over a via3 line, as on the generator's bottom-plate strip
+VIA3_INSET = 16
 
 
 @dataclasses.dataclass
@@ -190,6 +192,9 @@ def build_array(spec, capacitors, geometry, origin, ground, trims=()):
         shapes += landing_stack(x, y, net)
         landings[net] = Box.around(x, y, 28, 38)
 
+    if spec.shield:
+        shapes += shield(shapes, nets, sheet, trunk_columns, ground)
+
     # bottom plate reaches met2 between the two middle units of the lowest row
     middle = total_columns // 2
     if total_columns > 1:
@@ -247,3 +252,21 @@ def place_trims(trims, nets, sheet, metal4_top, capm_top):
         raise ValueError(f"the trims of {' and '.join(nets)} need more than the array's width of "
                          f"{sheet.width * UNIT:.2f} um")
     return placed
+
+
+def shield(shapes, nets, sheet, trunk_columns, ground):
+    """Ground met3 under the array's met4 buses and trunks down to the bottom-plate sheet, and a ground met4
+    fence on it outside each trunk, so that the trunks face no other net's met4 or lower wiring."""
+    own = [box for layer, box, net in shapes if layer == "m4" and net in nets]
+    top = max(box.y2 for box in own) + WIDE_SPACE
+    fences = []
+    for index in range(len(nets)):
+        trunk_x = trunk_columns[index] * PITCH
+        side = -1 if index == 0 else 1
+        middle = trunk_x + side * (BUS // 2 + WIDE_SPACE + FENCE_HALF)
+        fences.append(Box(middle - FENCE_HALF, sheet.y1, middle + FENCE_HALF, top))
+    cover = bounding([sheet] + fences)
+    drawn = [("m3", cover, ground)]
+    for fence in fences:
+        drawn += [("m4", fence, ground), ("via3", fence.grow(-VIA3_INSET), ground)]
+    return drawn

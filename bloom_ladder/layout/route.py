@@ -126,7 +126,7 @@ class Router:
         if row < self.grid.rows - 1:
             yield node + columns
 
-    def search(self, number, sources, targets, kind, present):
+    def search(self, number, sources, targets, kind, present, guard=None):
         column_of, row_of = self.column_of, self.row_of
         left = min(column_of[node] for node in targets)
         right = max(column_of[node] for node in targets)
@@ -144,6 +144,8 @@ class Router:
         penalty = HALO_COST * present
         apart = self.near["quiet" if kind == "digital" else "digital"] if kind else self.calm
         exempt = self.exempt
+        guard = self.calm if guard is None else guard
+        spared = self.spared
         adjacent = self.adjacent
         best = self.barrier.copy()
         for node in self.held.get(number, ()):
@@ -172,6 +174,8 @@ class Router:
                 total = cost + (step + history[neighbour]) * scale[neighbour]
                 if apart[neighbour] and neighbour not in exempt:
                     total += penalty
+                if guard[neighbour] and neighbour not in spared:
+                    total += penalty
                 if total < known:
                     best[neighbour] = total
                     parent[neighbour] = node
@@ -181,7 +185,7 @@ class Router:
                     push(heap, (total + estimate, total, neighbour))
         return None
 
-    def connect(self, net, terminals, kind, present):
+    def connect(self, net, terminals, kind, present, guard=None):
         """One tree over the terminals (each a set of points); returns its paths and the terminals left out."""
         number = self.index[net]
         terminals = [set(node for node in terminal if self.usable(node, number)) for terminal in terminals]
@@ -196,7 +200,7 @@ class Router:
             for index in pending:
                 for node in terminals[index]:
                     targets.setdefault(node, index)
-            path = self.search(number, tree, targets, kind, present)
+            path = self.search(number, tree, targets, kind, present, guard)
             if path is None:
                 missing += pending
                 break
@@ -207,20 +211,26 @@ class Router:
             tree.update(terminals[reached])
         return paths, missing
 
-    def negotiate(self, nets, terminals, quiet=(), digital=(), exempt=(), rounds=60):
+    def negotiate(self, nets, terminals, quiet=(), digital=(), exempt=(), shielded=(), free=(), spared=(),
+                  rounds=60):
         """Routes the nets together, letting them share points at a rising price until none is shared.
 
         A digital net pays to pass beside or across a quiet net, except at its own terminals, and the
-        other way round.  Returns what is left wrong as (net, terminal index) pairs, -1 for a shared
-        point and -2 for a digital wire beside a quiet one; the nets are left drawn."""
+        other way round.  No net but the free ones (the supplies) may take a point beside or across a
+        shielded net's wire, except at the spared points (device terminals).  Returns what is left wrong
+        as (net, terminal index) pairs, -1 for a shared point, -2 for a digital wire beside a quiet one
+        and -3 for a wire beside a shielded one; the nets are left drawn."""
         size = len(self.fixed)
         self.occupancy = [0] * size
         self.history = [0] * size
-        self.near = {"quiet": [0] * size, "digital": [0] * size}
+        self.near = {"quiet": [0] * size, "digital": [0] * size, "signal": [0] * size, "shield": [0] * size}
         self.exempt = set(exempt)
+        self.spared = set(spared)
         self.calm = bytes(size)
         self.barrier, self.held = self.claims()
         kinds = {net: "quiet" if net in quiet else "digital" if net in digital else None for net in nets}
+        guards = {net: None if net in free else self.near["signal"] if net in shielded else self.near["shield"]
+                  for net in nets}
         nodes = {net: set() for net in nets}
         missing = {}
         present = 0.5
@@ -234,34 +244,58 @@ class Router:
                 for node in nodes[net]:
                     for other in self.halo(node):
                         near[other] += sign
+            if net in free:
+                return
+            # A shielded net's own marks are lifted while it is rerouted, so it sees only the other nets
+            near = self.near["signal"]
+            for node in nodes[net] - self.spared:
+                for other in self.halo(node):
+                    near[other] += sign
+            if net in shielded:
+                near = self.near["shield"]
+                for node in nodes[net]:
+                    for other in self.halo(node):
+                        near[other] += sign
 
         def problems():
             shared = {node for node in range(size) if self.occupancy[node] > 1}
             beside = {node for net in nets if kinds[net] == "digital" for node in nodes[net]
                       if self.near["quiet"][node] and node not in self.exempt}
-            return shared, beside
+            owners = {}
+            for net in nets:
+                if net not in free:
+                    for node in nodes[net] - self.spared:
+                        owners.setdefault(node, set()).add(net)
+            exposed = set()
+            for net in shielded:
+                for node in nodes.get(net, ()):
+                    for other in self.halo(node):
+                        if owners.get(other, set()) - {net}:
+                            exposed |= {node, other}
+            return shared, beside, exposed
 
         again = list(nets)
         for _ in range(rounds):
             self.scale = [1 + present * count for count in self.occupancy]
             for net in again:
                 mark(net, -1)
-                paths, missing[net] = self.connect(net, terminals[net], kinds[net], present)
+                paths, missing[net] = self.connect(net, terminals[net], kinds[net], present, guards[net])
                 self.paths[net] = paths
                 nodes[net] = {node for path in paths for node in path}
                 mark(net, 1)
-            shared, beside = problems()
-            if not shared and not beside:
+            shared, beside, exposed = problems()
+            if not shared and not beside and not exposed:
                 break
-            for node in shared | beside:
+            for node in shared | beside | exposed:
                 self.history[node] += 5
             present *= 1.6
-            crowded = shared | {other for node in beside for other in self.halo(node)}
+            crowded = shared | exposed | {other for node in beside for other in self.halo(node)}
             again = [net for net in nets if nodes[net] & crowded]
-        shared, beside = problems()
+        shared, beside, exposed = problems()
         failures = [(net, index) for net in nets for index in missing[net]]
         failures += sorted({(net, -1) for net in nets if nodes[net] & shared})
         failures += sorted({(net, -2) for net in nets if kinds[net] == "digital" and nodes[net] & beside})
+        failures += sorted({(net, -3) for net in nets if net not in free and nodes[net] & exposed})
         for net in nets:
             number = self.index[net]
             for node in nodes[net]:
