@@ -370,7 +370,7 @@ def test_array_shield_lays_ground_under_and_beside_the_trunk(shielded):
     spec = MimArray(["CM"], 1, "none", shield=shielded)
     built = mim.build_array(spec, cell.devices, GEOMETRY, (0, 5000), "VSS")
     ground_m3 = [box for layer, box, net in built.shapes if layer == "m3" and net == "VSS"]
-    sheet_bottom = min(box.y1 for box in ground_m3 if box.height > 1000)
+    sheet_bottom = max(ground_m3, key=lambda box: box.width * box.height).y1
     wiring = [box for layer, box, net in built.shapes if layer == "m4" and net == "CM"]
     fences = [box for layer, box, net in built.shapes if layer == "m4" and net == "VSS"]
     trunk = max(wiring, key=lambda box: box.height)
@@ -384,8 +384,11 @@ def test_array_shield_lays_ground_under_and_beside_the_trunk(shielded):
         vias = [box for layer, box, net in built.shapes if layer == "via3" and net == "VSS"]
         assert all(any(fence.x1 + 16 <= via.x1 and via.x2 <= fence.x2 - 16 for fence in fences) for via in vias)
     landing_m3 = [box for layer, box, net in built.shapes if layer == "m3" and net == "CM"]
-    assert min(plate.gap(landing) for plate in ground_m3 if plate.height > 1000
+    assert min(plate.gap(landing) for plate in ground_m3 if plate.y2 > sheet_bottom
                for landing in landing_m3) >= mim.PLATE_SPACE
+    assert min(plate.gap(landing) for plate in ground_m3 for landing in landing_m3) >= mim.WIDE_SPACE
+    reach = sheet_bottom - min(box.y1 for box in ground_m3)
+    assert (reach == mim.SHIELD_REACH) == shielded
 
 
 def unit_members(sizes):

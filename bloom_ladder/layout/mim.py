@@ -11,6 +11,7 @@ CAPM_SPACE = 168  # 0.84 um between capm of different capacitors
 TAB_HALF = 100
 FENCE_HALF = 48  # met4 over a via3 line, as on the generator's bottom-plate strip
 VIA3_INSET = 16
+SHIELD_REACH = 1600  # 8 um of ground met3 past a shielded array, the fringe halo of the kit's extraction
 
 
 @dataclasses.dataclass
@@ -193,7 +194,7 @@ def build_array(spec, capacitors, geometry, origin, ground, trims=()):
         landings[net] = Box.around(x, y, 28, 38)
 
     if spec.shield:
-        shapes += shield(shapes, nets, sheet, trunk_columns, ground)
+        shapes += shield(shapes, nets, sheet, trunk_columns, landings, ground)
 
     # bottom plate reaches met2 between the two middle units of the lowest row
     middle = total_columns // 2
@@ -254,9 +255,10 @@ def place_trims(trims, nets, sheet, metal4_top, capm_top):
     return placed
 
 
-def shield(shapes, nets, sheet, trunk_columns, ground):
-    """Ground met3 under the array's met4 buses and trunks down to the bottom-plate sheet, and a ground met4
-    fence on it outside each trunk, so that the trunks face no other net's met4 or lower wiring."""
+def shield(shapes, nets, sheet, trunk_columns, landings, ground):
+    """Ground met3 under the array's met4 buses and trunks, reaching SHIELD_REACH past the array to the north
+    and south but for a notch around each landing, and a ground met4 fence on it outside each trunk, so that
+    the trunks face no other net's met4 and the fringe of the plates' edges ends on ground."""
     own = [box for layer, box, net in shapes if layer == "m4" and net in nets]
     top = max(box.y2 for box in own) + WIDE_SPACE
     fences = []
@@ -264,9 +266,18 @@ def shield(shapes, nets, sheet, trunk_columns, ground):
         trunk_x = trunk_columns[index] * PITCH
         side = -1 if index == 0 else 1
         middle = trunk_x + side * (BUS // 2 + WIDE_SPACE + FENCE_HALF)
-        fences.append(Box(middle - FENCE_HALF, sheet.y1, middle + FENCE_HALF, top))
+        fences.append(Box(middle - FENCE_HALF, sheet.y1, middle + FENCE_HALF, top + SHIELD_REACH))
     cover = bounding([sheet] + fences)
     drawn = [("m3", cover, ground)]
+    west, east = cover.x1, cover.x2
+    for net in nets:
+        if net in landings:
+            landing = landings[net].grow(60 + WIDE_SPACE)
+            if landing.center[0] < sheet.center[0]:
+                west = max(west, landing.x2)
+            else:
+                east = min(east, landing.x1)
+    drawn.append(("m3", Box(west, cover.y1 - SHIELD_REACH, east, cover.y1), ground))
     for fence in fences:
         drawn += [("m4", fence, ground), ("via3", fence.grow(-VIA3_INSET), ground)]
     return drawn
