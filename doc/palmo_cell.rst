@@ -24,11 +24,45 @@ Bias
    current was 274 nA at tt in the startup run of doc/crossings.rst (commit 9538865, schematic netlist).
 
 Source and sink
-   The sink's gate line LN is a cascoded diode fed from the bias mirror, and the source's gate line LP is a
-   cascoded diode fed from a copy of LN. Every copy sits at the drain voltage of the device it copies, so the
-   source and sink differ only by mismatch. Each output device (2/1 um) has an always-on cascode whose gate
-   comes from a wide-swing bias stack. The gate of each is switched between its line and its rail by an
-   nfet pass device and a rail device, with break-before-make logic, and the drains never switch.
+   One gate-switched pfet_01v8 source and one nfet_01v8 sink (2/1 um each), each with an always-on cascode whose
+   gate comes from a wide-swing bias stack. The source's gate line LP is the master: a cascoded line diode (four
+   copies of the source) is fed from the bias reference, and its loop is closed through the line buffer, so the
+   buffer's offset moves the diode's drain and not the current. A MOS capacitor on the diode's drain (LPX) makes
+   that node the loop's dominant pole. The sink's gate line LN is the buffered voltage of the memory capacitor
+   C_M. Both buffers are the same five-transistor amplifier in unity gain, with a pfet_01v8_lvt input pair, so
+   its tail stays in saturation from the source's line at ss, 1.62 V and -40 C (about 0.55 V) to the same line
+   at ff and 1.98 V (about 1.3 V). Each tail is about twice the reference current. An nfet input buffer on LP left
+   its tail with 25 mV at ss, 1.62 V and -40 C and slowed the dump's turn-on there. The gate of each output device
+   is switched between its line and its rail by a pass device and a rail device, with break-before-make logic, and
+   the drains never switch. The source's pass device is a transmission gate, because a p pass device alone barely
+   conducts at LP's level at ss, 1.62 V and -40 C.
+
+Sink copy
+   In the boundary interval of every half in which CONV is high, the steering is open to C_INT, C_R and the
+   follower, the source and the sink are both on into COM, and the copy switch joins COM to C_M (30 x 30 um of
+   cap_mim_m3_1, about 1.9 pF, over the device rows). The loop settles where the sink carries the source's
+   current at COM's level, whatever the buffer's offset, and C_M holds the sink's line until the next copy. The
+   copy switch has two halves. The n half (SCP) joins COM to a middle node CMID, and the p half (SCM,
+   pfet_01v8_lvt) joins CMID to C_M. Between copies a hold switch keeps CMID on LN. Only p diffusions in an
+   n-well tied to LN touch C_M, and LN follows C_M within the buffer's offset, so their junctions leak next to
+   nothing. An n diffusion on C_M drains it by about 0.3 pA at ss and 85 C in the kit's junction model, which
+   would move the sink by up to 0.05% per sample for each such diffusion. The p half conducts weakly near the
+   sink's V_GS, which the loop allows, because it carries only the error current.
+
+   The copy logic is drawn at transistor level from CONV and RUN. COPY is high while CONV is high and RUN is low.
+   C_M joins (JOIN) only about 40 ns after COPY rises, so that the charge COM brings from V_C or the ramp goes into
+   the line buffer through the hold switch and not into C_M, and so that the few nanoseconds of COPY between RUN
+   falling and CONV falling with S at the start of an integrating half do not reach C_M. At the end of the slot
+   the p half opens first and the n half follows through a weak pull-down, so the n half's channel charge goes
+   to LN. A dummy pfet_01v8_lvt (the least width the kit draws) on C_M takes up the p half's injection, and the p
+   half is sized against it. The steering joins COM to the ramp only once RUN has risen, so the ramp takes a
+   step of C_COM (V_CM - V_start) / C_R, about 3 mV, as it starts. Both comparators see that step before either
+   trips, so the output width does not move with it.
+
+   At power-up a replica of the sink, fed by a copy of the source, sets C_M through the p half until the first
+   copy, or until about 20 us after the bias current has risen at 10 kHz. A copy of the bias current pulls a
+   detector node low once the bias has started, and a small copy of it then times the end of the precharge. The
+   p half conducts weakly at ss and -40 C, so C_M needs that long to reach the replica's level (R20).
 
 Steering
    Three transmission gates join the common node COM of the source and sink to the ramp (STR), to V_C (STI) or
