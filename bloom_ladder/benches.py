@@ -311,6 +311,7 @@ KGAIN_PLAN = (
     ("mix", True, [(10, "xip", 0.75), (11, "xin", 0.5)], 12),
 )
 KGAIN_SUPPLY_HALVES = (1, 5)  # p25 and p75: two integrations and two conversions
+KGAIN_IDLE_HALF = 5
 
 
 def planned_run(timing, plan):
@@ -372,9 +373,12 @@ def kgain_schedule(timing, k, name="kgain"):
     reset = reset_plan(t, [(0, "fs")] + [(out, case) for case, *_, out in KGAIN_PLAN])
     # The sink copies the source in the boundary interval of every converting half. The first half starts from the
     # operating point, whose C_M has not been set by a copy of the running cell, so its slot is left out.
+    # The drift is read in the window of the idle half, where nothing switches.
     starts = [t.half_start(*t.nth(index)) for index in converting]
+    idle_start, idle_end = t.window(*t.nth(KGAIN_IDLE_HALF))
     copy = {"memory": MEMORY, "period": t.period,
-            "slots": [[start, start + t.boundary] for start in starts if start > 0]}
+            "slots": [[start, start + t.boundary] for start in starts if start > 0],
+            "quiet": [idle_start + t.boundary, idle_end - t.boundary]}
     schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)", "state": "v(vc)",
                 "k_programmed": k, "bounded": list(BOUNDED), "fs": {"out": fs_window}, "cases": cases,
                 "reset": reset, "copy": copy}

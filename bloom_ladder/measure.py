@@ -31,9 +31,10 @@ THERMAL_VOLTAGE_PER_KELVIN = 8.617333e-5  # k/q, volts per kelvin
 # quarter of the slot earlier. The simulator leaves tens of microvolts of step-to-step scatter on C_M.
 SETTLED_SPAN = (0.125, 0.0)
 EARLIER_SPAN = (0.375, 0.25)
-# shares of a copy slot after one slot's end and before the next one's start, over which the held C_M is averaged
+# shares of a copy slot after its end over which the held C_M is averaged
 HELD_AFTER = (0.125, 0.25)
-HELD_BEFORE = (0.25, 0.125)
+# shares of the quiet span at its start and at its end over which C_M is averaged for the drift
+QUIET_EDGE = 0.25
 
 
 class MeasureError(Exception):
@@ -509,24 +510,19 @@ def copy_figures(waves, schedule, cases, widths_in, temperature):
         what = f"copy slot at {start:.9g} s"
         settling.append(span_mean(start, end, SETTLED_SPAN, what) - span_mean(start, end, EARLIER_SPAN, what))
 
-    drifts = []
-    for (start, end), (following, _) in zip(slots, slots[1:]):
-        length = end - start
-        after_span = (end + HELD_AFTER[0] * length, end + HELD_AFTER[1] * length)
-        before_span = (following - HELD_BEFORE[0] * length, following - HELD_BEFORE[1] * length)
-        if before_span[0] <= after_span[1]:
-            raise MeasureError(f"copy slots at {start:.9g} and {following:.9g} s leave no held interval between them")
-        what = f"held C_M after the slot at {start:.9g} s"
-        after = average(waves, memory, *after_span, what)
-        before = average(waves, memory, *before_span, what)
-        held = (sum(before_span) - sum(after_span)) / 2
-        drifts.append((before - after) * period / held)
+    # The drift is read over a span in which nothing switches, so that what couples onto C_M from nets whose state
+    # differs between two copies does not count as drift.
+    quiet_start, quiet_end = window(need(copy, "quiet", "copy"), "copy quiet span")
+    edge = QUIET_EDGE * (quiet_end - quiet_start)
+    first = average(waves, memory, quiet_start, quiet_start + edge, "copy quiet span")
+    last = average(waves, memory, quiet_end - edge, quiet_end, "copy quiet span")
+    drift = (last - first) * period / (quiet_end - quiet_start - edge)
 
     return [
         ("copy_ratio", copy_ratio),
         ("copy_ratio_pct", None if copy_ratio is None else 100 * (copy_ratio - 1)),
         ("copy_settle_pct", 100 * worst(settling) / thermal),
-        ("copy_drift_pct", 100 * worst(drifts) / thermal),
+        ("copy_drift_pct", 100 * drift / thermal),
         ("copy_held_mv", 1000 * average(waves, memory, slots[0][1] + HELD_AFTER[0] * (slots[0][1] - slots[0][0]),
                                         slots[0][1] + HELD_AFTER[1] * (slots[0][1] - slots[0][0]), "held C_M")),
     ]

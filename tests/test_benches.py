@@ -292,6 +292,21 @@ def test_kgain_windows_sit_in_their_halves(bench):
 
 
 @pytest.mark.parametrize("bench", ["kgain", "kgain50"])
+def test_kgain_reads_the_copy_drift_where_nothing_switches(bench):
+    deck = DECKS[bench]()
+    schedule = deck[2]
+    t = Timing(period=100e-6 if bench == "kgain" else 20e-6)
+    source = waves(deck, 0.18 * t.period)
+    start, end = schedule["copy"]["quiet"]
+    assert end - start > t.half / 2
+    window = t.window(*t.nth(benches.KGAIN_IDLE_HALF))
+    assert window[0] < start < end < window[1]
+    for name in ("CONV", "XIP", "XIN"):
+        assert low_over(source[name], start, end), name
+    assert high_over(source["RUN"], start, end)
+
+
+@pytest.mark.parametrize("bench", ["kgain", "kgain50"])
 def test_kgain_converts_in_the_half_after_its_integration(bench):
     deck = DECKS[bench]()
     schedule = deck[2]

@@ -115,6 +115,7 @@ MEMORY = "v(xdut.cm)"
 MEMORY_LEVEL = 0.6
 COPY_PERIOD = 80                        # us, four halves of the fixture
 COPY_SLOTS = [(40, 42), (80, 82), (120, 122), (160, 162), (220, 222)]  # us, before RUN rises in each out window
+QUIET_SPAN = (90, 110)                  # us, inside the second hold, where the drift is read
 THERMAL_27C = 25.865e-3                 # volts, k T / q at 300.15 K
 
 
@@ -164,7 +165,8 @@ def kgain_bench(folder, inputs, outputs, full_scale=12.5, extra_out=(), layout=K
     columns = {name: pulses(*sorted(spans)) for name, spans in traces.items()}
     columns.update({"v(vc)": state, MEMORY: [(0.0, MEMORY_LEVEL)]})
     write_waves(folder / "kgain.dat", KGAIN_END, {**columns, **reset_columns, **(drawn or {})})
-    copy = {"memory": MEMORY, "period": COPY_PERIOD * 1e-6, "slots": [seconds(slot) for slot in COPY_SLOTS]}
+    copy = {"memory": MEMORY, "period": COPY_PERIOD * 1e-6, "slots": [seconds(slot) for slot in COPY_SLOTS],
+            "quiet": seconds(QUIET_SPAN)}
     schedule = {
         "bench": "kgain", "data": "kgain.dat", "supply": "v(vdd)", "output": "v(out)", "state": "v(vc)",
         "bounded": BOUNDED, "k_programmed": 0.8, "fs": {"out": seconds((0, 20))}, "cases": cases, "reset": reset,
@@ -511,16 +513,16 @@ def test_copy_drift_of_a_known_rate(tmp_path, monkeypatch, capsys, rate):
     assert found["copy_held_mv"] == pytest.approx(1e3 * (MEMORY_LEVEL + rate * 0.375e-6), abs=1e-6)
 
 
-@pytest.mark.parametrize("rates, worst", [
+@pytest.mark.parametrize("rates, read", [
     ([0.1, -0.3, 0, 0], -0.3),
-    ([-0.3, 0.1, 0, 0], -0.3),
-    ([0, 0, 0.3, -0.1], 0.3),
-    ([0, 0, -0.1, 0.3], 0.3),
+    ([-0.3, 0.1, 0, 0], 0.1),
+    ([0.3, 0, -0.3, 0.3], 0),
 ])
-def test_copy_drift_is_the_worst_hold(tmp_path, monkeypatch, capsys, rates, worst):
+def test_copy_drift_is_read_in_the_quiet_span_alone(tmp_path, monkeypatch, capsys, rates, read):
+    # a step of C_M between the copies, from a net whose state differs there, is not drift
     schedule = kgain_bench(tmp_path, BALANCED_IN, BALANCED_OUT, drawn={MEMORY: drooping_memory(rates)})
     found = figures(tmp_path, schedule, monkeypatch, capsys)
-    assert found["copy_drift_pct"] == pytest.approx(100 * worst * COPY_PERIOD * 1e-6 / THERMAL_27C, rel=1e-2)
+    assert found["copy_drift_pct"] == pytest.approx(100 * read * COPY_PERIOD * 1e-6 / THERMAL_27C, abs=1e-6)
 
 
 @pytest.mark.parametrize("percent", [0.0505, -0.0505])
@@ -548,7 +550,10 @@ def test_worst_is_the_larger_magnitude_with_its_sign(values, expected):
     (lambda copy: copy.update(period=-80e-6), "is not positive"),
     (lambda copy: copy.update(period="80u"), "copy period: expected a number"),
     (lambda copy: copy.update(memory="v(xdut.cmx)"), "no column 'v(xdut.cmx)'"),
-    (lambda copy: copy["slots"].insert(1, [42.5e-6, 44.5e-6]), "leave no held interval"),
+    (lambda copy: copy.pop("quiet"), "copy: missing field 'quiet'"),
+    (lambda copy: copy.update(quiet=[110e-6, 90e-6]), "is empty"),
+    (lambda copy: copy.update(quiet=[240e-6, 251e-6]), "outside the data"),
+    (lambda copy: copy.update(quiet=["90u", 110e-6]), "expected a number"),
     (lambda copy: copy["slots"].append([248e-6, 250.5e-6]), "outside the data"),
 ])
 def test_copy_garbled_schedule_fails(tmp_path, monkeypatch, capsys, change, words):
