@@ -378,7 +378,7 @@ def kgain_schedule(timing, k, name="kgain"):
     idle_start, idle_end = t.window(*t.nth(KGAIN_IDLE_HALF))
     copy = {"memory": MEMORY, "period": t.period,
             "slots": [[start, start + t.boundary] for start in starts if start > 0],
-            "quiet": [idle_start + t.boundary, idle_end - t.boundary]}
+            "quiet": [idle_start + t.boundary / 4, idle_end - t.boundary / 4]}
     schedule = {"bench": name, "data": f"{name}.dat", "supply": "v(vdd)", "output": "v(out)", "state": "v(vc)",
                 "k_programmed": k, "bounded": list(BOUNDED), "fs": {"out": fs_window}, "cases": cases,
                 "reset": reset, "copy": copy}
