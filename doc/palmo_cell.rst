@@ -156,21 +156,32 @@ the generator's own routing. C_INT and C_R share one interleaved 4 x 5 array of 
 rows, and a small MIM unit (TRIM) on V_C balances the wiring and gate capacitance that the ramp node carries,
 so the extracted K stays on the drawn ratio. The floorplan is bloom_ladder/layout/palmo_cell.toml.
 
-The steering follower sits in the bias row and its enables at the west end of the logic row, which kept the
-cell at 86.7 x 92.1 um, 7992 um2 (``make cell`` on commit 8e8eeb7). With the follower at the east end of the
-source row the cell grew to 9886 um2, and with its enables in the CMP_MAIN row the router left CONVB and RATE
-unconnected (scratch copies of the floorplan). The five steering enables (RUNB, INTN, INTP, PCHN, PCHP) are not
-routed as digital nets, because with them on that list the router left INTP and PCHP unconnected with 4 to 7
-tracks. In the extracted netlist of the signoff run on commit be225d9 they couple 0.09 to 0.24 fF onto V_C. Each
-returns to its level once a sample, so these couplings move V_C only between their edges.
+C_M is a MIM array of its own, one 30 x 30 um unit, over the device rows and away from the C_INT and C_R
+array. The copy switch's p half and dummy sit in an n-well of their own tied to LN, closed by an n-tap ring, and
+the sink line's buffer sits beside them under C_M's landing, so CM's own wiring is about 10 um. The router keeps
+every other signal net off the tracks beside a CM wire and off its crossings (shielded_nets), and ground met3
+lies under CM's met4 and 8 um beyond the array, with a ground met4 fence between CM's trunk and the RAMP trunk.
+On the extracted netlist of the first version of this layout (the 1.9 pF C_M, commit f949409, with its coupling
+capacitors summed by a scratch script that is not committed) the coupling onto CM from nets other
+than the supplies, CM's own, LN, CMID, the buffer's own nodes and the join enables summed to 0.97 fF, against
+5.24 fF before the shield, and the largest net that switches every sample was RAMP at 0.11 fF.
+
+Each resistor piece is a device of the extracted netlist, and the kit evaluates its voltage coefficient as a
+behavioural expression, so the pieces are as long as a bias segment (25 um). That gives 22 pieces, against 74 at
+5 um, and costs about 1800 um2: the cell is 9744.6 um2 (make cell on commit f6b58b8), inside the 15000 um2 row
+and over the 8000 um2 stretch row, which it met at 7909.1 um2 with 5 um pieces. doc/runtime.rst gives the
+simulator cost behind the choice. The steering enables (RUNB, INTN, INTP, PCHN, PCHP, RAMPN, RAMPP) are not routed
+as digital nets, because with them on that list the router left nets unconnected in part 2. In the extracted
+netlist of commit f6b58b8, RAMPN couples 2.5 fF and PCHP 1.0 fF onto V_C.
 
 Benches
 -------
 
-The benches are generated for the cell by ``make cell`` as xschem testbenches and netlisted into plain
-ngspice decks under build/palmo_cell/benches. Every bench runs with the boundary interval of the plan, 0.2 of a
-half (5 us at 10 kHz, 1 us at 50 kHz), with CONV moving in its middle and RUN high in the conversion window of
-every half. The figures are computed by bloom_ladder/measure.py from the waveforms each deck writes.
+The benches are generated for the cell by ``make cell`` as xschem testbenches and netlisted into plain ngspice decks
+under build/palmo_cell/benches. Every bench runs with the boundary interval of the plan, 0.2 of a half (5 us at 10
+kHz, 1 us at 50 kHz), with CONV moving with S at its start, so that the copy has the whole interval, and RUN high in
+the conversion window of every half. The figures are computed by bloom_ladder/measure.py from the waveforms each
+deck writes.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +190,8 @@ every half. The figures are computed by bloom_ladder/measure.py from the wavefor
      - What it does
    * - kgain
      - measures FS, integrates 25% and 75% FS of each sign and a mixed case, each converted in the next
-       half, and averages the supply current
+       half, and averages the supply current; prints the copy ratio I_n / I_p from the V_C steps of the equal
+       dump and removal widths, how C_M settles in each copy slot and its drift over the idle half
    * - kgain50
      - kgain at 50 kHz timing with RATE high
    * - pwm

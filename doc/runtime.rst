@@ -39,6 +39,32 @@ and widths from interpolated VDD/2 crossings. The options in signoff/palmo_cell.
   by copying the pwm run folder of the signoff run on commit e1301fd and running ngspice on it with the
   changes, one core each.
 
+Revision B part 3: the sink copy
+--------------------------------
+
+- gmin. ngspice puts gmin across every junction, 1e-12 S by default, which is about 0.5 pA at the level of C_M for
+  each junction on it. In the kit's own model each n diffusion then on C_M leaked about 1 fA at tt and 27 C, half of
+  it the remaining gmin of 1e-15 S, and 0.29 to 0.57 pA at ss and 85 C (an operating point of each device on C_M in
+  a scratch deck, on the sizes of commit ade24cf). With the default, C_M drooped by about 2 uV/us in kgain at tt, a
+  drift of about 0.6% of the sink current per sample; with ``gmin=1e-15`` it held within 1 uV over 50 us, and the
+  run took as long (scratch copies of a schematic kgain run folder of an uncommitted version of the cell, 50 s
+  both). The option is now ``method=gear reltol=1e-4 bypass=1 klu gmin=1e-15``. At ss and 85 C C_M still drooped by
+  about 1.1 uV/us, with bypass off and at reltol 1e-5 too: that is the kit's junction leakage, and it decided that
+  only p diffusions in an n-well on LN touch C_M (doc/palmo_cell.rst).
+- Resistor pieces. The layout cuts each resistor into pieces, and each piece is a device of the extracted netlist
+  whose voltage coefficient ngspice evaluates as a behavioural expression. With 5 um pieces (74 in all) the
+  extracted kgain at tt took 2.2 times as long as the extracted kgain of commit 8e8eeb7 run beside it on the same
+  load (247 s against 111 s of transient analysis, 34043 against 28705 iterations, 5.5 against 2.9 ms of device
+  loading per iteration, both run folders copied and run again with ``rusage all``). The same deck with the voltage
+  coefficient of res_xhigh_po taken out of a scratch copy of the model file took 160 s against 240 s beside it. The
+  pieces are now 25 um long, 22 in all.
+- Step size. A print step of 2 us instead of 1 us, which doubles the step cap, saved 2% of the iterations of kgain
+  at tt on the schematic and moved the sign balance by 0.5%, so it was not taken.
+- Copy slot. The copy adds an event to the boundary interval of every converting half, and the revision adds devices
+  (257 to 324 on the schematic of the commit compared here, 320 in the final cell). Schematic kgain and pwm at tt
+  together took 142 s against 91 s on commit 451535e, run side by side (signoff sim, one core each, on a commit of
+  this issue before the layout).
+
 Bench decks
 -----------
 
