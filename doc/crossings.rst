@@ -57,6 +57,120 @@ model header or runs ngspice itself for these.
      - -40 C
      - typical
 
+Revision B, part 3
+------------------
+
+The cell with the sink copy (commit 21f9760, whose cell the later commits of this issue do not change) ran kgain at
+the five crossings on the extracted netlist, five runs at a time on six cores of this machine, and the startup
+bench at ss and ff at -40 C on the schematic, beside tt for the verdict's nominal::
+
+    make crossings BENCH=kgain CORNERS="ss_cold ff_hot_low ss_rc_low ff_rc_high ff_cold_1v62" JOBS=5
+    signoff sim signoff/palmo_cell_crossings.toml startup --corner tt,ss_cold,ff_cold --schematic --samples 0 -j 3 \
+        --out build/crossings/startup
+    python3 -m bloom_ladder.crossings figures build/crossings/BENCH BENCH
+
+The startup figures were read from commit f0006ab, whose cell is that of 21f9760. signoff held the kgain runs to
+the locked rows and the project's rows, and exited 1 because rows missed.
+
+.. list-table:: kgain at the crossings, extracted netlist
+   :header-rows: 1
+
+   * - name
+     - k_pos, k_neg
+     - K error (%)
+     - sign balance (%)
+     - copy ratio (%)
+     - copy settling (%)
+     - copy drift (%)
+     - dead zone (% FS)
+     - FS (us)
+     - supply (uA)
+   * - ss_cold
+     - 0.828, 0.814
+     - 1.24
+     - +0.28
+     - -0.12
+     - **+4.58**
+     - -0.004
+     - **+0.37**
+     - 9.29
+     - 5.97
+   * - ff_hot_low
+     - 0.816, 0.815
+     - **2.22**
+     - **-2.22**
+     - **+1.00**
+     - **-0.67**
+     - +0.005
+     - **-0.38**
+     - 9.90
+     - 6.76
+   * - ss_rc_low
+     - 0.824, 0.818
+     - 1.34
+     - -1.34
+     - **+0.59**
+     - **+0.25**
+     - +0.047
+     - +0.25
+     - 7.28
+     - 6.33
+   * - ff_rc_high
+     - 0.816, 0.810
+     - 1.04
+     - -1.04
+     - +0.19
+     - **-0.44**
+     - +0.003
+     - -0.21
+     - 11.41
+     - 7.66
+   * - ff_cold_1v62
+     - 0.823, 0.813
+     - 0.92
+     - -0.92
+     - +0.22
+     - **-0.20**
+     - -0.003
+     - +0.15
+     - 9.34
+     - 7.17
+
+Bold figures miss their rows: K error 2% (locked), copy ratio +-0.5%, copy settling +-0.1%, dead zone
++-0.3% FS. No output pulse ended with RUN. The copy ratio misses at ff_hot_low (ff, 1.62 V, 85 C) and ss_rc_low,
+where the sign balance follows it, and K error at ff_hot_low is that sign balance. The settling misses everywhere,
+worst at ss_cold, where C_M is still moving at the end of the 5 us slot. These are open in signoff/pending under
+bloom:crossings.
+
+.. list-table:: startup, schematic netlist: FS, then a dump of 75% FS, a removal of 50% FS after one copy, and a
+   dump of 25% FS
+   :header-rows: 1
+
+   * - name
+     - reference settles (us)
+     - FS (us)
+     - sign balance (%)
+     - verdict
+   * - tt
+     - 1.76
+     - 8.16
+     - -1.08
+     - (nominal)
+   * - ss_cold
+     - 3.69
+     - 8.35
+     - -0.23
+     - start-up PASS
+   * - ff_cold
+     - 1.23
+     - 5.78
+     - -1.58
+     - start-up PASS
+
+The first removal after power-up comes after a single copy, so these sign balances show that the precharge and
+that copy set the sink within the +-2% that kgain's row allows. On an earlier version without a working precharge
+(the detector released it before the replica had settled, commit d82f034), the same bench read +7.8% at tt.
+
 Revision B, part 2
 ------------------
 
