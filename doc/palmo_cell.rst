@@ -417,24 +417,26 @@ Checks of the new figures
 Open problems
 -------------
 
-- The comparator offset is far from its budget. Across the 30 mismatch samples the zero offset spreads over
-  several percent of FS, so the offset sigma of a comparator is many times its 0.9 mV budget. Offset nulling is
-  the fix (R13 in doc/design_review.rst).
-- The steering moves V_C by 0.027% to 0.036% FS per sample at VREF +- 0.4 V in CI, and by up to 0.043% FS at
-  the crossings, against the 0.02% FS that the plan gives all housekeeping together. The rows allow 0.05% FS.
-  At VREF + 0.4 V at tt about three quarters of it accrues while STI is closed, from the off source and sink
-  leaking into COM (the sink cascode carried 2 to 3.5 pA and the source cascode about 1 pA, about half of the
-  current that the slope of V_C gives). The rest comes at the STI edges, where the channel charge of the STI
-  gate, which the follower resets twice a sample, and the ramp reset's coupling through 17 fF of wiring from
-  V_C to the ramp largely cancel (doc/design_review.rst, R17). The offset nulling of issue 9 adds to this
-  inside the same rows.
-- INL misses at ss_hot (0.65% FS in the CI run of commit 8e8eeb7, 0.60% FS on commit e1301fd). The ramp slope holds within 0.3% up to VREF + 0.5 V there, and the step from +0.4 V to
-  +0.5 V converts 84 ns longer than the step below it, so CMP_MAIN trips about 2.8 mV late near the top of its
-  input range (read from the pwm waveforms of the signoff run on commit 148b95e). This is comparator work (R13).
-- The turn-on loss of a 5% FS dump misses its row at every corner, and the dead zone misses at ss_hot. The
-  source's gate line is an unbuffered cascoded diode, and the buffered gate lines of R12 are to fix it.
-- The sign balance under mismatch needs the sink copy of R12.
-- In the run on commit 148b95e the dead zone of the negative cases was -0.30% FS at tt and -0.40% FS at
-  ff_cold. The extracted netlist had 1.1 fF from CONVB to V_C, which moved V_C by about -0.7 mV at every CONV
-  rise whatever the sign of the state. Routing CONVB and the other steering and reset lines as digital nets
-  took that coupling to 0.24 fF and brought the figures to -0.07% and -0.12% FS.
+- The idle drift misses its three rows on the extracted netlist: V_C gains about 1 mV per sample at every level
+  (+0.2% to +0.4% FS against 0.05% FS), where the schematic stays within 0.012% FS. In a copy of the idle run at
+  tt (signoff run on commit f6b58b8) V_C steps by +1.5 mV as STI closes at RUN and by -1.0 mV as it opens, in
+  each integrating half, and by reversible steps in the converting halves (RAMPN couples 2.5 fF onto V_C and the
+  ramp 15 fF). What leaves the net +0.5 mV at each pair of STI edges is not traced. The layout of this issue
+  moved the steering enables, which are not routed as digital nets (Layout above).
+- The dead zone follows the same shift of V_C between an input and its conversion: a dump reads a turn-on gain
+  and a removal a turn-on loss, while the charge bench, which reads V_C right after the pulse, gives losses
+  within 0.25% FS.
+- The copy's settling misses its rows: after the source turns on at the start of the slot, the source's gate
+  line (LPX and LP) rings with a period of about 2 us at ss_hot on the extracted netlist, and the sink follows
+  it, so C_M still moves over the last quarter of the 5 us slot. On the schematic the slot settles within 0.06%.
+  The cause of the ringing on the extracted netlist (a slow pole on the line or the bias) is not traced.
+- The copy ratio sits at +0.3% to +0.4% on the extracted netlist and +0.7% on the schematic at tt, and at the
+  crossings it reaches +1.0% (ff_hot_low). On the schematic the held step of C_M explains it (Checks above). On
+  the extracted netlist it read +0.49%, +0.41% and +0.30% at tt with p halves of 1.0, 1.5 and 2.5 um, each
+  layout routed afresh (signoff sim on commits f36e376, 4bd259d and 21f9760), where the held step alone would
+  move it the other way, so what couples onto C_M in each layout weighs as much as the switch size. A copy made
+  with COM at VREF rather than at the sink's V_GS would also remove what the output resistance of source and sink
+  adds between copy and use.
+- INL misses at ss_hot, as before this issue. The ramp slope holds within 0.3% up to VREF + 0.5 V there, and
+  CMP_MAIN trips late near the top of its input range (read from the pwm waveforms of the signoff run on commit
+  148b95e). This is comparator work (R13), as is the zero offset under mismatch.
