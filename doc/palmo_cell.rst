@@ -400,19 +400,19 @@ Checks of the new figures
   in place of 2.5, because the p feed sits at a larger source-drain voltage than the diode it copies and the n
   feed at a smaller drain voltage than REF. Each chain then reads 56.5 kOhm, 6% under the calculation, which
   is not traced.
-- The copy's held step on C_M, by hand, at tt with the sizes of commit 21f9760 (p half 2.5/0.35 um, dummy
-  0.42/0.35 um, C_M 30 x 30 um, 1.87 pF with its edges). At the copy's operating point (C_M 0.51 V, LN 0.511 V,
-  gate at 0 V) the kit's model gives the p half an inversion charge of 0.82 fC and the dummy 0.17 fC (minus the
-  sum of gate and bulk charge, an operating point in a scratch deck), and the overlap capacitance is 0.02 fF per
-  um of width (cgdo of the model). As the p half opens, half of its channel goes to C_M, and its overlap moves
-  C_M with the 1.8 V gate swing; as the dummy closes it takes its whole channel and both overlaps from C_M:
-  0.41 + 0.09 - 0.17 - 0.03 = +0.30 fC, or +160 uV. A scratch simulation of the four copy switches alone, with
-  the cell's gate edges (the n half opening about 1 ns after the p half), 1.85 pF on C_M and LN held by a source,
-  gave +179 uV. The cell itself, in kgain at tt on the schematic of commit f0006ab, held C_M +221 to +224 uV from
-  its level at the end of each copy (the mean over the last eighth of the slot against that over the eighth
-  after the first eighth of the next window). The rest of the step comes from the kick the p half's gate gives
-  its n-well, which is LN, as it opens. Taking gm / I_D of the sink as 1 / (1.3 U_T), +222 uV is +0.66% of the
-  sink current, against a copy ratio of +0.72% printed by the same run.
+- The copy's held step on C_M, calculated from the device charges, at tt with the sizes of commit 21f9760 (p half
+  2.5/0.35 um, dummy 0.42/0.35 um, C_M 30 x 30 um, 1.87 pF with its edges). At the copy's operating point (C_M 0.51
+  V, LN 0.511 V, gate at 0 V) the kit's model gives the p half an inversion charge of 0.82 fC and the dummy 0.17 fC
+  (minus the sum of gate and bulk charge, an operating point in a scratch deck), and the overlap capacitance is 0.02
+  fF per um of width (cgdo of the model). As the p half opens, half of its channel goes to C_M, and its overlap
+  moves C_M with the 1.8 V gate swing; as the dummy closes it takes its whole channel and both overlaps from C_M:
+  0.41 + 0.09 - 0.17 - 0.03 = +0.30 fC, or +160 uV. A scratch simulation of the four copy switches alone, with the
+  cell's gate edges (the n half opening about 1 ns after the p half), 1.85 pF on C_M and LN held by a source, gave
+  +179 uV. The cell itself, in kgain at tt on the schematic of commit f0006ab, held C_M +221 to +224 uV from its
+  level at the end of each copy (the mean over the last eighth of the slot against that over the eighth after the
+  first eighth of the next window). The rest of the step comes from the kick the p half's gate gives its n-well,
+  which is LN, as it opens. Taking gm / I_D of the sink as 1 / (1.3 U_T), +222 uV is +0.66% of the sink current,
+  against a copy ratio of +0.72% printed by the same run.
 
 Open problems
 -------------
