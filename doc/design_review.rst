@@ -170,9 +170,14 @@ same finding.
      - Blocking
      - The sink copies the source current once per sample through a memory capacitor and a line buffer, and
        both gate lines are buffered so that turn-on stays fast.
-     - Not built. Issue 8 (part 3) builds it. It will be covered by sign_balance_mc on every sample, the
-       copy ratio that kgain prints at every corner and over its 30 samples (R19), and the turn-on rows at
-       every corner.
+     - Built in issue 8 (part 3, doc/palmo_cell.rst). In the CI run of commit 46ef5eb on a fresh clone, on six
+       cores (.ci/run under taskset -c 2-7), the sign balance ran from -1.62% to -0.52% over 30 mismatch samples
+       (sign_balance_mc, +-2%), against -100% to +40.6% on the first cell. K sigma/mean read 0.0019 for both
+       signs. The copy ratio I_n / I_p - 1 read +0.30%, +0.34% and +0.42% at tt, ss_hot and ff_cold (copy_ratio,
+       +-0.5%), and +0.20% to +0.62% over the samples, 6 of 30 outside (copy_ratio_mc). The turn-on losses of a
+       5% FS dump and removal read [CI-TO]. copy_ratio_mc, the dead zone (-0.34% FS at ff_cold) and the copy's
+       settling within the slot (-0.72% at ss_hot) miss their rows and are in signoff/pending with what is
+       known of their causes.
    * - R13
      - The zero offset ran from -7.9% to +5.8% FS over 30 samples in the CI run of commit 64b6e93, against
        1% FS. A comparator's offset sigma is about ten times the 0.9 mV budget, because the p-pair half sits
@@ -236,9 +241,9 @@ These findings came from the review of the revised plan, before any of it was bu
        and must fail k_error where the doubled FS no longer fits the conversion window, at the corners where
        FS is longest. The patch says so. If a run shows the row still passing, the fault's miss goes into
        signoff/pending with this analysis.
-     - Not built. Issue 8 (part 3) builds it, with the sink copy. It will be covered by the fault entry, run
-       in CI. On the present cell the fault fails k_error as written (the faults group of the CI run of
-       commit 64b6e93 caught 4 of 4 items).
+     - Built in issue 8. The patch now halves the feed of the source's line diode from the bias reference.
+       kgain takes K as the slope between inputs of 25% and 75% of the FS it measures, so an FS conversion that
+       RUN ends leaves no K (bloom_ladder/measure.py). [CI-FAULT]
    * - R17
      - The common node of the source and sink is reset with the ramp and then joined to V_C, so V_C moves
        toward the reset level at every phase change. The loss grows with V_C - VREF and lowers the DC gain of
@@ -278,8 +283,8 @@ These findings came from the review of the revised plan, before any of it was bu
      - Serious
      - kgain prints the copy ratio and pwm prints the offsets after nulling, so the existing 30-sample runs
        carry them. Issue 6 cuts the bench cost first.
-     - Not built. Issues 8 and 9 (parts 3 and 4) build it, with the copy and the nulling. It will be covered
-       by the two-core CI time in doc/runtime.rst.
+     - The copy half is built in issue 8: kgain prints the copy ratio, its settling and its drift, and the 30
+       samples of sign_balance_mc carry copy_ratio_mc. [CI-TIME] The offsets of issue 9 are not built.
    * - R20
      - After power-up the memory capacitor of the sink copy starts at 0 V, and the source takes longer than
        one interval to charge it to the sink's V_GS at ss_hot, at 10 kHz and at 50 kHz. The first removals
@@ -287,5 +292,7 @@ These findings came from the review of the revised plan, before any of it was bu
      - Minor
      - The memory capacitor is precharged from a replica sink diode until the bias start-up has finished, and
        the startup bench removes in its first two samples and prints the sign balance.
-     - Not built. Issue 8 (part 3) builds it. It will be covered by the startup bench at ss and ff, -40 C,
-       outside CI (doc/crossings.rst).
+     - Built in issue 8. The startup bench converts FS, then dumps, removes after a single copy and converts,
+       and prints the sign balance against a dump of 25% FS. On the schematic of commit f0006ab it read
+       -1.08% at tt, -0.23% at ss, 1.62 V, -40 C and -1.58% at ff, 1.98 V, -40 C (doc/crossings.rst), against
+       +7.8% at tt on a version whose precharge ended before the replica had settled.
