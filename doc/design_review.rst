@@ -170,14 +170,15 @@ same finding.
      - Blocking
      - The sink copies the source current once per sample through a memory capacitor and a line buffer, and
        both gate lines are buffered so that turn-on stays fast.
-     - Built in issue 8 (part 3, doc/palmo_cell.rst). In the CI run of commit 46ef5eb on a fresh clone, on six
-       cores (.ci/run under taskset -c 2-7), the sign balance ran from -1.62% to -0.52% over 30 mismatch samples
-       (sign_balance_mc, +-2%), against -100% to +40.6% on the first cell. K sigma/mean read 0.0019 for both
-       signs. The copy ratio I_n / I_p - 1 read +0.30%, +0.34% and +0.42% at tt, ss_hot and ff_cold (copy_ratio,
-       +-0.5%), and +0.20% to +0.62% over the samples, 6 of 30 outside (copy_ratio_mc). The turn-on losses of a
-       5% FS dump and removal read [CI-TO]. copy_ratio_mc, the dead zone (-0.34% FS at ff_cold) and the copy's
-       settling within the slot (-0.72% at ss_hot) miss their rows and are in signoff/pending with what is
-       known of their causes.
+     - Built in issue 8 (part 3, doc/palmo_cell.rst). In the CI run of commit 46ef5eb on a fresh clone, on six cores
+       (.ci/run under taskset -c 2-7), the sign balance ran from -1.62% to -0.52% over 30 mismatch samples
+       (sign_balance_mc, +-2%), against -100% to +40.6% on the first cell. K sigma/mean read 0.0019 for both signs.
+       The copy ratio I_n / I_p - 1 read +0.30%, +0.34% and +0.42% at tt, ss_hot and ff_cold (copy_ratio, +-0.5%),
+       and +0.20% to +0.62% over the samples, 6 of 30 outside (copy_ratio_mc). The turn-on losses of a 5% FS dump
+       and removal read -0.26%, -0.16% and -0.04% FS and +0.04%, +0.05% and +0.03% FS at tt, ss_hot and ff_cold
+       (+-0.3% FS), against 0.44% to 0.63% FS for the dump before the buffered lines. copy_ratio_mc, the dead zone
+       (-0.34% FS at ff_cold) and the copy's settling within the slot (-0.72% at ss_hot) miss their rows and are in
+       signoff/pending with what is known of their causes.
    * - R13
      - The zero offset ran from -7.9% to +5.8% FS over 30 samples in the CI run of commit 64b6e93, against
        1% FS. A comparator's offset sigma is about ten times the 0.9 mV budget, because the p-pair half sits
@@ -243,7 +244,10 @@ These findings came from the review of the revised plan, before any of it was bu
        signoff/pending with this analysis.
      - Built in issue 8. The patch now halves the feed of the source's line diode from the bias reference.
        kgain takes K as the slope between inputs of 25% and 75% of the FS it measures, so an FS conversion that
-       RUN ends leaves no K (bloom_ladder/measure.py). [CI-FAULT]
+       RUN ends leaves no K (bloom_ladder/measure.py). In the CI run of commit 46ef5eb on six cores the fault's
+       kgain measured no FS and so no K at tt and ss_hot, where the halved source doubles FS past the window,
+       while at ff_cold FS read 13.3 us and K error 0.56%. spec:k_error failed, and the faults group caught 4 of
+       4 items.
    * - R17
      - The common node of the source and sink is reset with the ramp and then joined to V_C, so V_C moves
        toward the reset level at every phase change. The loss grows with V_C - VREF and lowers the DC gain of
@@ -284,7 +288,9 @@ These findings came from the review of the revised plan, before any of it was bu
      - kgain prints the copy ratio and pwm prints the offsets after nulling, so the existing 30-sample runs
        carry them. Issue 6 cuts the bench cost first.
      - The copy half is built in issue 8: kgain prints the copy ratio, its settling and its drift, and the 30
-       samples of sign_balance_mc carry copy_ratio_mc. [CI-TIME] The offsets of issue 9 are not built.
+       samples of sign_balance_mc carry copy_ratio_mc. The CI time is not covered: every bench costs about twice
+       what it did, and .ci/run pinned to two cores on commit 21f9760 did not end within 60 minutes
+       (doc/runtime.rst, palmo_cell-benches:cost in signoff/pending). The offsets of issue 9 are not built.
    * - R20
      - After power-up the memory capacitor of the sink copy starts at 0 V, and the source takes longer than
        one interval to charge it to the sink's V_GS at ss_hot, at 10 kHz and at 50 kHz. The first removals

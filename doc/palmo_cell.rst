@@ -167,12 +167,12 @@ than the supplies, CM's own, LN, CMID, the buffer's own nodes and the join enabl
 5.24 fF before the shield, and the largest net that switches every sample was RAMP at 0.11 fF.
 
 Each resistor piece is a device of the extracted netlist, and the kit evaluates its voltage coefficient as a
-behavioural expression, so the pieces are as long as a bias segment (25 um). That gives 22 pieces, against 74 at
-5 um, and costs about 1800 um2: the cell is 9744.6 um2 (make cell on commit f6b58b8), inside the 15000 um2 row
-and over the 8000 um2 stretch row, which it met at 7909.1 um2 with 5 um pieces. doc/runtime.rst gives the
-simulator cost behind the choice. The steering enables (RUNB, INTN, INTP, PCHN, PCHP, RAMPN, RAMPP) are not routed
-as digital nets, because with them on that list the router left nets unconnected in part 2. In the extracted
-netlist of commit f6b58b8, RAMPN couples 2.5 fF and PCHP 1.0 fF onto V_C.
+behavioural expression, so the pieces are as long as a bias segment (25 um). That gives 22 pieces, against 74 at 5
+um, and costs about 1800 um2: the cell is 9832.0 um2 (the CI run of commit 46ef5eb on six cores), inside the 15000
+um2 row and over the 8000 um2 stretch row, which it met at 7909.1 um2 with 5 um pieces on commit f949409.
+doc/runtime.rst gives the simulator cost behind the choice. The steering enables (RUNB, INTN, INTP, PCHN, PCHP,
+RAMPN, RAMPP) are not routed as digital nets, because with them on that list the router left nets unconnected in
+part 2. In the extracted netlist of commit f6b58b8, RAMPN couples 2.5 fF and PCHP 1.0 fF onto V_C.
 
 Benches
 -------
@@ -210,12 +210,11 @@ deck writes.
 Measured figures
 ----------------
 
-Every figure in the table comes from one run: the CI run of commit 8e8eeb7 on a fresh clone, pinned to two
-cores (doc/runtime.rst), on the extracted netlist of the generated layout, which ended SIGNOFF OPEN with every
-fault caught. The figures were read from build/signoff/palmo_cell/spec/values.csv and the post logs of that
-run. A signoff run on commit be225d9 on six cores gave the same figures for every bench but idle, whose schedule
-changed after it. There the drift at VREF - 0.4 V read -0.100% FS at ss_hot, because the bench switch of that
-commit released V_C before the follower and CMP_MAIN had settled on the new level (benches.idle_schedule).
+Every figure in the table comes from one run: .ci/run on a fresh clone of commit 46ef5eb with an empty HOME, under
+``taskset -c 2-7`` (six cores of this machine, while the timing run of doc/runtime.rst used the other two), on the
+extracted netlist of the generated layout. Its cell is that of commit 21f9760. The figures were read from
+build/signoff/palmo_cell/spec/values.csv and the post logs of that run. The run ended SIGNOFF FAIL, because
+copy_ratio_mc was not yet in signoff/pending; every other row that missed was there.
 
 .. list-table::
    :header-rows: 1
@@ -228,25 +227,25 @@ commit released V_C before the follower and CMP_MAIN had settled on the new leve
      - Status
    * - K error (%)
      - 2 at most
-     - 0.46
-     - 0.33
-     - 0.74
+     - 0.67
+     - 0.83
+     - 0.85
      - met
    * - k_pos, k_neg
      - (against 9/11 = 0.818)
-     - 0.821, 0.819
-     - 0.820, 0.815
-     - 0.824, 0.821
+     - 0.821, 0.813
+     - 0.818, 0.812
+     - 0.822, 0.814
      -
    * - Sign balance (%)
      - (part of K error)
-     - 0.46
-     - 0.25
-     - 0.74
+     - -0.64
+     - -0.83
+     - -0.85
      -
    * - K sigma/mean, positive inputs
      - 0.01 at most
-     - 0.0040
+     - 0.0019
      -
      -
      - met
@@ -258,129 +257,159 @@ commit released V_C before the follower and CMP_MAIN had settled on the new leve
      - met
    * - INL (% FS)
      - 0.5 at most
-     - 0.34
-     - 0.65
-     - 0.37
-     - missed at ss_hot
+     - 0.524
+     - 0.860
+     - 0.459
+     - missed
    * - Zero offset (% FS)
      - 1 at most
-     - 0.15
-     - 0.18
-     - 0.16
+     - 0.140
+     - 0.215
+     - 0.114
      - met
    * - Zero offset, 30 mismatch samples (% FS)
-     - 1 at most
-     - 0.02 to 6.6, 22 outside
+     - 1 at most, every sample
+     - 0.03 to 5.28, 17 outside
      -
      -
      - missed
    * - Supply current (uA)
      - 20 at most
-     - 3.72
-     - 2.85
-     - 5.00
+     - 6.71
+     - 4.82
+     - 9.55
      - met
    * - Area (um2)
-     - 15000 at most, 8000 stretch
-     - 7992
+     - 15000 at most (8000 stretch)
+     - 9832.0
+     -
+     -
+     - met (stretch missed)
+   * - Sign balance, 30 mismatch samples (%)
+     - +-2, every sample
+     - -1.62 to -0.52
      -
      -
      - met
-   * - Sign balance, 30 mismatch samples (%)
-     - +-2 (project row)
-     - -51.3 to +32.1, all outside
+   * - Copy ratio I_n / I_p - 1 (%)
+     - +-0.5
+     - 0.30
+     - 0.34
+     - 0.42
+     - met
+   * - Copy ratio, 30 mismatch samples (%)
+     - +-0.5, every sample
+     - 0.20 to 0.62, 6 outside
      -
      -
+     - missed
+   * - Copy drift per sample (%)
+     - +-0.05
+     - 0.019
+     - 0.033
+     - -0.007
+     - met
+   * - Copy settling, last quarter of the slot (%)
+     - +-0.1
+     - 0.20
+     - -0.72
+     - 0.17
+     - missed
+   * - Copy settling at 50 kHz (%)
+     - +-0.1
+     - -0.48
+     - 21.68
+     - 0.38
      - missed
    * - Dead zone (% FS)
-     - +-0.3 (project row)
-     - -0.07
-     - 0.38
-     - -0.10
-     - missed at ss_hot
-   * - Turn-on loss, 5% FS dump (% FS)
-     - +-0.3 (project row)
-     - 0.44
-     - 0.63
-     - 0.51
+     - +-0.3
+     - -0.183
+     - -0.135
+     - -0.341
      - missed
+   * - Turn-on loss, 5% FS dump (% FS)
+     - +-0.3
+     - -0.257
+     - -0.163
+     - -0.036
+     - met
    * - Turn-on loss, 5% FS removal (% FS)
-     - +-0.3 (project row)
-     - 0.12
-     - 0.10
-     - 0.12
+     - +-0.3
+     - 0.045
+     - 0.054
+     - 0.027
      - met
    * - Idle drift per sample at VREF + 0.4 V (% FS)
-     - +-0.05 (project row)
-     - -0.031
-     - -0.036
-     - -0.027
-     - met
+     - +-0.05
+     - -0.204
+     - -0.168
+     - -0.225
+     - missed
    * - Idle drift per sample at VREF - 0.4 V (% FS)
-     - +-0.05 (project row)
-     - 0.031
-     - 0.032
-     - 0.031
-     - met
+     - +-0.05
+     - -0.207
+     - -0.155
+     - -0.246
+     - missed
    * - Idle drift per sample at VREF (% FS)
-     - +-0.05 (project row)
-     - 0.005
-     - 0.005
-     - 0.012
-     - met
+     - +-0.05
+     - -0.224
+     - -0.180
+     - -0.246
+     - missed
    * - State loss per sample at VREF +- 0.4 V (% of V_C - VREF)
-     -
-     - 0.038, 0.038
-     - 0.045, 0.035
-     - 0.033, 0.039
+     - (none)
+     - 0.249, -0.251
+     - 0.204, -0.189
+     - 0.268, -0.306
      -
    * - Full-scale conversion, share of 0.9 (0.8 T/4)
-     - 1 at most (project row)
-     - 0.586
-     - 0.847
-     - 0.398
+     - 1 at most
+     - 0.568
+     - 0.787
+     - 0.411
      - met
    * - Ramp reset at RUN, share of VPRE, 10 kHz
-     - 0.9 at least (project row)
+     - 0.9 at least
      - 1.000
      - 0.999
-     - 1.000
+     - 0.996
      - met
    * - Ramp reset at RUN, share of VPRE, 50 kHz
-     - 0.9 at least (project row)
-     - 1.000
+     - 0.9 at least
+     - 0.983
      - 0.998
-     - 1.000
+     - 0.996
      - met
    * - VPRE, 10 kHz (mV)
-     - 30 to 50 (project rows)
-     - 37.5 to 40.7
-     - 33.4 to 36.1
+     - 30 to 50
+     - 37.5 to 40.6
+     - 33.4 to 36.0
      - 41.7 to 45.8
      - met
    * - VPRE, 50 kHz (mV)
-     - 30 to 50 (project rows)
-     - 35.6 to 39.3
+     - 30 to 50
+     - 35.6 to 39.2
      - 33.8 to 38.2
-     - 38.1 to 42.0
+     - 38.1 to 41.9
      - met
    * - K error at 50 kHz (%)
      - 2 at most (stretch)
-     - 1.16
-     - 1.49
-     - 1.26
+     - 0.85
+     - 1.14
+     - 1.00
      - met
    * - FS (us)
-     -
-     - 9.45
-     - 13.70
-     - 6.36
+     - (none)
+     - 9.14
+     - 12.71
+     - 6.58
      -
    * - FS at 50 kHz (us)
-     -
-     - 1.74
-     - 2.41
-     - 1.22
+     - (none)
+     - 1.57
+     - 2.18
+     - 1.14
      -
 
 Every row that is missed is listed in signoff/pending with its figure and reason.

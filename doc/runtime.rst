@@ -133,6 +133,43 @@ outputs by up to 14.3 ns (n75) and the inputs, which each run sets from its own 
 moves by -0.06% and k_neg by +0.16% between the runs. The hold stays open in signoff/pending as
 palmo_cell-benches:step_cap.
 
+CI time with the sink copy
+--------------------------
+
+.ci/run was timed on a fresh clone of commit 21f9760, with an empty HOME and ``CI=true``, pinned to cores 0 and 1
+(``taskset -c 0,1``), from 12:39:54, and stopped after 59 minutes, with 15 of its 33 pwm runs done, so that the
+final run could have the whole machine. For most of that time other work used the remaining six cores: the kgain runs at the crossings and the startup runs (doc/crossings.rst) until about 12:50,
+and from 12:51 a second .ci/run of commit 46ef5eb under ``taskset -c 2-7``, whose figures are those of
+doc/palmo_cell.rst. The machine is a virtual one whose cores may share physical cores, so the pinned times below
+are high by an unknown share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - Install (``make venv``)
+     - 17 s
+   * - Unit tests (758)
+     - 150 s
+   * - Netlists, bench decks and layout (``make cell``)
+     - 156 s
+   * - signoff: DRC, LVS and extraction, then kgain at three corners and 30 samples
+     - from 324 s to 2351 s
+   * - pwm, 15 of 33 runs done when it was stopped at 3549 s
+     - 119 to 183 s each (median 157 s, the first 12)
+
+A kgain run took 89 to 140 s (median 122 s), against 44 to 74 s (median 51 s) in the run of commit 8e8eeb7, and a
+pwm run 119 to 183 s, against 64 to 113 s. At these rates, with two runs at a time, the pwm runs take about 43 more
+minutes after kgain, kgain50, charge and idle about 15 and the faults (four builds and six kgain runs) about 16, so
+the whole run needs about two hours on two cores. The six-core run on commit 46ef5eb took 44.7 minutes (``time``:
+2683 s of wall time, 12115 s of user time). The causes are the extracted cell's devices (343 MOS devices against
+250, and 22 resistor pieces, each with a voltage coefficient that ngspice evaluates as an expression), the copy's
+events in every converting half, and about 19% more Newton iterations. The 60-minute limit is not met; palmo_cell-
+benches:cost in signoff/pending holds it open.
+
+The run of commit 8e8eeb7, before this issue:
+
 CI steps
 --------
 
