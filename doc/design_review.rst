@@ -267,7 +267,8 @@ These findings came from the review of the revised plan, before any of it was bu
        corner in CI: at most -0.036% FS (ss_hot, VREF + 0.4 V) in ``signoff sim signoff/palmo_cell.toml idle
        --corner tt,ss_hot,ff_cold --samples 0`` on commit 8e8eeb7, and at most -0.043% FS at the crossings
        (doc/crossings.rst). The first cell lost 0.75% of V_C - VREF per sample, this cell 0.033% to 0.045% at
-       the CI corners.
+       the CI corners. With the sink copy of part 3 the rows miss on the extracted netlist, -0.16% to -0.25% FS
+       per sample in the CI run of commit 46ef5eb on six cores, and are open in signoff/pending.
    * - R18
      - A conversion at VREF + 0.5 V starts VPRE behind VREF, so it needs FS (1 + VPRE / 0.5 V) of ramp plus
        the comparator delay. With FS allowed up to 20 us, the ramp alone fills the 20 us window at ss_hot,

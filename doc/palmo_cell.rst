@@ -446,11 +446,13 @@ Checks of the new figures
 Open problems
 -------------
 
-- The idle drift misses its three rows on the extracted netlist: V_C gains about 1 mV per sample at every level
-  (+0.2% to +0.4% FS against 0.05% FS), where the schematic stays within 0.012% FS. In a copy of the idle run at
+- The idle drift misses its three rows on the extracted netlist: V_C moves by about 1 mV per sample at every
+  level, -0.16% to -0.25% FS in the run of the table and +0.2% to +0.4% FS on the layout of commit f6b58b8,
+  against 0.05% FS, where the schematic stays within 0.012% FS. In a copy of the idle run at
   tt (signoff run on commit f6b58b8) V_C steps by +1.5 mV as STI closes at RUN and by -1.0 mV as it opens, in
   each integrating half, and by reversible steps in the converting halves (RAMPN couples 2.5 fF onto V_C and the
-  ramp 15 fF). What leaves the net +0.5 mV at each pair of STI edges is not traced. The layout of this issue
+  ramp 15 fF). What leaves the net +0.5 mV at each pair of STI edges, whose sign changes from one routing to the
+  next, is not traced. The layout of this issue
   moved the steering enables, which are not routed as digital nets (Layout above).
 - The dead zone follows the same shift of V_C between an input and its conversion: a dump reads a turn-on gain
   and a removal a turn-on loss, while the charge bench, which reads V_C right after the pulse, gives losses
