@@ -256,8 +256,8 @@ def _copy(build):
     # junctions leak next to nothing, where an n diffusion on the substrate drains C_M by about 0.3 pA at ss and
     # 85 C. Between copies the middle node CMID is held on LN, so neither COM's swing nor its switch reaches C_M.
     # The p half conducts weakly near an n V_GS, which the loop allows: it only carries the error current. The
-    # dummy is the least width the kit draws, and the switch is sized against it so that the step C_M keeps as
-    # the switch opens is small at every corner.
+    # dummy is the least width the kit draws and takes up only part of the p half's charge, so C_M keeps a step
+    # of about +0.2 mV at tt as the switch opens (doc/palmo_cell.rst).
     build.n("SCP", "COM", "COPYS", "CMID", size("switch_n"), group)
     build.mos("SCM", "pfet_01v8_lvt", "CMID", "JOINB", "CM", size("switch_p"), group, bulk="LN")
     build.mos("SCD", "pfet_01v8_lvt", "CM", "JOIN", "CM", size("dummy"), group, bulk="LN")
@@ -288,8 +288,8 @@ def _copy(build):
     # PRECHARGE AT POWER-UP
     # A replica of the sink, fed by a copy of the source, sets C_M through the p half of the copy switch until
     # the first copy, or until long after the bias current has risen: a mirror of the reference then pulls DET
-    # below a weak pull-up, and PCM falls once a small copy of the bias current has charged PCMB, about 20 us later
-    # at 10 kHz. The p half conducts weakly at ss and -40 C, so C_M needs that long to reach the replica's level.
+    # below a weak pull-up, and PCM falls once a small copy of the bias current has charged PCMB. The p half
+    # conducts weakly at ss and -40 C, so C_M needs many microseconds to reach the replica's level.
     # A copy ends the precharge as soon as its join delay has run, through DTC.
     build.p("RPS", "RPM", "LP", "VDD", build.size("source", "source"), group)
     build.p("RPC", "REP", "CP", "RPM", build.size("source", "cascode_p"), group)

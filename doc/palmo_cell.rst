@@ -50,19 +50,19 @@ Sink copy
    sink's V_GS, which the loop allows, because it carries only the error current.
 
    The copy logic is drawn at transistor level from CONV and RUN. COPY is high while CONV is high and RUN is low.
-   C_M joins (JOIN) only about 40 ns after COPY rises, so that the charge COM brings from V_C or the ramp goes into
-   the line buffer through the hold switch and not into C_M, and so that the few nanoseconds of COPY between RUN
-   falling and CONV falling with S at the start of an integrating half do not reach C_M. At the end of the slot
-   the p half opens first and the n half follows through a weak pull-down, so the n half's channel charge goes
-   to LN. A dummy pfet_01v8_lvt (the least width the kit draws) on C_M takes up the p half's injection, and the p
-   half is sized against it. The steering joins COM to the ramp only once RUN has risen, so the ramp takes a
-   step of C_COM (V_CM - V_start) / C_R, about 3 mV, as it starts. Both comparators see that step before either
-   trips, so the output width does not move with it.
+   C_M joins (JOIN) only after a delay set by a weak pull-down (0.42/8 um) on a MOS capacitor, so that the charge
+   COM brings from V_C or the ramp goes into the line buffer through the hold switch and not into C_M, and so that
+   the few nanoseconds of COPY between RUN falling and CONV falling with S at the start of an integrating half do
+   not reach C_M. At the end of the slot the p half opens first and the n half follows through a weak pull-down, so
+   the n half's channel charge goes to LN. A dummy pfet_01v8_lvt (the least width the kit draws) on C_M takes up
+   part of the p half's injection (Checks below). The steering joins COM to the ramp only once RUN has risen, so the
+   ramp takes a step of C_COM (V_CM - V_start) / C_R as it starts, a few millivolts (not measured). Both comparators
+   see that step before either trips, so the output width does not move with it.
 
-   At power-up a replica of the sink, fed by a copy of the source, sets C_M through the p half until the first
-   copy, or until about 20 us after the bias current has risen at 10 kHz. A copy of the bias current pulls a
-   detector node low once the bias has started, and a small copy of it then times the end of the precharge. The
-   p half conducts weakly at ss and -40 C, so C_M needs that long to reach the replica's level (R20).
+   At power-up a replica of the sink, fed by a copy of the source, sets C_M through the p half until the first copy,
+   or until a delay timed by the bias current has run after the bias has started (not measured). A copy of the bias
+   current pulls a detector node low once the bias has started, and a small copy of it then times the end of the
+   precharge. The p half conducts weakly at ss and -40 C, so C_M needs that long to reach the replica's level (R20).
 
 Steering
    Three transmission gates join the common node COM of the source and sink to the ramp (STR), to V_C (STI) or

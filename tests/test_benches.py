@@ -291,12 +291,16 @@ def test_kgain_windows_sit_in_their_halves(bench):
             assert max(levels_over(source[node], start, end)) == VDD, case["name"]
 
 
+def kgain_run(bench):
+    """The deck, schedule, timing and source levels of kgain or kgain50, inputs set from an FS of 0.18 T."""
+    deck = DECKS[bench]()
+    t = Timing(period=100e-6 if bench == "kgain" else 20e-6)
+    return deck, deck[2], t, waves(deck, 0.18 * t.period)
+
+
 @pytest.mark.parametrize("bench", ["kgain", "kgain50"])
 def test_kgain_reads_the_copy_drift_where_nothing_switches(bench):
-    deck = DECKS[bench]()
-    schedule = deck[2]
-    t = Timing(period=100e-6 if bench == "kgain" else 20e-6)
-    source = waves(deck, 0.18 * t.period)
+    deck, schedule, t, source = kgain_run(bench)
     start, end = schedule["copy"]["quiet"]
     assert end - start > t.half / 2
     window = t.window(*t.nth(benches.KGAIN_IDLE_HALF))
@@ -308,10 +312,7 @@ def test_kgain_reads_the_copy_drift_where_nothing_switches(bench):
 
 @pytest.mark.parametrize("bench", ["kgain", "kgain50"])
 def test_kgain_converts_in_the_half_after_its_integration(bench):
-    deck = DECKS[bench]()
-    schedule = deck[2]
-    t = Timing(period=100e-6 if bench == "kgain" else 20e-6)
-    source = waves(deck, 0.18 * t.period)
+    deck, schedule, t, source = kgain_run(bench)
     halves = [list(t.window(*t.nth(index))) for index in range(14)]
     converting = {0}
     for case in schedule["cases"]:
