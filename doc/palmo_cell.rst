@@ -89,8 +89,13 @@ Ramp start
    layout, whose model turns negative near 100 V. RATE shorts five of the six segments through a
    low-threshold nfet, because the switch sits near VREF, where a regular device barely conducts at 1.62 V.
    Reset transmission gates with low-threshold n sides hold the ramp at VL through the boundary interval of
-   a positive half and at VH in a negative half, and bring it within a few percent of VPRE in 0.4 us, well
-   inside the 1 us boundary interval at 50 kHz.
+   a positive half and at VH in a negative half. With RATE high they bring it within a few percent of VPRE in
+   0.4 us at the three sign-off corners (0.4% at most), well inside the 1 us boundary interval at 50 kHz. At
+   ss, 1.62 V and -40 C the reset is slower and can take most of that interval. After a conversion near full
+   scale the ramp was still 3% of VPRE from its start level 0.4 us into the interval with typical R and C, 9%
+   with high R and C, and 32% and 44% with VREF fed through 5 kOhm. It came within about 1% after 0.5 us, or
+   after 0.7 us through 5 kOhm (kgain50 on the extracted netlist of commit b77f7a2 by signoff sim, the
+   crossings and the VREF resistor in scratch copies of the configuration and the deck).
 
 Comparators
    CMP_MAIN compares the ramp with V_C and CMP_ZERO compares it with VREF. Both are the same clamped
@@ -135,7 +140,11 @@ Ports
      - sign clock
    * - CONV
      - digital in
-     - high in the convert phase
+     - high in the convert phase. At the start of an integrating half it must fall no later than 5 ns after
+       RUN. C_M joins COM 10 ns (ff_cold) to 24 ns (ss_hot) after COPY rises, so a later CONV lets the copy
+       reach C_M, and K error then fails on removals. It read 3.4% with CONV 20 ns late at tt and 5.4% at
+       ff_cold, against 0.64% and 1.02% with 10 ns (kgain on the extracted netlist of commit b77f7a2 by signoff
+       sim, CONV delayed in scratch copies of the deck).
    * - RUN
      - digital in
      - ramp runs while high; high in the conversion window of every half
